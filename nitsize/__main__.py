@@ -1,0 +1,5 @@
+"""Entry point for python -m nitsize."""
+
+from nitsize.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,49 @@
+"""The nitsize command"""
+
+import argparse
+import sys
+
+from nitsize import design as design_input
+from nitsize.layout.kit import LayoutError
+
+DEFAULT_DESIGN = "designs/ldo/design.toml"
+
+
+def _netlist(arguments):
+    # Render the schematic
+    from nitsize import netlist
+    path = netlist.write(arguments.design, arguments.output)
+    print(f"nitsize netlist: wrote {path}")
+    return 0
+
+
+def _layout(arguments):
+    # Draw the cells that have a generator
+    from nitsize.layout import cells
+    for cell in arguments.cells or cells.GENERATORS:
+        path = cells.draw(cell, arguments.design, arguments.output_dir)
+        print(f"nitsize layout: wrote {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nitsize", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="render the design input into a SPICE netlist")
+    netlist.add_argument("--design", default=DEFAULT_DESIGN)
+    netlist.add_argument("--output", default="build/netlist/ldo.spice")
+    netlist.set_defaults(run=_netlist)
+
+    layout = commands.add_parser("layout", help="draw the cells with klayout.db")
+    layout.add_argument("cells", nargs="*", help="cells to draw (default: every cell with a generator)")
+    layout.add_argument("--design", default=DEFAULT_DESIGN)
+    layout.add_argument("--output-dir", default="build/gds")
+    layout.set_defaults(run=_layout)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (design_input.DesignError, LayoutError) as error:
+        print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
+        return 2
