@@ -75,12 +75,18 @@ def load_library():
     return library
 
 
+# Layouts drawn in this process. A klayout.db Cell holds no reference to its
+# Layout, so a generator that returns only its top cell would lose both.
+_LAYOUTS = []
+
+
 def new_layout():
     """Return an empty layout in the kit's technology, 1 nm a unit."""
     load_library()
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
+    _LAYOUTS.append(layout)
     return layout
 
 
