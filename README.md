@@ -1,0 +1,55 @@
+# nitsize
+
+nitsize sizes op-amps on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos and
+sg13_hv_pmos). Given a specification, it returns the sizing of smallest active
+area that meets it, writes the netlist and draws the layout. Its first product
+is an always-on, low-quiescent-current LDO regulator (1.8 V out, 3.0 V to
+3.6 V in, 0 to 10 mA, -40 C to 125 C), whose error amplifier the tool sizes and
+lays out. The plan is in doc/ and in the project's architecture notes.
+
+## Setting up a fresh machine
+
+The README's two commands, from the project's root:
+
+    make        # builds every netlist and layout from source
+    make test   # unit tests, build, `signoff run signoff/ldo.toml`, then prints signoff/pending
+
+Both expect the package installed in `.venv`, which `.ci/run` creates
+(`python3 -m venv --system-site-packages .venv && .venv/bin/pip install -e .`).
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and every bench over the corners |
+| ngspice 45 with the kit's OSDI models | Benches, run by signoff |
+| KLayout 0.30 and its Python module klayout.db | Drawing the cells with the kit's generators (library SG13_dev) |
+| Magic and netgen | Extraction and LVS, run by signoff |
+| The ihp-sg13g2 kit under `$PDK_ROOT` | Models, device generators and rule decks |
+| Python 3.11 with numpy, scipy, optuna, jinja2, klayout, pytest | The nitsize package and its tests |
+
+Only `SIGNOFF PASS` on the last line of `signoff run signoff/ldo.toml` means
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which `make test` prints after the run.
+
+Extraction is Magic's, run by signoff with parasitics "rc" on every drawn
+cell, so the benches see wiring resistance as well as capacitance. LVS is
+signoff's Magic extraction matched by netgen with device sizes compared. The
+project runs no KLayout LVS and no extraction of its own, because it writes no
+second runner for a check that signoff makes.
+
+## What `make` builds
+
+| Step | Command | Output |
+|---|---|---|
+| Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider |
+| Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
+
+The design input is `designs/ldo/design.toml`. The templates are in
+`templates/`, the benches in `benches/`, the sign-off configuration and its
+locked specification in `signoff/`.
+
+## Sign-off run times
+
+RUNTIMES_PLACEHOLDER
