@@ -19,8 +19,7 @@ build/netlist/ldo.spice: $(SOURCES)
 	$(NITSIZE) netlist --design $(DESIGN) --output $@
 
 # Draw the cells
-# ldo_pass joins once its generator passes drc and lvs
-layout: build/gds/ldo_divider.gds
+layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds
 
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds

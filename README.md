@@ -54,20 +54,18 @@ locked specification in `signoff/`.
 
 These figures come from one `signoff run signoff/ldo.toml` on 2026-12-22 on
 the session machine, with 8 cores, and from `signoff sim` of each bench on the
-same machine. The run had the divider drawn and the pass array not yet drawn,
-so DRC, LVS and extraction cover ldo_divider alone and the benches ran on the
-schematic.
+same machine. The run had ldo_pass and ldo_divider drawn. The ldo and ldo_ea
+cells are not drawn yet, so the benches ran on the schematic.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
-| DRC | 6 s | ldo_divider, the kit's KLayout deck |
-| LVS | under 1 s | ldo_divider, 24 devices |
-| Extraction | 2 s | ldo_divider, parasitics "rc" |
+| DRC | 7 s | ldo_pass and ldo_divider, the kit's KLayout deck |
+| LVS | 2 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
+| Extraction | 5 s | both cells, parasitics "rc" |
 | dc bench | 18 s | 10 nominal runs and 400 Monte Carlo runs, 2 min 0 s of CPU |
 | iq bench | 1.5 s | 10 runs, 4.8 s of CPU |
-| Whole run | 19 s | 2 min 3 s of CPU |
+| Whole run | 23 s | 2 min 32 s of CPU |
 
-The plan's CI budget assumed two cores. Scaled by CPU time the benches that
-exist would take about one minute there, well inside the budget, but the pass
-array, the extracted netlists and the other five benches are not in these
-figures yet.
+The plan's CI budget assumed two cores. Scaled by CPU time, this run would
+take about one and a half minutes there, well inside the budget. The extracted
+block and the other five benches are not in these figures yet.
