@@ -33,10 +33,6 @@ RING_TO_TRACK = 0.5   # from the outermost track
 
 PORTS = ("VSENSE", "VFB", "VSS")
 
-# Layouts of the cells handed out
-# A klayout.db Cell does not keep its Layout alive, and the caller gets only
-# the cell, so the layout is held here until the process ends.
-_layouts = []
 
 
 def unit_order(segments):
@@ -98,7 +94,6 @@ def draw(design):
 
     # Draw one strip
     layout = kit.new_layout()
-    _layouts.append(layout)
     top = layout.create_cell("ldo_divider")
     strip = kit.device(layout, "rhigh", w=f"{resistor.width_um:g}u", l=f"{resistor.length_um:g}u", b="0")
     bottom_head, top_head = heads(strip)
@@ -187,7 +182,4 @@ def draw(design):
         kit.label(top, "Metal2", net, ring_left + TRACK_WIDTH / 2, (lower + upper) / 2)
     kit.label(top, "Metal1", "VSS", (ring_left + ring_right) / 2, ring_bottom + width / 2)
 
-    # Sort the instances before anyone reads the cell
-    # Region queries through an unsorted instance list stop on an internal error.
-    layout.update()
     return top

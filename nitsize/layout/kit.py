@@ -199,6 +199,10 @@ def port_labels(cell):
     """Return {port: metal} for every label in CELL that sits on its metal."""
     layout = cell.layout()
     found = {}
+
+    # Sort the instances before reading the cell
+    # Region queries through an unsorted instance list stop on an internal error.
+    layout.update()
     for metal, (number, datatype) in TEXT_LAYERS.items():
         text_index = layout.find_layer(number, datatype)
         if text_index is None:

@@ -47,9 +47,6 @@ RING_CLEARANCE = 1.00      # inner edge of the n+ ring to the devices' implant
 SUBSTRATE_SPACE = 1.50     # n-well to RS and to the p+ ring
 SN_STRAP_WIDTH = 0.50      # Metal3 from MS's source to RS
 
-# Layouts of the cells returned so far. klayout.db destroys a layout that
-# Python no longer holds, and the caller holds only the top cell.
-_LAYOUTS = []
 
 
 def _size(value):
@@ -96,7 +93,6 @@ def draw(design):
         raise LayoutError("pass array: MS must repeat MP's finger width")
 
     layout = kit.new_layout()
-    _LAYOUTS.append(layout)
     top = layout.create_cell("ldo_pass")
     row_pitch = finger_width + BAR_TOP + TAP_OVER_BAR + RING_WIDTH + TAP_TO_ROW
     counts = _split_rows(pass_device.fingers)
