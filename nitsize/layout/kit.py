@@ -8,6 +8,7 @@ whose ports are not labelled on metal.
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -67,8 +68,17 @@ def load_library():
             sys.path.append(str(folder))
 
     # Import for its side effect, which registers SG13_dev
+    # The kit writes and deletes a preprocessed module under the temporary
+    # folder by a fixed name, so two builds at once (planted faults) race on
+    # it. Each import gets a folder of its own.
     import pya  # noqa: F401  the kit's generators import it
-    import sg13g2_pycell_lib  # noqa: F401
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="nitsize-pycells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = saved
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise LayoutError("the kit's library SG13_dev did not register")
