@@ -4,8 +4,9 @@ Design review of the plan
 The plan was reviewed once before any design work. This table keeps the
 eleven findings, the change each one brought, and the test or run that covers
 it. A covering test that belongs to a later step of the order of work is
-marked as not yet run. The status column says what the current sign-off run
-(``make test``) exercises.
+marked as not yet run. The last column says what the current sign-off run
+(``make test``) exercises. The figures of the runs named here are in
+``doc/benches.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,9 @@ marked as not yet run. The status column says what the current sign-off run
      - The loop model computes the rejection and the optimiser holds it at
        its worst corner. The preferred scheme lets the OTA output follow the
        input rail at low frequency.
-     - The psrr bench at all five corners and a loop-model test within 2 dB
-       of ngspice. Not yet run, the psrr bench belongs to step 2.
+     - The psrr bench at all five corners, run now on the schematic, where
+       the row is met. Not yet run after extraction (step 7), and the
+       loop-model test within 2 dB of ngspice is not yet written (step 5).
    * - R2
      - At 10 mA with 10 mOhm of ESR the planned R-C pairs leave almost no
        phase margin. A pair into a diode node adds at most 9 degrees, and a
@@ -34,8 +36,8 @@ marked as not yet run. The status column says what the current sign-off run
      - The compensation is chosen by a study in the loop model before the
        error amplifier is sized. The schematic carries the starting R-C pairs
        until then.
-     - The stb and psrr benches on the study's schematic. Not yet run, steps
-       2 and 4.
+     - The stb and psrr benches, run now on the present schematic at every
+       corner, where the pm row is missed. The study's schematic is step 3.
    * - R3
      - Without the floor current the pass-gate pole at no load sits at 2 kHz
        to 7 kHz and costs only 11 to 20 degrees, so the planned fault may not
@@ -44,7 +46,7 @@ marked as not yet run. The status column says what the current sign-off run
      - The copy without MF is simulated at every load, ESR and corner. The
        fault entry names the item that really fails, or it stays listed as
        unmet with its figures. The design keeps its margin.
-     - The no_floor fault. Not yet planted, step 7.
+     - The no_floor fault. Not yet planted, step 3.
    * - R4
      - A blanket pending row for the specification hides a met row that
        regresses, such as a quiescent current of 5.1 uA after a change to the
@@ -66,10 +68,12 @@ marked as not yet run. The status column says what the current sign-off run
      - The quarter-width fault patched the generated sizing file, so a
        rebuild restored the pass device and the fault went unseen.
      - Minor
-     - The fault patches MP's finger count in ``designs/ldo/design.toml``,
-       which the netlist and layout generators read.
-     - The pass_quarter fault on the dropout row. Not yet planted, the
-       dropout bench belongs to step 2.
+     - The fault patches the finger width of MP and MS together in
+       ``designs/ldo/design.toml``, which the netlist and layout generators
+       read. A patch of the finger count would be refused by the design
+       reader, which holds MP at 400 times MS's fingers.
+     - The pass_quarter fault, run now, caught by the dropout row on the
+       schematic at ss_cold.
    * - R7
      - Without parasitics = "rc" the rows would be judged without wiring
        resistance. The requirements spoke of KLayout LVS while the sign-off
@@ -93,8 +97,9 @@ marked as not yet run. The status column says what the current sign-off run
      - Serious
      - The plan's figures are corrected, and the study closes the loop model
        with the kit's gate capacitance at each load.
-     - A loop-model test against a hand-computed margin and the stb bench at
-       three corners. Not yet run, steps 2 and 4.
+     - The stb bench at all five corners, run now on the schematic, and the
+       probe's tests against closed-form margins. The loop-model test against
+       a hand-computed margin is not yet written (step 5).
    * - R10
      - The locked table implies about 610 bench runs, which would take CI
        past its budget on two cores.
@@ -103,7 +108,7 @@ marked as not yet run. The status column says what the current sign-off run
        in one run, and the pass array has wide straps so that its extracted
        mesh stays small.
      - The stage times of the sign-off run in the README, measured now for
-       the benches that exist.
+       every bench on the schematic. The extracted block is not timed yet.
    * - R11
      - The area objective left the compensation capacitors out, so the
        optimiser could buy margin with free capacitance.
@@ -112,3 +117,81 @@ marked as not yet run. The status column says what the current sign-off run
        each reported apart.
      - A sizing test against the bounding box of the drawn error amplifier.
        Not yet run, step 5.
+
+Review of steps 2 to 4
+----------------------
+
+One reader checked the plan of the benches, the compensation study and the
+gm/ID tables before that work began. Its five serious findings follow, with
+the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A settling figure taken against the level before a load step reads
+       PG's new level as ringing left over, a single 30 us window cuts the
+       no-load response off before its first peak, and a 1 uA step moves
+       VOUT by less than ngspice's default tolerance.
+     - The load steps up and back, the figure is judged against the starting
+       level, each load gets a window of ten periods of its own crossover,
+       and the tolerances are set far below the smallest excursion.
+     - The settle row at every load and corner, run now on the schematic,
+       and ``tests/test_settle.py``.
+   * - S2
+     - A probe case that misreads 44 degrees as 46 is listed as a miss, while
+       the pm row goes on trusting the probe.
+     - While any probe case is listed as a miss, the pm and pm_pg rows stay
+       pending. The probe is held to 0.5 degree, so 44 and 46 separate.
+     - ``tests/test_loopgain.py``, run now. No probe case is listed as a
+       miss.
+   * - S3
+     - The quarter-width fault patched MP's finger count, which the design
+       reader refuses, so the build failed and the fault counted as not
+       caught.
+     - The patch shrinks the finger width of MP and MS together.
+     - The pass_quarter fault, run now and caught (see R6).
+   * - S4
+     - A no_floor entry that names a load and a corner matches no item,
+       because a spec item is a whole row.
+     - One fault entry a row, naming a row that passes without the fault.
+       The load and corner where it breaks go into the study's document.
+     - The no_floor fault. Not yet planted, step 3.
+   * - S5
+     - With the study at transistor level, no step built the loop model, so
+       the optimiser's margin and rejection constraints had no source.
+     - The order of work runs the study in step 3, the tables in step 4 and
+       the loop model with the optimiser in step 5.
+     - The loop-model tests against the study's candidate table. Not yet
+       written, step 5.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification found one case that
+holds for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - A scheme that grows the OTA's output branches with the MS current
+       closes a loop from PG through MS into EO and back to PG, which touches
+       neither VOUT nor VSENSE. If that loop is unstable on its own, the
+       probed loop gain can still show a sound margin, and a load step that
+       reports only the undershoot lets an oscillating regulator pass.
+     - The settle row shows the regulator at rest after a small load step at
+       every load and corner. A scheme that feeds MS current back into the
+       error amplifier also gets an stb run probed at PG and its row pm_pg.
+     - The settle row, run now on the schematic, whose scheme feeds no MS
+       current back. The pm_pg row waits for a scheme that does (step 3).

@@ -13,9 +13,6 @@ import pytest
 from nitsize import settle
 from tests.conftest import CASES, ROOT
 
-# Limit when signoff/ldo.toml has no settle row yet
-DEFAULT_LIMIT = 10.0
-
 # Share of the limit under which a loop with 45 degrees must read
 ROOM = 0.5
 
@@ -38,15 +35,14 @@ SLACK = 2e-3
 
 # Read the limit
 def settle_limit():
-    """Return the max of the settle [[spec]] row, or the default when there is none."""
+    """Return the max of the settle [[spec]] row of the sign-off configuration."""
     config = ROOT / "signoff" / "ldo.toml"
     tables = [tomllib.loads(config.read_text())]
     include = tables[0].get("include")
     for name in [include] if isinstance(include, str) else include or []:
         tables.append(tomllib.loads((ROOT / name).read_text()))
     rows = [row for table in tables for row in table.get("spec", []) if row.get("name") == "settle"]
-    if not rows:
-        return DEFAULT_LIMIT
+    assert len(rows) == 1, f"{config}: expected one settle [[spec]] row, found {len(rows)}"
     return float(rows[0]["max"])
 
 

@@ -1,0 +1,393 @@
+Benches
+=======
+
+The benches measure the regulator against every row of its specification.
+Each one is a plain ngspice deck in ``benches/`` that instantiates ``ldo``,
+feeds VIN from the corner's ``{vdd}`` and prints its figures as
+``name = value`` in the unit of its row. The sign-off command ``signoff``
+runs every bench at the five corners of the specification and judges the
+figures. Until ``ldo`` is drawn, each row is judged on the schematic only,
+and the item ``ROW/schematic`` of the sign-off report holds that verdict.
+
+What the bench supplies
+-----------------------
+
+Every bench supplies what lies outside the block. Ideal elements are allowed
+here, never inside a block that is signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - What the bench connects
+   * - VIN
+     - An ideal source at the corner's rail, or the bench's own waveform
+   * - VOUT
+     - The 1 uF output capacitor in series with its ESR, and the load current
+   * - VSENSE
+     - VOUT directly, or through the loop-gain probe in the stb bench
+   * - VREF
+     - An ideal 1.2 V source
+   * - IBIAS
+     - An ideal 200 nA source from VIN, so that its current counts in iq
+   * - VSS
+     - Ground
+
+The benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 27 30 30
+
+   * - Bench
+     - Analysis
+     - Figures
+     - Conditions
+   * - dc
+     - DC sweep of the load, 0 and ten logarithmic points from 1 uA to 10 mA
+     - vout_min, vout_max (V)
+     - vdd 3.0 V and 3.6 V, 40 Monte Carlo samples a corner for the
+       ``_mc`` rows
+   * - iq
+     - Operating point at no load
+     - iq (uA), every current drawn from VIN
+     - vdd 3.0 V and 3.6 V
+   * - dropout
+     - DC sweep of VIN from the corner's rail down to 0.6 V in 2 mV steps at
+       10 mA
+     - dropout (mV), VIN minus VOUT where VOUT is 2 % below its value at the
+       rail
+     - the corner's rail
+   * - stb
+     - Two AC sweeps from 1 mHz to 1 GHz, 50 points a decade, with Tian's
+       probe between VOUT and VSENSE
+     - pm (deg), with crossover_hz and loop_gain_db as extra figures
+     - every load from 0 to 10 mA and ESR from 10 mOhm to 0.5 Ohm of the pm
+       row
+   * - psrr
+     - AC sweep with a unit signal on VIN, 10 Hz to 100 kHz
+     - psrr_100hz, psrr_1khz (dB), positive for rejection
+     - 1 mA
+   * - load_step
+     - Transient to 30 us, load from 50 uA to 10 mA in 1 us at 5 us
+     - undershoot (mV) below the output just before the step, and
+       undershoot_time_us
+     - ESR 10 mOhm and 0.5 Ohm
+   * - line_step
+     - Transient to 60 us, VIN from 3.0 V to 3.6 V in 6 us at 5 us
+     - overshoot (mV) above the output just before the step, and
+       overshoot_time_us
+     - 0 and 10 mA
+   * - settle
+     - Transient of ten crossover periods, a small load step up and back
+     - left_pct (%), the share of the first excursion of VOUT or PG left at
+       the end
+     - every load of the pm row, ESR 10 mOhm
+
+A bench voids its run, rather than printing a number, when its measurement
+cannot be made. The dropout bench voids a sweep that never reaches the 2 %
+point, because the line that computes the dropout uses a measure that found
+nothing. The stb and settle benches void their runs through their post
+scripts, which exit with an error on any input they cannot judge.
+
+Running one bench
+-----------------
+
+While you design, run one bench on the schematic with ``signoff sim``. It
+prints every figure of every run and the verdict of each row that uses the
+bench.
+
+.. code-block:: sh
+
+   make netlist
+   signoff sim signoff/ldo.toml stb --schematic --corner tt
+   signoff sim signoff/ldo.toml psrr --schematic --at iload=1e-3
+
+Without ``--corner`` the bench runs at all five corners, and without
+``--at`` at every condition of the rows that use it. Each run leaves its deck,
+log and data in ``build/signoff/ldo.sim.BENCH/spec/BENCH/RUN/``. Only
+``signoff run signoff/ldo.toml`` signs off, and only where its last line
+reads ``SIGNOFF PASS``.
+
+The loop-gain probe
+-------------------
+
+The stb bench measures the loop gain by Tian's double injection. The probe
+in ``benches/tian_probe.inc`` breaks the loop between the VOUT node, which
+carries the output capacitor, the ESR and the load, and the VSENSE port. The
+divider and every compensation path that senses the output take their signal
+from VSENSE, and nothing else inside the block joins VOUT, so every loop that
+closes through the output passes through the probe.
+
+The probe holds a series voltage source and a shunt current source. The
+include runs one AC sweep with each and writes ``loopgain.dat``. The post
+script ``python3 -m nitsize.loopgain`` combines the two runs. From the
+voltage run it takes Tv, the ratio of the voltages on both sides of the
+series source, and from the current run it takes Ti, the ratio of the
+currents on both sides of the injection point. The loop gain is
+T = (Tv Ti - 1) / (Tv + Ti + 2). Unlike a single voltage injection, this
+holds where the impedances on both sides of the break are comparable.
+
+The phase margin is 180 degrees plus the unwrapped phase of T at each
+frequency where the magnitude of T crosses 0 dB. Where it crosses more than
+once, the least margin counts. The reader refuses to print a margin for a
+loop gain that is below 0 dB at the lowest frequency, is still above 0 dB at
+the highest, or whose phase at the lowest frequency shows positive feedback.
+
+``tests/test_loopgain.py`` holds the probe to loops of ideal elements whose
+margins are known in closed form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Hand figure
+     - Read by the probe
+   * - Two poles, ideal driver (``probe_two_pole.sp``)
+     - 51.900 deg
+     - 51.901 deg
+   * - Equal 10 kOhm on both sides of the break (``probe_loaded.sp``)
+     - 65.656 deg
+     - 65.655 deg, where the voltage run alone reads 109.6 deg
+   * - Just below the limit (``probe_pm44.sp``)
+     - 44.000 deg
+     - 44.002 deg
+   * - Just above the limit (``probe_pm46.sp``)
+     - 46.000 deg
+     - 46.002 deg
+
+The loops that never reach 0 dB, that stay above it at 1 GHz, or that feed
+back positively are refused, as are a missing or garbled ``loopgain.dat``.
+While any of these cases fails, it is listed in ``signoff/pending`` under
+``nitsize:misses``, and the pm row stays pending with it, because its figure
+could not be trusted.
+
+The probe also agrees with a voltage-injection probe of the same schematic
+made before this bench existed. At tt and 10 mOhm it read 51, 20, 19, 32 and
+55 degrees from no load to 10 mA, where the stb bench reads 49.5, 20.3, 20.2,
+35.6 and 57.0 degrees.
+
+The settle bench
+----------------
+
+The probe cannot see a loop that closes inside the block without passing
+VOUT or VSENSE, and such a loop can be unstable on its own while the probed
+margin looks sound. The settle bench shows the whole regulator at rest after
+a small disturbance instead. The load steps up by 1 uA plus 10 % of the
+load, holds for six crossover periods and steps back to its start, and the
+window ends ten crossover periods after the step up. The post script
+``python3 -m nitsize.settle`` reads how much of the first excursion of VOUT
+and of the pass gate PG is left over the last 20 % of the time after the
+step back. Both are judged against their levels before the step, since PG
+settles at a new level while the load is up. The greater share is the
+figure, and the project's row ``settle`` in ``signoff/ldo.toml`` allows 10 %.
+
+Four choices shape the bench.
+
+* The crossover of each load comes from a table in the deck, the lowest
+  that the stb bench measured over the corners at 10 mOhm. A corner with a
+  higher crossover gets more periods in its window, which can only lower its
+  figure. Renew the table when the compensation changes.
+* The step back comes six periods after the step up, longer than the four
+  that follow it. With a hold of three periods the ringing of the step back
+  cancelled much of what was left of the first ringing, and a loop of
+  5 degrees read 9.75 %. With six periods the later ringing dominates at any
+  phase. The same loop read 25.5 % in the case below, and 38.9 % in a
+  trial with the hold half a period longer.
+* A 1 uA step at no load moves VOUT by about 0.1 mV, so the deck sets
+  ``reltol=1e-7``, ``vntol=1e-10`` and ``abstol=1e-14``. The tolerance on
+  VOUT is then about 0.2 uV, several hundred times below the smallest
+  excursion. The reader refuses a VOUT excursion below 20 uV.
+* The load is a transconductor driven by the node ``load``, whose voltage
+  the reader uses to find the two edges.
+
+``tests/test_settle.py`` runs three loops of ideal elements with a crossover
+of 10 kHz through the same reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Loop
+     - Phase margin
+     - left_pct
+   * - ``settle_pm45.sp``
+     - 45.1 deg
+     - 0.003 %
+   * - ``settle_pm5.sp``, ringing
+     - 5.1 deg
+     - 25.5 %
+   * - ``settle_grow.sp``, growing
+     - -9.9 deg
+     - 488 %
+
+Loops of 45 degrees pass with room and ringing or growing loops fail, while
+a loop of about 20 degrees still passes. The row is there to catch
+oscillation that the probe misses, and the pm row judges the margin.
+
+The loop probed at PG
+---------------------
+
+The present scheme feeds no MS current back into the error amplifier, so
+every loop passes through the stb probe. A scheme that does feed it back,
+such as OTA output branches that grow with the MS current, closes a loop
+from PG through MS into EO and back to PG. Such a scheme gets a second stb
+run with the probe at PG and its own row ``pm_pg``, next to the settle row.
+PG is not a port of ``ldo``, so that bench instantiates ``ldo_ea``,
+``ldo_pass`` and ``ldo_divider`` itself and puts the probe between the
+buffer's output and the pass gate.
+
+Results on the schematic
+------------------------
+
+These figures come from ``signoff sim signoff/ldo.toml BENCH --schematic``
+at commit 136517c, with the starting R-C pairs in the schematic. The worst
+value of each row over its corners and conditions is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dropout
+     - at most 300 mV
+     - 121.9 mV
+     - ss_cold
+   * - pm
+     - at least 45 deg
+     - 18.3 deg, missed
+     - ss_hot, 100 uA, 10 mOhm
+   * - psrr_100hz
+     - at least 50 dB
+     - 52.8 dB
+     - ff_hot
+   * - psrr_1khz
+     - stretch
+     - 39.0 dB
+     - ss_hot
+   * - undershoot
+     - at most 150 mV
+     - 29.9 mV
+     - ff_hot, 10 mOhm
+   * - line_overshoot
+     - stretch
+     - 181.0 mV
+     - ff_hot, 10 mA
+   * - settle
+     - at most 10 %
+     - 3.8 %
+     - ss_hot, 100 uA
+
+The phase margin at each load, the least over the three ESRs, is in the
+table below. The pm row is missed at light and middle loads, which is the
+open question of the compensation study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Load
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - 49.5
+     - 45.5
+     - 58.6
+     - 46.9
+     - 80.7
+   * - 10 uA
+     - 20.3
+     - 21.7
+     - 21.7
+     - 20.6
+     - 38.5
+   * - 100 uA
+     - 20.2
+     - 30.0
+     - 18.3
+     - 20.5
+     - 18.8
+   * - 1 mA
+     - 35.6
+     - 52.1
+     - 31.4
+     - 35.2
+     - 22.1
+   * - 10 mA
+     - 57.0
+     - 58.7
+     - 53.9
+     - 55.4
+     - 37.6
+
+Checks of the figures
+---------------------
+
+Each kind of figure was compared once with a second simulation or a hand
+calculation, closely enough to catch a factor of two or a swapped sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Figure
+     - Comparison
+     - Outcome
+   * - dropout
+     - At ss_cold the bench's 2 % point has VIN at 1.8864 V and PG at
+       0.8682 V. MP alone at that bias (``tests/cases/crosscheck_dropout_mp.sp``)
+       must carry the 10 mA load and the divider's 1 uA.
+     - 9.998 mA
+   * - psrr_1khz
+     - A transient with a 10 mV, 1 kHz ripple on VIN at tt and 1 mA
+       (``tests/cases/crosscheck_psrr_tran.sp``), against the AC bench's
+       42.20 dB.
+     - 42.16 dB
+   * - undershoot
+     - At ff_hot the lowest output comes 3.36 us after the 1 us edge. The
+       charge that 1 uF loses bounds the dip between 21.7 mV, for a pass
+       current that rises evenly to the load by then, and 38.4 mV, for one
+       that stays at 50 uA.
+     - 29.9 mV, inside the bounds
+   * - pm
+     - Closed-form two-pole loops in the probe's tests, and the earlier
+       voltage-injection probe of the schematic.
+     - within 0.005 deg, and within 3.6 deg of the earlier probe
+   * - left_pct
+     - Loops of ideal elements at 45, 5 and -10 degrees in the settle tests.
+     - as in the table above
+
+The line overshoot was not compared with a second simulation or a hand
+calculation.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` whose first lines say that it is
+a deliberate test bug. ``signoff run`` applies it to a copy of the project,
+builds the copy with ``make`` and checks that the named item fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - pass_quarter
+     - MP and MS shrunk from 10 um to 2.5 um fingers in the design input, so
+       the ratio of 400 stays
+     - spec:dropout/schematic, 347.9 mV at ss_cold (170.4 mV to 275.5 mV at
+       the other corners)
+   * - open_divider
+     - The divider's generator leaves the stubs of R1's first link undrawn
+     - lvs:ldo_divider, one rhigh more and two unmatched nets in the layout

@@ -28,6 +28,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | Magic and netgen | Extraction and LVS, run by signoff |
 | The ihp-sg13g2 kit under `$PDK_ROOT` | Models, device generators and rule decks |
 | Python 3.11 with numpy, scipy, optuna, jinja2, klayout, pytest | The nitsize package and its tests |
+| `python3` on PATH, standard library only | The stb and settle benches' post scripts, `python3 -m nitsize.loopgain` and `python3 -m nitsize.settle`, run from the project's root |
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/ldo.toml` means
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -52,20 +53,34 @@ locked specification in `signoff/`.
 
 ## Sign-off run times
 
-These figures come from one `signoff run signoff/ldo.toml` on 2026-12-22 on
-the session machine, with 8 cores, and from `signoff sim` of each bench on the
-same machine. The run had ldo_pass and ldo_divider drawn. The ldo and ldo_ea
-cells are not drawn yet, so the benches ran on the schematic.
+The stage times come from one `signoff run signoff/ldo.toml` at commit
+136517c on 2026-12-22 on the session machine, with 8 cores. The bench times
+come from `signoff sim signoff/ldo.toml BENCH --schematic` of each bench alone
+on the same machine and commit, at all five corners. The ldo and ldo_ea cells
+are not drawn yet, so every bench ran on the schematic. The benches are
+described in `doc/benches.rst`.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
-| DRC | 7 s | ldo_pass and ldo_divider, the kit's KLayout deck |
-| LVS | 2 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
-| Extraction | 5 s | both cells, parasitics "rc" |
-| dc bench | 18 s | 10 nominal runs and 400 Monte Carlo runs, 2 min 0 s of CPU |
-| iq bench | 1.5 s | 10 runs, 4.8 s of CPU |
-| Whole run | 23 s | 2 min 32 s of CPU |
+| DRC | 6 s | ldo_pass and ldo_divider, the kit's KLayout deck |
+| LVS | 1 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
+| Extraction | 4 s | both cells, parasitics "rc" |
+| Spec | 30 s | the eight benches below |
+| Faults | 4 s | pass_quarter and open_divider, each built with `make` |
+| Whole run | 34 s | 3 min 47 s of CPU |
 
-The plan's CI budget assumed two cores. Scaled by CPU time, this run would
-take about one and a half minutes there, well inside the budget. The extracted
-block and the other five benches are not in these figures yet.
+| Bench | Runs | Wall time | CPU time |
+|---|---|---|---|
+| dc | 20 nominal and 400 Monte Carlo | 14.9 s | 106 s |
+| iq | 10 | 1.0 s | 3.6 s |
+| dropout | 5 | 1.2 s | 4.4 s |
+| stb | 75, two AC sweeps each | 6.1 s | 38.1 s |
+| psrr | 5 | 0.8 s | 2.5 s |
+| load_step | 10 | 2.5 s | 11.4 s |
+| line_step | 10 | 2.5 s | 11.2 s |
+| settle | 25 | 4.7 s | 26.6 s |
+
+The settle row was timed at all corners, as above, before it was made to
+gate. The plan's CI budget assumed two cores. Scaled by CPU time, the whole
+run would take about two minutes there, well inside the budget. The
+extracted block is not in these figures yet.
