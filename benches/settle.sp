@@ -19,7 +19,7 @@
 * load, so the tolerances below are set about a thousand times finer than the
 * smallest excursion.
 
-.options reltol=1e-7 vntol=1e-10 abstol=1e-14
+.options reltol=1e-7 vntol=1e-8 abstol=1e-14 rshunt=1e13
 
 * supply, reference and bias pin
 Vin vin 0 {vdd}
@@ -34,9 +34,9 @@ Cout vout nesr 1u
 Resr nesr 0 {esr}
 
 * crossover, window and step of this load
-.param crossover = {iload < 5u ? 780 : iload < 50u ? 4.6k : iload < 500u ? 12.5k : iload < 5m ? 33k : 95k}
+.param crossover = {iload < 5u ? 840 : iload < 50u ? 6.3k : iload < 500u ? 13.5k : iload < 5m ? 28k : 71k}
 .param period = {1 / crossover}
-.param step = {1u + 0.1 * iload}
+.param step = {iload < 5u ? 1u : iload < 50u ? 5u : iload < 500u ? 21u : 1u + 0.1 * iload}
 .param edge = {period / 100}
 .param t_up = {period / 2}
 .param t_down = {t_up + 6 * period}

@@ -1,12 +1,15 @@
 """The nitsize command"""
 
 import argparse
+import os
 import sys
 
 from nitsize import design as design_input
+from nitsize import study as study_driver
 from nitsize.layout.kit import LayoutError
 
 DEFAULT_DESIGN = "designs/ldo/design.toml"
+DEFAULT_STUDY = "designs/ldo/study.toml"
 
 
 def _netlist(arguments):
@@ -26,6 +29,13 @@ def _layout(arguments):
     return 0
 
 
+def _study(arguments):
+    # Run the compensation study
+    study_driver.run_study(arguments.study, arguments.candidate, arguments.corner, arguments.row,
+                           arguments.jobs, arguments.output)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nitsize", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,9 +51,22 @@ def main(argv=None):
     layout.add_argument("--output-dir", default="build/gds")
     layout.set_defaults(run=_layout)
 
+    study = commands.add_parser("study", help="run the compensation study's benches on its candidates")
+    study.add_argument("--study", default=DEFAULT_STUDY)
+    study.add_argument("--candidate", nargs="+", action="extend", metavar="NAME",
+                       help="candidates to run (default: every candidate of the study)")
+    study.add_argument("--corner", nargs="+", action="extend", metavar="NAME",
+                       help="corners to run (default: every corner of the sign-off configuration)")
+    study.add_argument("--row", nargs="+", action="extend", metavar="NAME",
+                       help="[[spec]] rows to run (default: the study's rows)")
+    study.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                       help="runs at a time (default: one a processor)")
+    study.add_argument("--output", default="build/study")
+    study.set_defaults(run=_study)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (design_input.DesignError, LayoutError) as error:
+    except (design_input.DesignError, LayoutError, study_driver.StudyError) as error:
         print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
         return 2

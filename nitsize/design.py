@@ -38,10 +38,19 @@ LDO_DEVICES = {
     "MNO": ("sg13_hv_nmos",),
     "R1": ("rhigh",),
     "R2": ("rhigh",),
+    "MZ": ("sg13_hv_pmos",),
+    "RZ": RESISTOR_KINDS,
+    "CZ": CAPACITOR_KINDS,
+}
+
+# Devices that only the compensation study's candidates use
+STUDY_DEVICES = {
     "RZ1": RESISTOR_KINDS,
     "CZ1": CAPACITOR_KINDS,
     "RZ2": RESISTOR_KINDS,
     "CZ2": CAPACITOR_KINDS,
+    "MA": ("sg13_hv_pmos",),
+    "RA": ("rppd",),
 }
 
 # Smallest drawn sizes of the kit's generators, in um
@@ -189,7 +198,14 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+    return check(data, path)
 
+
+def check(data, path):
+    """Check the TOML data of a design input read from path; raise DesignError on any fault."""
+    path = Path(path)
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: not a TOML table")
     header = data.get("design")
     if not isinstance(header, dict):
         raise DesignError(f"{path}: no [design] table")
@@ -205,10 +221,11 @@ def load(path):
     missing = [name for name in LDO_DEVICES if name not in tables]
     if missing:
         raise DesignError(f"{path}: missing devices {', '.join(missing)}")
-    extra = sorted(set(tables) - set(LDO_DEVICES))
+    known = LDO_DEVICES | STUDY_DEVICES
+    extra = sorted(set(tables) - set(known))
     if extra:
         raise DesignError(f"{path}: devices not in the device table: {', '.join(extra)}")
 
-    devices = {name: _device(path, name, tables[name], kinds) for name, kinds in LDO_DEVICES.items()}
+    devices = {name: _device(path, name, tables[name], known[name]) for name in known if name in tables}
     _check_ratios(path, devices)
     return Design(name, path, vref, ibias, devices)

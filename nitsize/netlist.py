@@ -23,9 +23,14 @@ def um(value):
 
 
 def render(design, templates=TEMPLATES):
-    """Return the netlist text of every cell of a design."""
+    """Return the netlist text of every cell of a design.
+
+    templates is one folder or a list of folders; a cell's template is taken
+    from the first folder that holds it.
+    """
+    folders = [templates] if isinstance(templates, (str, Path)) else list(templates)
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(templates)),
+        loader=jinja2.FileSystemLoader([str(folder) for folder in folders]),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
@@ -38,7 +43,10 @@ def render(design, templates=TEMPLATES):
 
     # Render each cell's template
     for cell in LDO_CELLS:
-        text = environment.get_template(f"{cell}.spice.j2").render(d=design.devices)
+        try:
+            text = environment.get_template(f"{cell}.spice.j2").render(d=design.devices)
+        except jinja2.UndefinedError as error:
+            raise design_input.DesignError(f"{design.path}: {cell} needs a device the input lacks ({error})") from None
         parts.append(text.strip() + "\n")
     return "\n".join(parts)
 

@@ -1,5 +1,5 @@
 {%- import "macros.j2" as m with context -%}
-* Error amplifier: symmetrical OTA, buffer MB, floor MF and R-C pairs
+* Error amplifier: symmetrical OTA, buffer MB, floor MF and the lag pair
 * n1 and n2 are the diode nodes, EO the OTA output, ND the nMOS mirror diode.
 .subckt ldo_ea VIN VSENSE VFB VREF IBIAS PG VSS
 * bias diode and tail
@@ -18,9 +18,8 @@
 * buffer in its own n-well, and the floor current
 {{ m.mos("MB", "VSS", "EO", "PG", "PG", d.MB) }}
 {{ m.mos("MF", "PG", "N1", "VIN", "VIN", d.MF) }}
-* starting R-C pairs of the compensation study
-{{ m.resistor("RZ1", "VSENSE", "Z1", "VSS", d.RZ1) -}}
-{{ m.capacitor("CZ1", "Z1", "N2", d.CZ1) }}
-{{ m.resistor("RZ2", "EO", "Z2", "VSS", d.RZ2) -}}
-{{ m.capacitor("CZ2", "Z2", "VSS", d.CZ2) }}
+* lag pair at EO, returned to VIN through the load-following MZ and RZ
+{{ m.capacitor("CZ", "EO", "Z", d.CZ) }}
+{{ m.mos("MZ", "Z", "PG", "ZR", "VIN", d.MZ) }}
+{{ m.resistor("RZ", "ZR", "VIN", "VSS", d.RZ) -}}
 .ends ldo_ea

@@ -4,6 +4,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 from nitsize import design as design_input
 from nitsize import netlist
 from tests.conftest import DESIGN, ROOT
@@ -58,3 +60,11 @@ def test_command_fails_cleanly_on_bad_input(tmp_path):
     assert result.returncode == 2
     assert "must be above zero" in result.stderr
     assert not output.exists()
+
+
+def test_template_needing_a_missing_device_fails(tmp_path):
+    # Render a template that names a device the input lacks
+    (tmp_path / "ldo_ea.spice.j2").write_text("X{{ d.MQ.kind }}\n")
+    design = design_input.load(DESIGN)
+    with pytest.raises(design_input.DesignError, match="ldo_ea needs a device the input lacks"):
+        netlist.render(design, templates=[tmp_path, netlist.TEMPLATES])

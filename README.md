@@ -47,6 +47,14 @@ second runner for a check that signoff makes.
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
 
+The compensation study is not part of `make`. Run it by hand with
+`.venv/bin/python -m nitsize study` (options `--candidate`, `--corner`,
+`--row`, `--jobs`). It renders each candidate of `designs/ldo/study.toml`,
+runs the sign-off benches on the schematic at every corner through batch
+ngspice, one thread and one folder a run, and writes
+`build/study/CANDIDATE/table.txt` and `figures.json`. Its results are in
+`doc/compensation.rst`.
+
 The design input is `designs/ldo/design.toml`. The templates are in
 `templates/`, the benches in `benches/`, the sign-off configuration and its
 locked specification in `signoff/`.
