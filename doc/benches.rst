@@ -85,6 +85,12 @@ The benches
      - left_pct (%), the share of the first excursion of VOUT or PG left at
        the end
      - every load of the pm row, ESR 10 mOhm
+   * - recovery
+     - Transient to 300 us, VIN from the rail down to 1.6 V and back, 6 us
+       edges, in dropout from 11 us to 60 us
+     - vout_peak (V), the highest output after the return, and
+       vout_peak_time_us
+     - 0 and 100 uA
 
 A bench voids its run, rather than printing a number, when its measurement
 cannot be made. The dropout bench voids a sweep that never reaches the 2 %
@@ -167,8 +173,8 @@ could not be trusted.
 
 The probe also agrees with a voltage-injection probe of the same schematic
 made before this bench existed. At tt and 10 mOhm it read 51, 20, 19, 32 and
-55 degrees from no load to 10 mA, where the stb bench reads 49.5, 20.3, 20.2,
-35.6 and 57.0 degrees.
+55 degrees from no load to 10 mA, where the stb bench read 49.5, 20.3, 20.2,
+35.6 and 57.0 degrees on that schematic at commit 136517c.
 
 The settle bench
 ----------------
@@ -176,8 +182,8 @@ The settle bench
 The probe cannot see a loop that closes inside the block without passing
 VOUT or VSENSE, and such a loop can be unstable on its own while the probed
 margin looks sound. The settle bench shows the whole regulator at rest after
-a small disturbance instead. The load steps up by 1 uA plus 10 % of the
-load, holds for six crossover periods and steps back to its start, and the
+a small disturbance instead. The load steps up by a small amount, holds for
+six crossover periods and steps back to its start, and the
 window ends ten crossover periods after the step up. The post script
 ``python3 -m nitsize.settle`` reads how much of the first excursion of VOUT
 and of the pass gate PG is left over the last 20 % of the time after the
@@ -185,7 +191,7 @@ step back. Both are judged against their levels before the step, since PG
 settles at a new level while the load is up. The greater share is the
 figure, and the project's row ``settle`` in ``signoff/ldo.toml`` allows 10 %.
 
-Four choices shape the bench.
+Five choices shape the bench.
 
 * The crossover of each load comes from a table in the deck, the lowest
   that the stb bench measured over the corners at 10 mOhm. A corner with a
@@ -197,10 +203,18 @@ Four choices shape the bench.
   5 degrees read 9.75 %. With six periods the later ringing dominates at any
   phase. The same loop read 25.5 % in the case below, and 38.9 % in a
   trial with the hold half a period longer.
-* A 1 uA step at no load moves VOUT by about 0.1 mV, so the deck sets
-  ``reltol=1e-7``, ``vntol=1e-10`` and ``abstol=1e-14``. The tolerance on
-  VOUT is then about 0.2 uV, several hundred times below the smallest
-  excursion. The reader refuses a VOUT excursion below 20 uV.
+* The step is 1 uA at no load, 5 uA at 10 uA, 21 uA at 100 uA, and 1 uA
+  plus 10 % of the load above. The larger steps at 10 uA and 100 uA keep the
+  excursion of VOUT above the reader's floor of 20 uV at the corners with
+  the highest crossover, where a step of 1 uA plus 10 % moved VOUT by only
+  12 to 19 uV.
+* The excursions are tens of microvolts, so the deck sets ``reltol=1e-7``,
+  ``vntol=1e-9`` and ``abstol=1e-14``. The tolerance on VOUT is then about
+  0.2 uV. The lag pair's node Z has no DC path at no load but MZ's leakage,
+  and with these tolerances the operating point failed to converge at
+  ff_cold and fell back to a transient start that was not at rest. The deck
+  therefore also sets ``rshunt=1e13``, which moved VOUT by 2 uV at that
+  point. A smaller vntol of ``1e-10`` failed the same way.
 * The load is a transconductor driven by the node ``load``, whose voltage
   the reader uses to find the two edges.
 
@@ -231,8 +245,12 @@ oscillation that the probe misses, and the pm row judges the margin.
 The loop probed at PG
 ---------------------
 
-The present scheme feeds no MS current back into the error amplifier, so
-every loop passes through the stb probe. A scheme that does feed it back,
+The chosen scheme feeds no MS current back into the error amplifier, so
+every small-signal loop passes through the stb probe at rest. Its device MZ
+takes its gate from PG but carries no DC current, and the current of a
+transistor at zero drain voltage does not depend on its gate. Only after a
+large step, while the lag pair's node Z is away from VIN, does a loop close
+through MZ (see ``doc/compensation.rst``). A scheme that does feed it back,
 such as OTA output branches that grow with the MS current, closes a loop
 from PG through MS into EO and back to PG. Such a scheme gets a second stb
 run with the probe at PG and its own row ``pm_pg``, next to the settle row.
@@ -240,12 +258,27 @@ PG is not a port of ``ldo``, so that bench instantiates ``ldo_ea``,
 ``ldo_pass`` and ``ldo_divider`` itself and puts the probe between the
 buffer's output and the pass gate.
 
+The recovery bench
+------------------
+
+No row of the specification starts below dropout, while a battery rail
+that sags and returns drives the error amplifier to its limits. The
+project's stretch row ``recovery`` in ``signoff/ldo.toml`` reads the highest
+output after VIN returns from 1.6 V to the rail against the top of the
+output window, 1.836 V, at no load and at 100 uA. It came from the review of
+the chosen compensation (finding K1 in ``doc/design_review.rst``). It is
+missed today, and the locked pending list admits no new row of the
+specification, so the row is a stretch row that gates nothing, and its miss
+stands in ``signoff/pending`` as ``nitsize:misses:recovery`` with its
+figure.
+
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff sim signoff/ldo.toml BENCH --schematic``
-at commit 136517c, with the starting R-C pairs in the schematic. The worst
-value of each row over its corners and conditions is given.
+These figures come from ``signoff run signoff/ldo.toml`` at commit ae903e5,
+with the chosen compensation in the schematic. The worst value of each row
+over its corners and conditions is given. The phase margin at each load and
+corner is in ``doc/compensation.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -257,83 +290,44 @@ value of each row over its corners and conditions is given.
      - Where
    * - dropout
      - at most 300 mV
-     - 121.9 mV
+     - 153.2 mV
      - ss_cold
    * - pm
      - at least 45 deg
-     - 18.3 deg, missed
-     - ss_hot, 100 uA, 10 mOhm
+     - 51.0 deg
+     - ff_hot, 1 mA, 10 mOhm
    * - psrr_100hz
      - at least 50 dB
-     - 52.8 dB
+     - 53.9 dB
      - ff_hot
    * - psrr_1khz
      - stretch
-     - 39.0 dB
-     - ss_hot
+     - 53.9 dB
+     - ff_hot
    * - undershoot
      - at most 150 mV
-     - 29.9 mV
+     - 14.4 mV
      - ff_hot, 10 mOhm
    * - line_overshoot
      - stretch
-     - 181.0 mV
+     - 1.5 mV
      - ff_hot, 10 mA
    * - settle
      - at most 10 %
-     - 3.8 %
-     - ss_hot, 100 uA
-
-The phase margin at each load, the least over the three ESRs, is in the
-table below. The pm row is missed at light and middle loads, which is the
-open question of the compensation study.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
-
-   * - Load
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - 0
-     - 49.5
-     - 45.5
-     - 58.6
-     - 46.9
-     - 80.7
-   * - 10 uA
-     - 20.3
-     - 21.7
-     - 21.7
-     - 20.6
-     - 38.5
-   * - 100 uA
-     - 20.2
-     - 30.0
-     - 18.3
-     - 20.5
-     - 18.8
-   * - 1 mA
-     - 35.6
-     - 52.1
-     - 31.4
-     - 35.2
-     - 22.1
-   * - 10 mA
-     - 57.0
-     - 58.7
-     - 53.9
-     - 55.4
-     - 37.6
+     - 7.0 %
+     - ss_cold, 10 uA
+   * - recovery
+     - stretch, at most 1.836 V
+     - 1.868 V, missed
+     - ff_hot, 100 uA
 
 Checks of the figures
 ---------------------
 
 Each kind of figure was compared once with a second simulation or a hand
 calculation, closely enough to catch a factor of two or a swapped sense.
+The first five comparisons ran on the schematic of commit 136517c, before
+the compensation study.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +359,15 @@ calculation, closely enough to catch a factor of two or a swapped sense.
    * - left_pct
      - Loops of ideal elements at 45, 5 and -10 degrees in the settle tests.
      - as in the table above
+   * - pm and crossover_hz
+     - A hand calculation of the chosen scheme at tt, 1 mA, from the
+       operating point of ``tests/cases/hand_loop_op.sp``
+       (``doc/compensation.rst``).
+     - 45.5 kHz against 45.1 kHz, and 65.4 to 67.7 deg against 66.3 deg
+   * - vout_peak
+     - The fresh review's own transient deck of the same dip at ff_hot,
+       100 uA, written apart from the bench.
+     - 1.868 V against the bench's 1.8678 V
 
 The line overshoot was not compared with a second simulation or a hand
 calculation.
@@ -374,7 +377,9 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` whose first lines say that it is
 a deliberate test bug. ``signoff run`` applies it to a copy of the project,
-builds the copy with ``make`` and checks that the named item fails.
+builds the copy with ``make`` and checks that the named item fails. The
+figures below come from the faults check of the signoff run at commit
+ae903e5.
 
 .. list-table::
    :header-rows: 1
@@ -386,8 +391,13 @@ builds the copy with ``make`` and checks that the named item fails.
    * - pass_quarter
      - MP and MS shrunk from 10 um to 2.5 um fingers in the design input, so
        the ratio of 400 stays
-     - spec:dropout/schematic, 347.9 mV at ss_cold (170.4 mV to 275.5 mV at
-       the other corners)
+     - spec:dropout/schematic, 394.8 mV at ss_cold and 316.5 mV at ss_hot
+       (190.7 mV to 264.0 mV at the other corners)
    * - open_divider
      - The divider's generator leaves the stubs of R1's first link undrawn
      - lvs:ldo_divider, one rhigh more and two unmatched nets in the layout
+   * - no_floor
+     - The buffer's floor current source MF left out of the error
+       amplifier's template
+     - spec:settle/schematic, 44.2 % left at ff_hot with no load (see
+       ``doc/compensation.rst``)

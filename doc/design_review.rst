@@ -33,11 +33,12 @@ marked as not yet run. The last column says what the current sign-off run
        phase margin. A pair into a diode node adds at most 9 degrees, and a
        lag pair at the OTA output buys margin only by losing rejection.
      - Serious
-     - The compensation is chosen by a study in the loop model before the
-       error amplifier is sized. The schematic carries the starting R-C pairs
-       until then.
-     - The stb and psrr benches, run now on the present schematic at every
-       corner, where the pm row is missed. The study's schematic is step 3.
+     - The compensation is chosen by a study at transistor level before the
+       error amplifier is sized. The chosen lag pair at EO returns to VIN
+       through MZ, whose resistance follows the load (``doc/compensation.rst``).
+     - The stb and psrr benches at every corner, run now on the schematic,
+       where the pm and psrr_100hz rows are met, and ``nitsize study`` with
+       its candidate table.
    * - R3
      - Without the floor current the pass-gate pole at no load sits at 2 kHz
        to 7 kHz and costs only 11 to 20 degrees, so the planned fault may not
@@ -46,7 +47,9 @@ marked as not yet run. The last column says what the current sign-off run
      - The copy without MF is simulated at every load, ESR and corner. The
        fault entry names the item that really fails, or it stays listed as
        unmet with its figures. The design keeps its margin.
-     - The no_floor fault. Not yet planted, step 3.
+     - The no_floor fault, run in the signoff run at commit ae903e5. It
+       passes the pm and undershoot rows and is caught by the settle row at
+       ff_hot with no load.
    * - R4
      - A blanket pending row for the specification hides a met row that
        regresses, such as a quiescent current of 5.1 uA after a change to the
@@ -161,14 +164,16 @@ the test or run that now covers each.
        because a spec item is a whole row.
      - One fault entry a row, naming a row that passes without the fault.
        The load and corner where it breaks go into the study's document.
-     - The no_floor fault. Not yet planted, step 3.
+     - The no_floor fault, whose entry names the settle row, caught in the
+       signoff run at commit ae903e5. The load and corner where it breaks
+       are in ``doc/compensation.rst``.
    * - S5
      - With the study at transistor level, no step built the loop model, so
        the optimiser's margin and rejection constraints had no source.
      - The order of work runs the study in step 3, the tables in step 4 and
        the loop model with the optimiser in step 5.
-     - The loop-model tests against the study's candidate table. Not yet
-       written, step 5.
+     - The loop-model tests against the study's candidate table in
+       ``doc/compensation.rst``. Not yet written or run, step 5.
 
 Second reading of the plan
 --------------------------
@@ -193,5 +198,76 @@ holds for the plan.
      - The settle row shows the regulator at rest after a small load step at
        every load and corner. A scheme that feeds MS current back into the
        error amplifier also gets an stb run probed at PG and its row pm_pg.
-     - The settle row, run now on the schematic, whose scheme feeds no MS
-       current back. The pm_pg row waits for a scheme that does (step 3).
+     - The settle row, run now on the schematic. The chosen scheme feeds no
+       MS current back, so it has no pm_pg row. The study's candidate
+       ``adaptive_tail``, which does, shows the hazard.
+
+Review of the chosen compensation
+---------------------------------
+
+Before the chosen lag pair was built out, one fresh reader checked it
+against the specification and the plan, looking for faults between the
+parts, and ran its suspicions in ngspice on the schematic. No row of the
+specification fails at any point it ran. Its findings follow with the
+failing case and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - VIN falls from 3.6 V to 1.6 V and returns in 6 us edges at ff_hot.
+       In dropout MZ is fully on, and on recovery EO must climb about 3 V,
+       which pushes Z above VIN. MZ then conducts with Z as its source, RZ
+       takes about 0.3 uA of the OTA's 0.8 uA, and VOUT peaks at 1.868 V at
+       no load and at 100 uA, above the 1.836 V of the output window, for
+       about 20 ms. Without CZ the peak is 1.833 V.
+     - No row of the specification starts below dropout, so none fails.
+       A smaller CZ with a larger RZ, or a slewing boost at EO, would lower
+       the peak.
+     - The recovery bench and the project's stretch row recovery, run now
+       and missed (1.868 V at ff_hot, 100 uA). The miss is listed in
+       ``signoff/pending`` as ``nitsize:misses:recovery``.
+   * - K2
+     - MZ is in weak inversion, so after a large load step it passes only
+       10 nA to 50 nA and CZ recharges slowly. The output rests on a shelf
+       7.3 mV deep at tt and 14.4 mV at ff_hot for about 20 us, and up to
+       95 us when a step follows a recent release.
+     - The shelf is described in ``doc/compensation.rst``. The undershoot
+       row is met with it.
+     - The load_step bench, run now. Repeated pulses are not benched.
+   * - K3
+     - The guide said that MZ closes no loop. Once Z is displaced, a loop
+       from PG through MZ, Z, CZ and EO back to PG exists. Probed at PG in
+       such states it read 85 to 115 degrees, and at rest 66.5 against the
+       stb bench's 66.3 degrees at tt, 1 mA.
+     - The guides now say that the claim holds at rest only.
+     - The reviewer's PG probe, run once outside CI. No row pm_pg, since
+       the scheme feeds no MS current back.
+   * - K4
+     - The least margin lies between the grid's loads and corners: 49.5 deg
+       at ff_hot near 2 mA, 48.6 deg with slow transistors and fast rhigh at
+       125 C, and 47.7 deg with a 3-sigma threshold shift of MZ. RZ reads
+       2.32 MOhm at tt in the kit and spans 1.38 MOhm to 3.37 MOhm.
+     - The pm row holds at every point of its grid. The values are in
+       ``doc/compensation.rst``, and the comments give RZ's kit value.
+     - The stb bench on the locked grid, run now. The Monte Carlo of the
+       margin is step 8.
+   * - K5
+     - The settle row reads 9.1 % at 5 uA at ss_cold and ss_hot, against
+       7.0 % at the grid's 10 uA. The figure is the monotonic tail of the
+       lag pair, with a time constant near 0.4 ms, not ringing.
+     - The row keeps its limit and grid. The margin is named in
+       ``doc/compensation.rst``.
+     - The settle row, run now on its grid.
+   * - K6
+     - CZ's bottom plate has about 16 fF to the substrate that the
+       schematic leaves out, which costs about 4 degrees at tt, 10 uA and at
+       ss_cold, 10 mA. The port VSENSE of ldo_ea no longer reaches a device.
+     - The bottom plate stays on Z and nothing but a VIN or VSS shield goes
+       under CZ. VSENSE is settled when ldo_ea is drawn.
+     - The layout of ldo_ea, step 6. Not yet run.

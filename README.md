@@ -62,33 +62,39 @@ locked specification in `signoff/`.
 ## Sign-off run times
 
 The stage times come from one `signoff run signoff/ldo.toml` at commit
-136517c on 2026-12-22 on the session machine, with 8 cores. The bench times
+ae903e5 on 2026-12-22 on the session machine, with 8 cores. The bench times
 come from `signoff sim signoff/ldo.toml BENCH --schematic` of each bench alone
 on the same machine and commit, at all five corners. The ldo and ldo_ea cells
 are not drawn yet, so every bench ran on the schematic. The benches are
-described in `doc/benches.rst`.
+described in `doc/benches.rst`, and the compensation study that chose the
+schematic's lag pair in `doc/compensation.rst`.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
-| DRC | 6 s | ldo_pass and ldo_divider, the kit's KLayout deck |
-| LVS | 1 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
-| Extraction | 4 s | both cells, parasitics "rc" |
-| Spec | 30 s | the eight benches below |
-| Faults | 4 s | pass_quarter and open_divider, each built with `make` |
-| Whole run | 34 s | 3 min 47 s of CPU |
+| DRC | 7 s | ldo_pass and ldo_divider, the kit's KLayout deck |
+| LVS | 2 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
+| Extraction | 5 s | both cells, parasitics "rc" |
+| Spec | 197 s | the nine benches below |
+| Faults | 46 s | pass_quarter, open_divider and no_floor, each built with `make` |
+| Whole run | 4 min 4 s | 13 min 55 s of CPU |
 
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
-| dc | 20 nominal and 400 Monte Carlo | 14.9 s | 106 s |
-| iq | 10 | 1.0 s | 3.6 s |
-| dropout | 5 | 1.2 s | 4.4 s |
-| stb | 75, two AC sweeps each | 6.1 s | 38.1 s |
-| psrr | 5 | 0.8 s | 2.5 s |
-| load_step | 10 | 2.5 s | 11.4 s |
-| line_step | 10 | 2.5 s | 11.2 s |
-| settle | 25 | 4.7 s | 26.6 s |
+| dc | 20 nominal and 400 Monte Carlo | 24.8 s | 174 s |
+| iq | 10 | 1.5 s | 5.5 s |
+| dropout | 5 | 1.9 s | 5.8 s |
+| stb | 75, two AC sweeps each | 8.0 s | 52 s |
+| psrr | 5 | 1.6 s | 4.2 s |
+| load_step | 10 | 3.3 s | 14.3 s |
+| line_step | 10 | 2.8 s | 14.8 s |
+| settle | 25 | 170 s | 449 s |
+| recovery | 10 | 11.3 s | 54.8 s |
 
-The settle row was timed at all corners, as above, before it was made to
-gate. The plan's CI budget assumed two cores. Scaled by CPU time, the whole
-run would take about two minutes there, well inside the budget. The
-extracted block is not in these figures yet.
+The study's benches are the same decks, and sign-off runs them as above.
+The settle bench dominates. Its runs at no load and 10 uA are the longest,
+because their windows of ten crossover periods last milliseconds at
+tolerances far below the excursion, and the longest settle run sets the spec
+stage's wall time. The plan's CI budget
+assumed two cores. Scaled by CPU time, the whole run would take about seven
+minutes there, inside the budget. The extracted block is not in these
+figures yet.
