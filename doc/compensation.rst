@@ -527,15 +527,16 @@ less than the reader's floor of 20 uV, because those loops cross over at a
 higher frequency than the bench's table assumes. In chosen_mb4, chosen_mz2
 and tracking_no_rz one settle run each failed to find its operating point at
 ff_cold (see the hazard of the node Z above). In adaptive_tail the stb runs
-at ss_cold at 1 mA and 10 mA found no crossing, and nine settle runs failed
+at ss_cold at 1 mA and 10 mA found no crossing, and ten settle runs failed
 to start.
 
 Why the others lost
 -------------------
 
-* **start_pairs.** The lag pair from EO to VSS puts a pole near 3 kHz, so
-  the crossovers of 10 uA and 100 uA fall inside its dip, and the lead pair
-  into N2 adds too little to make up for it. The margin is about 20 degrees.
+* **start_pairs.** The lag pair from EO to VSS puts a pole between 2 and
+  3 kHz, so the crossovers of 10 uA and 100 uA fall inside its dip, and the
+  lead pair into N2 adds too little to make up for it. The margin is about
+  20 degrees.
 * **no_pairs and lead_n2.** With no network the pole at EO stays near 35 kHz
   while the crossover passes 100 kHz from 100 uA up, and the loop is
   unstable at 1 mA and 10 mA. A lead pair into N2 adds at most a few degrees,
