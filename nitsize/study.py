@@ -455,13 +455,7 @@ def choose(study, config, candidates=None, corners=None, rows=None):
 
 # Read the design input as plain data
 def read_design(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no such design input")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: not valid TOML ({error})") from None
+    return read_toml(path, "design input")
 
 
 # Change the design input as a candidate says
