@@ -1,6 +1,6 @@
 # nitsize build and test
 #
-# make       builds every netlist and layout from source
+# make       builds the gm/ID tables, every netlist and layout from source
 # make test  runs the unit tests, builds, signs off the LDO and prints the open items
 
 PYTHON ?= .venv/bin/python
@@ -8,9 +8,35 @@ NITSIZE = $(PYTHON) -m nitsize
 DESIGN = designs/ldo/design.toml
 SOURCES = $(wildcard nitsize/*.py nitsize/layout/*.py templates/*.j2) $(DESIGN)
 
-.PHONY: all netlist layout unit signoff test clean
+PDK_ROOT ?= /opt/pdk
+KIT_NGSPICE = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-all: netlist layout
+# Kit files that a sweep reads, as nitsize/tables.py's MODEL_FILES names them
+TABLE_MODELS = $(addprefix $(KIT_NGSPICE)/, .spiceinit models/cornerMOShv.lib models/sg13g2_moshv_mod.lib \
+	models/sg13g2_moshv_parm.lib models/sg13g2_svaricaphv_mod.lib osdi/psp103.osdi osdi/psp103_nqs.osdi \
+	osdi/r3_cmc.osdi osdi/mosvar.osdi)
+TABLE_DEVICES = sg13_hv_nmos sg13_hv_pmos
+TABLE_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+TABLES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).npz))
+CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
+
+.PHONY: all tables charts netlist layout unit signoff test clean
+
+all: tables charts netlist layout
+
+# Sweep the gm/ID tables. They depend on the sweep code, the kit's model
+# files and the corners of the locked specification only, so that a planted
+# fault's make does not sweep them again.
+tables: $(TABLES)
+
+$(TABLES) &: nitsize/tables.py signoff/ldo.limits.toml $(TABLE_MODELS)
+	$(NITSIZE) tables --output build/tables
+
+# Draw the gm/ID charts at tt
+charts: $(CHARTS)
+
+$(CHARTS) &: nitsize/chart.py nitsize/lookup.py $(TABLES)
+	$(NITSIZE) chart --folder build/tables --corner tt --output build/tables/charts
 
 # Render the schematic
 netlist: build/netlist/ldo.spice
@@ -24,8 +50,8 @@ layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds
 
-# Run the unit tests
-unit:
+# Run the unit tests; the lookup's tests read the tables
+unit: tables
 	$(PYTHON) -m pytest -v tests
 
 # Sign off the whole block, then print the open items

@@ -7,9 +7,11 @@ import sys
 from nitsize import design as design_input
 from nitsize import study as study_driver
 from nitsize.layout.kit import LayoutError
+from nitsize.tables import TableError
 
 DEFAULT_DESIGN = "designs/ldo/design.toml"
 DEFAULT_STUDY = "designs/ldo/study.toml"
+DEFAULT_CONFIG = "signoff/ldo.toml"
 
 
 def _netlist(arguments):
@@ -33,6 +35,22 @@ def _study(arguments):
     # Run the compensation study
     study_driver.run_study(arguments.study, arguments.candidate, arguments.corner, arguments.row,
                            arguments.jobs, arguments.output)
+    return 0
+
+
+def _tables(arguments):
+    # Sweep the gm/ID tables
+    from nitsize import tables
+    tables.make_tables(arguments.config, arguments.kit, arguments.device, arguments.corner,
+                       arguments.grid, arguments.jobs, arguments.output)
+    return 0
+
+
+def _chart(arguments):
+    # Draw the gm/ID charts
+    from nitsize import chart
+    for path in chart.draw_all(arguments.folder, arguments.corner, arguments.output):
+        print(f"nitsize chart: wrote {path}")
     return 0
 
 
@@ -64,9 +82,28 @@ def main(argv=None):
     study.add_argument("--output", default="build/study")
     study.set_defaults(run=_study)
 
+    tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V devices")
+    tables.add_argument("--config", default=DEFAULT_CONFIG, help="sign-off configuration with the corners")
+    tables.add_argument("--kit", help="kit under $PDK_ROOT (default: the configuration's)")
+    tables.add_argument("--device", nargs="+", action="extend", metavar="NAME",
+                        help="devices to sweep (default: both)")
+    tables.add_argument("--corner", nargs="+", action="extend", metavar="NAME",
+                        help="corners to sweep (default: every corner of the configuration)")
+    tables.add_argument("--grid", help="TOML grid file (default: the package's grid)")
+    tables.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="runs at a time (default: one a processor)")
+    tables.add_argument("--output", default="build/tables")
+    tables.set_defaults(run=_tables)
+
+    chart = commands.add_parser("chart", help="draw gm/ID against ID/W for each device")
+    chart.add_argument("--folder", default="build/tables", help="folder of the tables")
+    chart.add_argument("--corner", default="tt")
+    chart.add_argument("--output", default="build/tables/charts")
+    chart.set_defaults(run=_chart)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (design_input.DesignError, LayoutError, study_driver.StudyError) as error:
+    except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError) as error:
         print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -16,3 +16,12 @@ def design_copy(tmp_path):
     path = tmp_path / "design.toml"
     shutil.copy(DESIGN, path)
     return path
+
+
+# Copy a file with one change
+def changed_copy(source, path, old, new):
+    """Write source to path with the first old replaced by new; fail if old is absent."""
+    text = Path(source).read_text()
+    assert old in text, f"{old!r} is not in {source}"
+    path.write_text(text.replace(old, new, 1))
+    return path

@@ -16,7 +16,7 @@ import pytest
 from nitsize import cli
 from nitsize import design as design_input
 from nitsize import study
-from tests.conftest import CASES, DESIGN
+from tests.conftest import CASES, DESIGN, changed_copy
 
 STUDY = CASES / "study_echo.toml"
 
@@ -33,11 +33,7 @@ def points(values, key="iload"):
 
 # Write a study file with one change
 def study_copy(tmp_path, old, new):
-    text = STUDY.read_text()
-    assert old in text, f"{old!r} is not in {STUDY}"
-    path = tmp_path / "study.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return changed_copy(STUDY, tmp_path / "study.toml", old, new)
 
 
 # Run a study quietly into tmp_path

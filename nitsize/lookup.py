@@ -1,0 +1,278 @@
+"""gm/ID lookup
+
+Reads the tables that `nitsize tables` writes and answers in the customary
+gm/ID form. A ratio is looked up at a length, VDS and VSB, either at a
+gate-source voltage or at a wanted gm/ID:
+
+    table = lookup.load("sg13_hv_nmos", "tt")
+    table.look_up("GM_ID", length_um=1.0, vds=1.0, vsb=0.0, vgs=0.7)
+    table.look_up("ID_W", length_um=1.0, vds=1.0, vsb=0.0, gm_id=12.0)
+    table.vgs(12.0, length_um=1.0, vds=1.0, vsb=0.0)
+
+Voltages and currents are magnitudes, as in the table. Between grid nodes the
+lookup interpolates with cubics through the four nearest nodes of each axis,
+in log(L) across lengths, and with a cubic spline along VGS. Currents
+and conductances are interpolated on asinh(x / SIGNED_LOG_SCALE), which is
+their logarithm where they are positive and still defined where a pMOS's gm
+turns negative at VGS = 0 under gate-induced leakage. Capacitances are
+interpolated on their logarithm and the voltages as they are. A query
+outside the swept grid raises TableError and is never extrapolated.
+"""
+
+import json
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from nitsize.tables import DEVICES, FORMAT, QUANTITIES, TableError
+
+DEFAULT_FOLDER = "build/tables"
+
+# Header keys that a table must hold
+HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units"}
+AXES = ["length_um", "vsb_v", "vds_v", "vgs_v"]
+
+# Slack on the grid's edges, in the axis' unit
+EDGE = 1e-9
+
+# Interpolation scale of each quantity. Below SIGNED_LOG_SCALE (A/um or S/um),
+# where a pMOS's gm changes sign, the scale turns linear, so that no spline
+# jumps across the sign change.
+SIGNED_LOG_SCALE = 1e-15
+SCALES = {"id_w": "signed log", "gm_w": "signed log", "gds_w": "signed log", "gmb_w": "signed log",
+          "cgg_w": "log", "cgs_w": "log", "cgd_w": "log", "vth": "linear", "vdsat": "linear"}
+
+# Ratios that look_up answers, from the interpolated quantities
+RATIOS = {
+    "ID_W": ("A/um", lambda q: q["id_w"]),
+    "GM_W": ("S/um", lambda q: q["gm_w"]),
+    "GDS_W": ("S/um", lambda q: q["gds_w"]),
+    "GMB_W": ("S/um", lambda q: q["gmb_w"]),
+    "CGG_W": ("F/um", lambda q: q["cgg_w"]),
+    "CGS_W": ("F/um", lambda q: q["cgs_w"]),
+    "CGD_W": ("F/um", lambda q: q["cgd_w"]),
+    "GM_ID": ("1/V", lambda q: q["gm_w"] / q["id_w"]),
+    "GDS_ID": ("1/V", lambda q: q["gds_w"] / q["id_w"]),
+    "GMB_ID": ("1/V", lambda q: q["gmb_w"] / q["id_w"]),
+    "GM_GDS": ("", lambda q: q["gm_w"] / q["gds_w"]),
+    "GM_CGG": ("rad/s", lambda q: q["gm_w"] / q["cgg_w"]),
+    "FT": ("Hz", lambda q: q["gm_w"] / q["cgg_w"] / (2 * math.pi)),
+    "VTH": ("V", lambda q: q["vth"]),
+    "VDSAT": ("V", lambda q: q["vdsat"]),
+}
+
+
+# Find a table file
+def table_path(device, corner, folder=DEFAULT_FOLDER):
+    return Path(folder) / f"{device}_{corner}.npz"
+
+
+# Load one device's table at one corner
+def load(device, corner, folder=DEFAULT_FOLDER):
+    """Return the Table of a device at a corner, read from FOLDER/DEVICE_CORNER.npz."""
+    return Table(table_path(device, corner, folder), device, corner)
+
+
+# Read a number of a query
+def number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise TableError(f"{name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise TableError(f"{name} = {value!r} is not finite")
+    return float(value)
+
+
+# Weigh the nodes nearest a value
+def weights(nodes, value):
+    """Return (indices, weights) of the Lagrange cubic through the four nodes nearest value.
+
+    An axis of fewer than four nodes gives a polynomial through all of them.
+    """
+    count = min(4, len(nodes))
+    start = int(np.searchsorted(nodes, value)) - count // 2
+    start = min(max(start, 0), len(nodes) - count)
+    chosen = np.arange(start, start + count)
+    points = nodes[chosen]
+    factors = np.ones(count)
+    for j in range(count):
+        for m in range(count):
+            if m != j:
+                factors[j] *= (value - points[m]) / (points[j] - points[m])
+    return chosen, factors
+
+
+class Table:
+    """One device's gm/ID table at one corner."""
+
+    def __init__(self, path, device, corner=None):
+        self.path = Path(path)
+        if device not in DEVICES:
+            raise TableError(f"no device {device}; known: {', '.join(DEVICES)}")
+        self.device = DEVICES[device]
+        self._read(corner)
+        self._curves = {}
+
+    # Read and check the file
+    def _read(self, corner):
+        path = self.path
+        if not path.is_file():
+            raise TableError(f"{path}: no table of {self.device.name}; build it with `make tables`")
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                contents = {name: stored[name] for name in stored.files}
+        except (zipfile.BadZipFile, EOFError, ValueError, OSError, KeyError) as error:
+            raise TableError(f"{path}: not a readable table, perhaps truncated ({error}); "
+                             f"build it again with `make tables`") from None
+
+        # Check the header
+        if "header" not in contents:
+            raise TableError(f"{path}: no header")
+        try:
+            header = json.loads(str(contents["header"]))
+        except json.JSONDecodeError as error:
+            raise TableError(f"{path}: header is not JSON ({error})") from None
+        if not isinstance(header, dict) or not HEADER_KEYS <= set(header):
+            raise TableError(f"{path}: header lacks {', '.join(sorted(HEADER_KEYS - set(header or {})))}")
+        if header["format"] != FORMAT:
+            raise TableError(f"{path}: format {header['format']!r} is not {FORMAT!r}")
+        if header["device"] != self.device.name or header["polarity"] != self.device.polarity:
+            raise TableError(f"{path}: holds {header['device']}, {header['polarity']}-channel, "
+                             f"but {self.device.name} is {self.device.polarity}-channel")
+        if corner is not None and header["corner"] != corner:
+            raise TableError(f"{path}: holds corner {header['corner']}, not {corner}")
+        if header["axes"] != AXES:
+            raise TableError(f"{path}: axes {header['axes']} are not {AXES}")
+        self.header = header
+        self.corner = header["corner"]
+
+        # Check the grid and the quantities
+        missing = [name for name in AXES + list(QUANTITIES) if name not in contents]
+        if missing:
+            raise TableError(f"{path}: lacks {', '.join(missing)}")
+        self.grid = {}
+        for name in AXES:
+            nodes = np.asarray(contents[name], dtype=float)
+            if nodes.ndim != 1 or not len(nodes) or not np.all(np.diff(nodes) > 0):
+                raise TableError(f"{path}: axis {name} does not increase strictly")
+            self.grid[name] = nodes
+        shape = tuple(len(self.grid[name]) for name in AXES)
+        self.data = {}
+        for name in QUANTITIES:
+            values = np.asarray(contents[name], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, the grid {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} holds a value that is not finite")
+            self.data[name] = values
+        for name, scale in SCALES.items():
+            if scale == "log" and not np.all(self.data[name] > 0):
+                raise TableError(f"{path}: {name} is not positive throughout")
+        if not np.all(self.data["id_w"] > 0):
+            raise TableError(f"{path}: id_w is not positive throughout")
+
+        # Transform each quantity for interpolation, kept in single precision
+        self._knots = {name: self.forward(name, values).astype(np.float32) for name, values in self.data.items()}
+        self._log_lengths = np.log(self.grid["length_um"])
+        del self.data
+
+    # Map a quantity onto its interpolation scale and back
+    @staticmethod
+    def forward(name, values):
+        scale = SCALES[name]
+        if scale == "signed log":
+            return np.arcsinh(values / SIGNED_LOG_SCALE)
+        return np.log(values) if scale == "log" else values
+
+    @staticmethod
+    def backward(name, values):
+        scale = SCALES[name]
+        if scale == "signed log":
+            return np.sinh(values) * SIGNED_LOG_SCALE
+        return np.exp(values) if scale == "log" else values
+
+    # Check one coordinate against its axis
+    def _within(self, axis, name, value, unit):
+        nodes = self.grid[axis]
+        value = number(name, value)
+        if value < nodes[0] - EDGE or value > nodes[-1] + EDGE:
+            raise TableError(f"{name} = {value:g} {unit} is outside the table's {nodes[0]:g} to "
+                             f"{nodes[-1]:g} {unit} ({self.path}); the table is never extrapolated")
+        return min(max(value, nodes[0]), nodes[-1])
+
+    # Interpolate every quantity at a length, VDS and VSB
+    def curve(self, length_um, vds, vsb=0.0):
+        """Return {quantity: values on the VGS axis} at a length, VDS and VSB."""
+        length_um = self._within("length_um", "L", length_um, "um")
+        vds = self._within("vds_v", "VDS", vds, "V")
+        vsb = self._within("vsb_v", "VSB", vsb, "V")
+        key = (length_um, vds, vsb)
+        if key not in self._curves:
+            lengths, length_weights = weights(self._log_lengths, math.log(length_um))
+            sources, source_weights = weights(self.grid["vsb_v"], vsb)
+            drains, drain_weights = weights(self.grid["vds_v"], vds)
+            block = np.ix_(lengths, sources, drains, np.arange(len(self.grid["vgs_v"])))
+            curves = {name: np.einsum("a,b,c,abcv->v", length_weights, source_weights, drain_weights,
+                                      knots[block].astype(float))
+                      for name, knots in self._knots.items()}
+            if len(self._curves) > 64:
+                self._curves.clear()
+            self._curves[key] = curves
+        return self._curves[key]
+
+    # Interpolate every quantity at one bias
+    def quantities(self, length_um, vds, vsb, vgs):
+        """Return {quantity: value} at a length, VDS, VSB and VGS."""
+        vgs = self._within("vgs_v", "VGS", vgs, "V")
+        curves = self.curve(length_um, vds, vsb)
+        values = {}
+        for name, curve in curves.items():
+            values[name] = float(self.backward(name, CubicSpline(self.grid["vgs_v"], curve)(vgs)))
+        return values
+
+    # Find the VGS of a wanted gm/ID
+    def vgs(self, gm_id, length_um, vds, vsb=0.0):
+        """Return the VGS at which gm/ID equals gm_id, above the peak of gm/ID.
+
+        Below its peak, gm/ID falls again as leakage takes over the drain
+        current, so only the branch from the peak up is searched.
+        """
+        gm_id = number("gm/ID", gm_id)
+        curves = self.curve(length_um, vds, vsb)
+        nodes = self.grid["vgs_v"]
+        ratio = self.backward("gm_w", curves["gm_w"]) / self.backward("id_w", curves["id_w"])
+
+        # Start above the least drain current, below which a pMOS's
+        # gate-induced leakage sets the current and gm/ID means nothing
+        floor = int(np.argmin(curves["id_w"]))
+        peak = floor + int(np.argmax(ratio[floor:]))
+        if not ratio[-1] <= gm_id <= ratio[peak]:
+            raise TableError(f"gm/ID = {gm_id:g} 1/V is outside the {ratio[-1]:.3g} to {ratio[peak]:.3g} 1/V "
+                             f"that {self.device.name} reaches at {self.corner}, L = {length_um:g} um, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V")
+
+        # Bracket the crossing between nodes, then solve on the splines
+        index = peak + int(np.argmax(ratio[peak:] <= gm_id))
+        if index == peak:
+            return float(nodes[peak])
+        gm_spline = CubicSpline(nodes, curves["gm_w"])
+        id_spline = CubicSpline(nodes, curves["id_w"])
+        return brentq(lambda vgs: self.backward("gm_w", gm_spline(vgs)) / self.backward("id_w", id_spline(vgs))
+                      - gm_id,
+                      nodes[index - 1], nodes[index], xtol=1e-9)
+
+    # Look up one ratio
+    def look_up(self, name, *, length_um, vds, vsb=0.0, vgs=None, gm_id=None):
+        """Return a ratio of RATIOS (or VGS) at a length, VDS and VSB, and at vgs or at gm_id."""
+        if name not in RATIOS and name != "VGS":
+            raise TableError(f"no ratio {name}; known: VGS, {', '.join(RATIOS)}")
+        if (vgs is None) == (gm_id is None):
+            raise TableError("give either vgs or gm_id")
+        if gm_id is not None:
+            vgs = self.vgs(gm_id, length_um, vds, vsb)
+        if name == "VGS":
+            return self._within("vgs_v", "VGS", vgs, "V")
+        return RATIOS[name][1](self.quantities(length_um, vds, vsb, vgs))

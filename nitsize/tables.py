@@ -1,0 +1,519 @@
+"""gm/ID table sweep
+
+Sweeps the kit's 3.3 V devices in batch ngspice at each corner of the
+sign-off configuration and writes one table a device and corner:
+
+    python -m nitsize tables [--config signoff/ldo.toml] [--kit NAME] [--device NAME ...]
+        [--corner NAME ...] [--grid FILE] [--jobs N] [--output build/tables]
+
+A table holds one finger of fixed width, swept over length, source-bulk,
+drain-source and gate-source voltage, and is stored per micrometre of width
+in OUTPUT/DEVICE_CORNER.npz. A run is one device at one corner and one
+length, with a folder of its own under OUTPUT/runs/ and one ngspice thread;
+it holds one DC sweep of VGS for each VSB and VDS. Voltages and currents are
+magnitudes, so a pMOS table reads like an nMOS one, and the header names the
+polarity. The grid is DEFAULT_GRID unless a grid file replaces it.
+"""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nitsize import study
+
+# Format of a table file, checked by the lookup
+FORMAT = "nitsize gm/ID table 1"
+
+# Kit files, below $PDK_ROOT/KIT
+DEFAULT_PDK_ROOT = "/opt/pdk"
+MODELS = "libs.tech/ngspice/models"
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+SPICEINIT_ADDED = "* added by nitsize tables\nset num_threads=1\nset numdgt=10\n"
+
+# Every kit file that a sweep reads. The Makefile's TABLE_MODELS names the
+# same files, so that a table is swept again when one of them changes.
+MODEL_FILES = (
+    "libs.tech/ngspice/.spiceinit",
+    "libs.tech/ngspice/models/cornerMOShv.lib",
+    "libs.tech/ngspice/models/sg13g2_moshv_mod.lib",
+    "libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
+    "libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib",
+    "libs.tech/ngspice/osdi/psp103.osdi",
+    "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+    "libs.tech/ngspice/osdi/r3_cmc.osdi",
+    "libs.tech/ngspice/osdi/mosvar.osdi",
+)
+
+# Quantities of a table, per micrometre of width where the unit says so
+QUANTITIES = {
+    "id_w": "A/um",
+    "gm_w": "S/um",
+    "gds_w": "S/um",
+    "gmb_w": "S/um",
+    "cgg_w": "F/um",
+    "cgs_w": "F/um",
+    "cgd_w": "F/um",
+    "vth": "V",
+    "vdsat": "V",
+}
+
+# Operating-point values that a sweep writes, after its drain current
+OPERATING_POINT = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth", "vdss")
+
+# Tolerances of the sweep, tighter than ngspice's defaults so that a
+# leakage current of 10 pA is still resolved
+SOLVER_OPTIONS = "reltol=1e-5 abstol=1e-16 vntol=1e-9"
+
+# Lines of a grid file
+GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um"}
+
+# Names that become file names
+NAME = re.compile(r"[A-Za-z0-9_][\w.+-]*")
+
+
+class TableError(Exception):
+    """A table that cannot be swept, written or read."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    minimum_length_um: float
+
+    @property
+    def sign(self):
+        return 1 if self.polarity == "n" else -1
+
+
+# Devices of the kit that the tables cover
+KIT = "ihp-sg13g2"
+DEVICES = {
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40),
+}
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Sweep grid; voltages are magnitudes in volts, lengths in micrometres."""
+
+    width_um: float
+    vgs_step: float
+    vgs_stop: float
+    vds: tuple
+    vsb: tuple
+    lengths_um: dict
+
+    @property
+    def vgs(self):
+        count = round(self.vgs_stop / self.vgs_step) + 1
+        return np.round(np.arange(count) * self.vgs_step, 9)
+
+    def as_header(self, device):
+        return {"length_um": list(self.lengths_um[device]), "vsb_v": list(self.vsb),
+                "vds_v": list(self.vds), "vgs_v": {"start": 0.0, "stop": self.vgs_stop, "step": self.vgs_step}}
+
+
+# Default grid. It is denser than the eight lengths and four VSB values first
+# planned. Near threshold, a cubic through VSB nodes 0.25 V apart still
+# missed the drain current by 3 % at 27 C (7 % at -40 C), one through lengths
+# 0.45 um and 0.6 um by 4.7 %, and one through VDS nodes 50 mV apart missed
+# gds in weak inversion by 10 %, where it falls as exp(-VDS/UT).
+DEFAULT_GRID = Grid(
+    width_um=5.0,
+    vgs_step=0.01,
+    vgs_stop=3.3,
+    vds=(0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0,
+         1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.5, 2.8, 3.0, 3.3),
+    vsb=tuple(0.125 * step for step in range(13)),
+    lengths_um={
+        "sg13_hv_nmos": (0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0),
+        "sg13_hv_pmos": (0.40, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0),
+    },
+)
+
+# Largest magnitude of any terminal voltage, the devices' rating
+MAXIMUM_VOLTAGE = 3.3
+
+
+@dataclass
+class Run:
+    """One ngspice run: one device at one corner and one length."""
+
+    device: Device
+    corner: study.Corner
+    length_um: float
+    folder: Path
+    seconds: float = 0.0
+    data: dict = None
+    failure: str = None
+
+    @property
+    def label(self):
+        return f"{self.device.name} {self.corner.name} L = {self.length_um:g} um"
+
+
+# Read a list of increasing numbers
+def increasing(path, key, value, low, high):
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value)):
+        raise TableError(f"{path}: {key} must be a list of numbers")
+    if any(not math.isfinite(item) for item in value) or list(value) != sorted(set(value)):
+        raise TableError(f"{path}: {key} must increase strictly")
+    if value[0] < low or value[-1] > high:
+        raise TableError(f"{path}: {key} must lie within {low:g} to {high:g}")
+    return tuple(float(item) for item in value)
+
+
+# Read a grid file
+def load_grid(path):
+    """Return the Grid of a TOML grid file, checked key by key."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such grid file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: not valid TOML ({error})") from None
+    unknown = sorted(set(data) - GRID_KEYS)
+    missing = sorted(GRID_KEYS - set(data))
+    if unknown and missing:
+        raise TableError(f"{path}: grid keys {', '.join(unknown)} unknown, {', '.join(missing)} missing")
+    if unknown:
+        raise TableError(f"{path}: unknown grid keys {', '.join(unknown)}")
+    if missing:
+        raise TableError(f"{path}: missing grid keys {', '.join(missing)}")
+
+    # Check the scalars
+    for key in ("width_um", "vgs_step", "vgs_stop"):
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise TableError(f"{path}: {key} = {value!r} must be a positive number")
+    if data["vgs_stop"] > MAXIMUM_VOLTAGE:
+        raise TableError(f"{path}: vgs_stop must be {MAXIMUM_VOLTAGE} V or less")
+    steps = data["vgs_stop"] / data["vgs_step"]
+    if abs(steps - round(steps)) > 1e-6 or round(steps) < 3:
+        raise TableError(f"{path}: vgs_stop must be three or more whole vgs_step from 0 V")
+
+    # Check the lists
+    lengths = data["lengths_um"]
+    if not isinstance(lengths, dict) or set(lengths) != set(DEVICES):
+        raise TableError(f"{path}: [lengths_um] must give a list for each of {', '.join(DEVICES)}")
+    return Grid(
+        width_um=float(data["width_um"]),
+        vgs_step=float(data["vgs_step"]),
+        vgs_stop=float(data["vgs_stop"]),
+        vds=increasing(path, "vds", data["vds"], 1e-3, MAXIMUM_VOLTAGE),
+        vsb=increasing(path, "vsb", data["vsb"], 0.0, MAXIMUM_VOLTAGE),
+        lengths_um={name: increasing(path, f"lengths_um.{name}", lengths[name],
+                                     DEVICES[name].minimum_length_um, 100.0) for name in DEVICES},
+    )
+
+
+# Find the kit
+def kit_root(kit):
+    """Return $PDK_ROOT/KIT, checked for every model file a sweep reads."""
+    root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT).absolute()
+    if not NAME.fullmatch(kit) or not (root / kit).is_dir():
+        raise TableError(f"no kit {kit!r} under {root}; set PDK_ROOT to the folder that holds {KIT}")
+    if kit != KIT:
+        raise TableError(f"kit {kit} is not {KIT}, whose devices {', '.join(DEVICES)} the tables cover")
+    missing = [name for name in MODEL_FILES if not (root / kit / name).is_file()]
+    if missing:
+        raise TableError(f"{root / kit}: missing {', '.join(missing)}")
+    return root
+
+
+# Read the kit that a configuration names
+def config_kit(path):
+    """Return the kit of a sign-off configuration, here or in its include."""
+    path = Path(path)
+    data = study.read_toml(path, "sign-off configuration")
+    include = data.get("include", [])
+    includes = [include] if isinstance(include, str) else include
+    kits = {data["kit"]} if "kit" in data else set()
+    for name in includes:
+        included = study.read_toml(study.ROOT / name, f"include of {path}")
+        if "kit" in included:
+            kits.add(included["kit"])
+    if len(kits) != 1 or not all(isinstance(kit, str) for kit in kits):
+        raise TableError(f"{path}: names {len(kits)} kits; a configuration names one")
+    return kits.pop()
+
+
+# Fingerprint a model file
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# Write one run's deck
+def deck_text(run, root, grid):
+    """Return sweep.sp: models of the corner, the device and one DC sweep a VSB and VDS."""
+    device, corner = run.device, run.corner
+    sign = device.sign
+    instance = f"@n.xm.n{device.name}"
+    vectors = " ".join(["i(vd)"] + [f"{instance}[{name}]" for name in OPERATING_POINT])
+    lines = [
+        f"* nitsize tables: {device.name} at {corner.name}, L = {run.length_um:g} um, "
+        f"W = {grid.width_um:g} um, one finger",
+        f".lib {root / KIT / MODELS}/cornerMOShv.lib mos_{corner.process}",
+        f".temp {study.value_text(corner.temp)}",
+        f".option {SOLVER_OPTIONS}",
+        "VG g 0 0",
+        "VD d 0 0",
+        "VB b 0 0",
+        f"XM d g 0 b {device.name} w={grid.width_um:g}u l={run.length_um:g}u ng=1",
+        ".control",
+        f"save {vectors}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+    ]
+
+    # Sweep VGS at each VSB and VDS, in the device's own sense
+    stop = study.value_text(sign * grid.vgs_stop)
+    step = study.value_text(sign * grid.vgs_step)
+    for vsb in grid.vsb:
+        for vds in grid.vds:
+            lines += [
+                f"* VSB = {vsb:g} V, VDS = {vds:g} V",
+                f"alter vb dc = {study.value_text(-sign * vsb)}",
+                f"alter vd dc = {study.value_text(sign * vds)}",
+                f"dc vg 0 {stop} {step}",
+                f"wrdata sweep.txt {vectors}",
+                "destroy all",
+            ]
+    lines += ["echo sweep done", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Read one run's sweeps
+def read_sweeps(run, grid):
+    """Return {quantity: array (VSB, VDS, VGS)} from sweep.txt, or raise TableError."""
+    path = run.folder / "sweep.txt"
+    if not path.is_file():
+        raise TableError(f"{path}: missing; ngspice wrote no sweep")
+    vgs = grid.vgs
+    names = ["v-sweep", "i(vd)"] + [f"@n.xm.n{run.device.name}[{name}]" for name in OPERATING_POINT]
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == "v-sweep":
+            if [word.lower() for word in words] != names:
+                raise TableError(f"{path}:{number}: columns {' '.join(words)} are not {' '.join(names)}")
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise TableError(f"{path}:{number}: not a line of numbers: {line.strip()[:80]}") from None
+        if len(words) != len(names):
+            raise TableError(f"{path}:{number}: {len(words)} columns, {len(names)} expected")
+    expected = len(grid.vsb) * len(grid.vds) * len(vgs)
+    if len(rows) != expected:
+        raise TableError(f"{path}: {len(rows)} points, {expected} expected; a sweep stopped short")
+
+    # Shape the sweeps and check their VGS column
+    data = np.array(rows).reshape(len(grid.vsb), len(grid.vds), len(vgs), len(names))
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: holds a value that is not finite")
+    if np.max(np.abs(run.device.sign * data[..., 0] - vgs)) > 1e-6:
+        raise TableError(f"{path}: the VGS column does not follow the grid")
+    columns = {name: data[..., index + 2] for index, name in enumerate(OPERATING_POINT)}
+
+    # Turn the terminal current into a magnitude
+    drain = -run.device.sign * data[..., 1]
+    if not np.all(drain > 0):
+        raise TableError(f"{path}: drain current not positive in the {run.device.polarity}-channel sense; "
+                         f"was the device's polarity swapped?")
+    width = grid.width_um
+    return {
+        "id_w": drain / width,
+        "gm_w": columns["gm"] / width,
+        "gds_w": columns["gds"] / width,
+        "gmb_w": columns["gmb"] / width,
+        "cgg_w": (columns["cgg"] + columns["cgsol"] + columns["cgdol"]) / width,
+        "cgs_w": (columns["cgs"] + columns["cgsol"]) / width,
+        "cgd_w": (columns["cgd"] + columns["cgdol"]) / width,
+        "vth": columns["vth"],
+        "vdsat": columns["vdss"],
+    }
+
+
+# Environment of one ngspice run
+def run_environment(root, folder):
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+
+    # Drop SPICE_USERINIT_DIR, so that ngspice reads the run folder's .spiceinit
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return environment
+
+
+# Sweep one device at one corner and one length
+def sweep(run, root, grid):
+    """Run one deck in its folder and return its quantities, or raise TableError."""
+    folder = run.folder
+    started = time.monotonic()
+
+    # Start from an empty folder, since sweep.txt is appended to
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "sweep.sp").write_text(deck_text(run, root, grid))
+
+    # Copy the kit's .spiceinit with one thread and ten digits, as the study does
+    init = (root / KIT / SPICEINIT).read_text().rstrip("\n")
+    (folder / ".spiceinit").write_text(f"{init}\n\n{SPICEINIT_ADDED}")
+
+    # Run ngspice
+    command = ["ngspice", "-b", "sweep.sp"]
+    with open(folder / "sweep.log", "w") as log:
+        done = subprocess.run(command, cwd=folder, env=run_environment(root, folder),
+                              stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "sweep.log").read_text(errors="replace")
+    voids = study.void_lines(text)
+    if done.returncode != 0:
+        raise TableError(f"{folder}: ngspice {study.exit_text(done.returncode)}: "
+                         f"{(voids or [study.last_words(text)])[0]}")
+    if voids:
+        raise TableError(f"{folder}: ngspice: {voids[0]}")
+    if "sweep done" not in text:
+        raise TableError(f"{folder}: ngspice stopped before the last sweep: {study.last_words(text)}")
+
+    # Read the sweeps, then drop the text, which is large
+    data = read_sweeps(run, grid)
+    (folder / "sweep.txt").unlink()
+    run.seconds = time.monotonic() - started
+    return data
+
+
+# Name the ngspice that sweeps
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
+    return lines[0] if lines else "unknown"
+
+
+# Write one table
+def write_table(path, device, corner, runs, root, grid, version):
+    """Stack the runs of one device and corner by length and write the table file."""
+    header = {
+        "format": FORMAT,
+        "generator": "nitsize tables (nitsize/tables.py)",
+        "device": device.name,
+        "polarity": device.polarity,
+        "corner": corner.name,
+        "process": corner.process,
+        "temperature_c": corner.temp,
+        "kit": KIT,
+        "model_files": [{"path": str(root / KIT / name), "sha256": digest(root / KIT / name)}
+                        for name in MODEL_FILES],
+        "ngspice": version,
+        "width_um": grid.width_um,
+        "fingers": 1,
+        "axes": ["length_um", "vsb_v", "vds_v", "vgs_v"],
+        "grid": grid.as_header(device.name),
+        "units": QUANTITIES,
+        "sense": "voltages and currents are magnitudes; vth and vdsat as the model reports them",
+    }
+    arrays = {
+        "length_um": np.array(grid.lengths_um[device.name]),
+        "vsb_v": np.array(grid.vsb),
+        "vds_v": np.array(grid.vds),
+        "vgs_v": grid.vgs,
+    }
+    for name in QUANTITIES:
+        arrays[name] = np.stack([run.data[name] for run in runs]).astype(np.float32)
+
+    # Write beside the target, then rename, so that no reader sees half a file
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "wb") as stream:
+        np.savez(stream, header=np.array(json.dumps(header, indent=1)), **arrays)
+    os.replace(partial, path)
+
+
+# Plan the runs
+def plan(devices, corners, grid, output):
+    runs = []
+    for device in devices:
+        for corner in corners:
+            for length in grid.lengths_um[device.name]:
+                folder = output / "runs" / f"{device.name}_{corner.name}" / f"l{length:g}"
+                runs.append(Run(device, corner, length, folder))
+    return runs
+
+
+# Choose devices and corners by name
+def choose(names, known, what):
+    if not names:
+        return list(known.values())
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise TableError(f"no {what} {', '.join(unknown)}; known: {', '.join(known)}")
+    return [known[name] for name in known if name in names]
+
+
+# Sweep every table
+def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None, grid_path=None,
+                jobs=None, output="build/tables"):
+    """Sweep the chosen devices at the chosen corners and write their tables; return the paths."""
+    configuration = study.load_config(config)
+    root = kit_root(kit or config_kit(config))
+    chosen_devices = choose(devices, DEVICES, "device")
+    chosen_corners = choose(corners, configuration.corners, "corner")
+    grid = load_grid(grid_path) if grid_path else DEFAULT_GRID
+    if not shutil.which("ngspice"):
+        raise TableError("ngspice is not on PATH")
+    if jobs is None:
+        jobs = os.cpu_count() or 1
+    if jobs < 1:
+        raise TableError(f"--jobs {jobs}: give one or more")
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+    version = ngspice_version()
+
+    # Run the pool and report each run as it ends
+    runs = plan(chosen_devices, chosen_corners, grid, output)
+    started = time.monotonic()
+    print(f"tables: {len(runs)} runs of {len(grid.vsb) * len(grid.vds)} sweeps each, {jobs} at a time",
+          flush=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = {pool.submit(sweep, run, root, grid): run for run in runs}
+        for count, future in enumerate(as_completed(pending), start=1):
+            run = pending[future]
+            try:
+                run.data = future.result()
+                shown = f"{run.seconds:.1f} s"
+            except (TableError, OSError) as error:
+                run.failure = str(error)
+                shown = f"FAILED, {run.failure}"
+            print(f"tables: [{count}/{len(runs)}] {run.label}: {shown}", flush=True)
+
+    # Write the tables whose runs all passed
+    written, failed = [], []
+    for device in chosen_devices:
+        for corner in chosen_corners:
+            own = [run for run in runs if run.device is device and run.corner is corner]
+            path = output / f"{device.name}_{corner.name}.npz"
+            if any(run.failure for run in own):
+                failed.append(path.name)
+                continue
+            write_table(path, device, corner, own, root, grid, version)
+            written.append(path)
+            print(f"tables: wrote {path}", flush=True)
+    print(f"tables: {len(written)} tables in {time.monotonic() - started:.1f} s", flush=True)
+    if failed:
+        raise TableError(f"{len(failed)} tables not written, for failed runs: {', '.join(failed)}")
+    return written

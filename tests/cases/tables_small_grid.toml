@@ -1,0 +1,14 @@
+# Small gm/ID sweep grid for the table tests
+#
+# Two lengths a device, the minimum and 2 um, a coarse VGS step and few VDS
+# and VSB nodes, so that one corner sweeps in a few seconds.
+
+width_um = 5.0
+vgs_step = 0.05
+vgs_stop = 3.3
+vds = [0.1, 0.5, 1.5, 3.3]
+vsb = [0.0, 1.0]
+
+[lengths_um]
+sg13_hv_nmos = [0.45, 2.0]
+sg13_hv_pmos = [0.40, 2.0]

@@ -1,0 +1,481 @@
+"""gm/ID table sweep and lookup
+
+One small sweep of both 3.3 V devices at tt, on the grid of
+tests/cases/tables_small_grid.toml, runs once through the command line and
+feeds the module: its header and arrays, a physical figure, the lookup on a
+grid node, and copies of its tables damaged on purpose. The grid files, the
+sweep reader and the Makefile are checked without ngspice.
+"""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nitsize import lookup, study, tables
+from nitsize.tables import TableError
+from tests.conftest import CASES, ROOT, changed_copy
+
+SMALL_GRID = CASES / "tables_small_grid.toml"
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+POLARITIES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+TT = study.Corner("tt", "tt", "typ", "typ", 3.3, 27)
+
+
+@dataclass
+class Sweep:
+    folder: Path
+    returncode: int
+    stdout: str
+    stderr: str
+
+
+# Run the nitsize command from the project root
+def nitsize(*arguments):
+    command = [sys.executable, "-m", "nitsize", *map(str, arguments)]
+    print("running", " ".join(command[1:]), flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+# Write the small grid with one change
+def grid_copy(tmp_path, old, new):
+    return changed_copy(SMALL_GRID, tmp_path / "grid.toml", old, new)
+
+
+# Read the small grid file as plain TOML
+def small_grid_data():
+    return tomllib.loads(SMALL_GRID.read_text())
+
+
+@pytest.fixture(scope="module")
+def small_tables(tmp_path_factory):
+    """Sweep both devices at tt on the small grid, once for the module."""
+    folder = tmp_path_factory.mktemp("tables")
+    print(f"\nsweeping the small grid at tt into {folder}", flush=True)
+    done = nitsize("tables", "--corner", "tt", "--grid", SMALL_GRID.relative_to(ROOT),
+                   "--output", folder, "--jobs", 2)
+    print(done.stdout, done.stderr, flush=True)
+    return Sweep(folder, done.returncode, done.stdout, done.stderr)
+
+
+# Copy one small table into a folder of its own
+def table_copy(small_tables, tmp_path, device, name=None):
+    path = tmp_path / f"{name or device}_tt.npz"
+    shutil.copy(small_tables.folder / f"{device}_tt.npz", path)
+    return path
+
+
+# Open the small nMOS table
+@pytest.fixture(scope="module")
+def nmos(small_tables):
+    return lookup.load("sg13_hv_nmos", "tt", small_tables.folder)
+
+
+# Small sweep through the command line
+
+def test_small_sweep_exits_0_and_reports_progress(small_tables):
+    assert small_tables.returncode == 0, small_tables.stderr
+    lines = small_tables.stdout.splitlines()
+
+    # Check the plan line and one progress line a run
+    assert lines[0] == "tables: 4 runs of 8 sweeps each, 2 at a time", lines
+    progress = [re.fullmatch(r"tables: \[(\d)/4\] (sg13_hv_[np]mos tt L = [\d.]+ um): \d+\.\d s", line)
+                for line in lines if line.startswith("tables: [")]
+    assert all(progress), lines
+    assert [match.group(1) for match in progress] == ["1", "2", "3", "4"], lines
+    assert {match.group(2) for match in progress} == {
+        "sg13_hv_nmos tt L = 0.45 um", "sg13_hv_nmos tt L = 2 um",
+        "sg13_hv_pmos tt L = 0.4 um", "sg13_hv_pmos tt L = 2 um"}
+
+    # Check both files and the closing lines
+    for device in DEVICES:
+        path = small_tables.folder / f"{device}_tt.npz"
+        assert path.is_file()
+        assert f"tables: wrote {path}" in lines
+    assert re.fullmatch(r"tables: 2 tables in \d+\.\d s", lines[-1]), lines
+    assert sorted(path.name for path in small_tables.folder.glob("*.npz")) == [f"{device}_tt.npz"
+                                                                               for device in DEVICES]
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_header_names_device_corner_models_and_grid(small_tables, device):
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        header = json.loads(str(stored["header"]))
+    print({key: value for key, value in header.items() if key != "model_files"})
+
+    # Check the names
+    assert header["format"] == tables.FORMAT
+    assert (header["device"], header["polarity"], header["corner"]) == (device, POLARITIES[device], "tt")
+    assert (header["process"], header["temperature_c"], header["kit"]) == ("tt", 27, "ihp-sg13g2")
+    assert header["axes"] == ["length_um", "vsb_v", "vds_v", "vgs_v"]
+    assert header["units"] == tables.QUANTITIES
+
+    # Check every model file against its fingerprint
+    kit = Path(os.environ.get("PDK_ROOT") or tables.DEFAULT_PDK_ROOT).absolute() / tables.KIT
+    assert [entry["path"] for entry in header["model_files"]] == [str(kit / name) for name in tables.MODEL_FILES]
+    for entry in header["model_files"]:
+        assert re.fullmatch(r"[0-9a-f]{64}", entry["sha256"]), entry
+        assert entry["sha256"] == hashlib.sha256(Path(entry["path"]).read_bytes()).hexdigest(), entry["path"]
+
+    # Check the grid against the grid file
+    grid = small_grid_data()
+    assert header["width_um"] == grid["width_um"]
+    assert header["grid"] == {
+        "length_um": grid["lengths_um"][device],
+        "vsb_v": grid["vsb"],
+        "vds_v": grid["vds"],
+        "vgs_v": {"start": 0.0, "stop": grid["vgs_stop"], "step": grid["vgs_step"]},
+    }
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_arrays_have_the_grid_shape_and_positive_current(small_tables, device):
+    grid = small_grid_data()
+    vgs = np.arange(round(grid["vgs_stop"] / grid["vgs_step"]) + 1) * grid["vgs_step"]
+    shape = (len(grid["lengths_um"][device]), len(grid["vsb"]), len(grid["vds"]), len(vgs))
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        contents = {name: stored[name] for name in stored.files}
+
+    # Check the axes
+    assert list(contents["length_um"]) == grid["lengths_um"][device]
+    assert list(contents["vsb_v"]) == grid["vsb"]
+    assert list(contents["vds_v"]) == grid["vds"]
+    assert np.allclose(contents["vgs_v"], vgs, rtol=0, atol=1e-9)
+
+    # Check the quantities
+    assert set(contents) == {"header", "length_um", "vsb_v", "vds_v", "vgs_v"} | set(tables.QUANTITIES)
+    for name in tables.QUANTITIES:
+        assert contents[name].shape == shape, name
+        assert contents[name].dtype == np.float32, name
+        assert np.all(np.isfinite(contents[name])), name
+    assert np.all(contents["id_w"] > 0)
+    assert np.all(contents["cgg_w"] > 0)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_peak_gm_id_and_strong_inversion_are_physical(small_tables, device):
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        vgs, id_w, gm_w = stored["vgs_v"], stored["id_w"].astype(float), stored["gm_w"].astype(float)
+
+    # Check the peak of gm/ID, near the weak-inversion limit of 1/(n UT)
+    peak = np.max(gm_w / id_w, axis=-1)
+    print(f"{device} peak gm/ID at tt: {peak.min():.1f} to {peak.max():.1f} 1/V")
+    assert np.all((20 < peak) & (peak < 40)), peak
+
+    # Check that ID/W rises with VGS above 1 V at every length, VSB and VDS
+    strong = id_w[..., vgs >= 1.0]
+    assert np.all(np.diff(strong, axis=-1) > 0)
+
+    # Check the current at VGS = 0 against the current at full gate drive
+    assert np.all(id_w[..., -1] / id_w[..., 0] > 1e6)
+
+
+def test_nmos_carries_more_current_than_pmos(small_tables):
+    currents = {}
+    for device in DEVICES:
+        with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+            currents[device] = stored["id_w"][-1, 0, -1, -1]
+    print(f"ID/W at L = 2 um, VGS = VDS = 3.3 V: {currents}")
+    assert currents["sg13_hv_nmos"] > 1.5 * currents["sg13_hv_pmos"]
+
+
+# Lookup on the small tables
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("length, vsb, vds, vgs", [
+    (0, 0, 0, 20),
+    (1, 1, 1, 12),
+    (0, 1, 3, 66),
+    (1, 0, 2, 30),
+])
+def test_query_on_a_grid_node_returns_the_stored_value(small_tables, device, length, vsb, vds, vgs):
+    table = lookup.load(device, "tt", small_tables.folder)
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        bias = {"length_um": float(stored["length_um"][length]), "vsb": float(stored["vsb_v"][vsb]),
+                "vds": float(stored["vds_v"][vds])}
+        at_vgs = float(stored["vgs_v"][vgs])
+        node = {name: float(stored[name][length, vsb, vds, vgs]) for name in tables.QUANTITIES}
+    print(f"{device} at {bias}, VGS = {at_vgs:g} V")
+
+    # Check each quantity and two ratios
+    values = table.quantities(bias["length_um"], bias["vds"], bias["vsb"], at_vgs)
+    for name in tables.QUANTITIES:
+        assert values[name] == pytest.approx(node[name], rel=1e-4), name
+    assert table.look_up("ID_W", vgs=at_vgs, **bias) == pytest.approx(node["id_w"], rel=1e-4)
+    assert table.look_up("GM_ID", vgs=at_vgs, **bias) == pytest.approx(node["gm_w"] / node["id_w"], rel=1e-4)
+
+
+def test_gm_id_of_a_node_gives_back_its_vgs(nmos, small_tables):
+    with np.load(small_tables.folder / "sg13_hv_nmos_tt.npz") as stored:
+        at_vgs = float(stored["vgs_v"][16])
+        gm_id = float(stored["gm_w"][1, 0, 2, 16] / stored["id_w"][1, 0, 2, 16])
+    print(f"gm/ID = {gm_id:.3f} 1/V at VGS = {at_vgs:g} V")
+    assert nmos.vgs(gm_id, 2.0, 1.5, 0.0) == pytest.approx(at_vgs, abs=1e-4)
+    assert nmos.look_up("VGS", length_um=2.0, vds=1.5, gm_id=gm_id) == pytest.approx(at_vgs, abs=1e-4)
+
+
+# Damaged and missing tables
+
+def test_missing_table_names_the_path_and_says_to_build_it(tmp_path):
+    path = tmp_path / "sg13_hv_nmos_tt.npz"
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_nmos", "tt", tmp_path)
+    print(caught.value)
+    assert str(path) in str(caught.value)
+    assert "no table of sg13_hv_nmos" in str(caught.value)
+    assert "build it with `make tables`" in str(caught.value)
+
+
+def test_truncated_table_names_the_file(small_tables, tmp_path):
+    path = table_copy(small_tables, tmp_path, "sg13_hv_nmos")
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_nmos", "tt", tmp_path)
+    print(caught.value)
+    assert str(caught.value).startswith(f"{path}: not a readable table, perhaps truncated")
+    assert "build it again" in str(caught.value)
+
+
+def test_table_of_the_other_polarity_names_both(small_tables, tmp_path):
+    path = table_copy(small_tables, tmp_path, "sg13_hv_pmos", name="sg13_hv_nmos")
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_nmos", "tt", tmp_path)
+    print(caught.value)
+    assert str(caught.value) == (f"{path}: holds sg13_hv_pmos, p-channel, "
+                                 f"but sg13_hv_nmos is n-channel")
+
+
+def test_table_of_another_corner_names_both(small_tables, tmp_path):
+    path = tmp_path / "sg13_hv_nmos_ss_cold.npz"
+    shutil.copy(small_tables.folder / "sg13_hv_nmos_tt.npz", path)
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_nmos", "ss_cold", tmp_path)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: holds corner tt, not ss_cold"
+
+
+# Queries outside the grid
+
+@pytest.mark.parametrize("query, message", [
+    ({"length_um": 0.3}, r"L = 0.3 um is outside the table's 0.45 to 2 um"),
+    ({"length_um": 2.5}, r"L = 2.5 um is outside the table's 0.45 to 2 um"),
+    ({"vds": 3.4}, r"VDS = 3.4 V is outside the table's 0.1 to 3.3 V"),
+    ({"vds": 0.05}, r"VDS = 0.05 V is outside the table's 0.1 to 3.3 V"),
+    ({"vsb": -0.1}, r"VSB = -0.1 V is outside the table's 0 to 1 V"),
+    ({"vgs": 3.4}, r"VGS = 3.4 V is outside the table's 0 to 3.3 V"),
+    ({"vgs": -0.05}, r"VGS = -0.05 V is outside the table's 0 to 3.3 V"),
+])
+def test_query_outside_the_grid_is_never_extrapolated(nmos, small_tables, query, message):
+    bias = {"length_um": 1.0, "vds": 1.0, "vsb": 0.0, "vgs": 1.0} | query
+    with pytest.raises(TableError) as caught:
+        nmos.look_up("GM_ID", **bias)
+    print(caught.value)
+    path = small_tables.folder / "sg13_hv_nmos_tt.npz"
+    assert re.fullmatch(rf"{message} \({re.escape(str(path))}\); the table is never extrapolated",
+                        str(caught.value)), caught.value
+
+
+@pytest.mark.parametrize("gm_id", [45.0, 0.05])
+def test_gm_id_beyond_the_curve_is_refused(nmos, gm_id):
+    with pytest.raises(TableError) as caught:
+        nmos.look_up("ID_W", length_um=2.0, vds=1.0, gm_id=gm_id)
+    print(caught.value)
+    assert re.fullmatch(rf"gm/ID = {gm_id:g} 1/V is outside the [\d.]+ to [\d.]+ 1/V that sg13_hv_nmos reaches "
+                        r"at tt, L = 2 um, VDS = 1 V, VSB = 0 V", str(caught.value)), caught.value
+
+
+# Wrong kit, grid, device and corner on the command line
+
+def test_unknown_kit_exits_2_and_writes_no_table(tmp_path):
+    output = tmp_path / "out"
+    done = nitsize("tables", "--kit", "nokit", "--corner", "tt", "--grid", SMALL_GRID, "--output", output)
+    print(done.stderr)
+    assert done.returncode == 2
+    assert done.stderr.startswith("nitsize tables: no kit 'nokit' under ")
+    assert "set PDK_ROOT to the folder that holds ihp-sg13g2" in done.stderr
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vds = [0.1, 0.5, 1.5, 3.3]", "vds = [0.1, 1.5, 0.5, 3.3]", "vds must increase strictly"),
+    ("vds = [0.1, 0.5, 1.5, 3.3]", "vds = [0.1, 0.5, 0.5, 3.3]", "vds must increase strictly"),
+    ("vds = [0.1, 0.5, 1.5, 3.3]", 'vds = "0.1"', "vds must be a list of numbers"),
+    ("vds = [0.1, 0.5, 1.5, 3.3]", "vds = [0.1, 0.5, 1.5, 3.6]", "vds must lie within 0.001 to 3.3"),
+    ("vsb = [0.0, 1.0]", "vsb = [-0.5, 1.0]", "vsb must lie within 0 to 3.3"),
+    ("vsb = [0.0, 1.0]\n", "", "missing grid keys vsb"),
+    ("vsb = [0.0, 1.0]\n", "vsb = [0.0, 1.0]\nvgs_start = 0.0\n", "unknown grid keys vgs_start"),
+    ("vsb = [0.0, 1.0]\n", "vbs = [0.0, 1.0]\n", "grid keys vbs unknown, vsb missing"),
+    ("vds = [0.1, 0.5, 1.5, 3.3]", "vds = [0.1, 0.5, 1.5, 3.3", "not valid TOML"),
+    ("vgs_step = 0.05", "vgs_step = 0.07", "vgs_stop must be three or more whole vgs_step from 0 V"),
+    ("vgs_stop = 3.3", "vgs_stop = 5.0", "vgs_stop must be 3.3 V or less"),
+    ("width_um = 5.0", "width_um = 0", "width_um = 0 must be a positive number"),
+    ("sg13_hv_nmos = [0.45, 2.0]", "sg13_hv_nmos = [0.3, 2.0]",
+     "lengths_um.sg13_hv_nmos must lie within 0.45 to 100"),
+    ("sg13_hv_pmos = [0.40, 2.0]\n", "",
+     r"\[lengths_um\] must give a list for each of sg13_hv_nmos, sg13_hv_pmos"),
+])
+def test_garbled_grid_fails_and_writes_no_table(tmp_path, old, new, message):
+    path = grid_copy(tmp_path, old, new)
+    output = tmp_path / "out"
+    done = nitsize("tables", "--corner", "tt", "--grid", path, "--output", output, "--jobs", 2)
+    print(done.stderr)
+    assert done.returncode == 2
+    assert re.match(rf"nitsize tables: {re.escape(str(path))}: {message}", done.stderr), done.stderr
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_missing_grid_file_is_named(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(TableError) as caught:
+        tables.load_grid(path)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: no such grid file"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--device", "sg13_lv_nmos"], "no device sg13_lv_nmos; known: sg13_hv_nmos, sg13_hv_pmos"),
+    (["--corner", "tt_hot"], "no corner tt_hot; known: tt, ss_cold, ss_hot, ff_cold, ff_hot"),
+])
+def test_unknown_device_or_corner_on_the_command_line_fails(tmp_path, arguments, message):
+    done = nitsize("tables", *arguments, "--grid", SMALL_GRID, "--output", tmp_path / "out")
+    print(done.stderr)
+    assert done.returncode == 2
+    assert done.stderr == f"nitsize tables: {message}\n"
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_jobs_below_one_are_refused(tmp_path, jobs):
+    done = nitsize("tables", "--corner", "tt", "--grid", SMALL_GRID, "--output", tmp_path / "out", "--jobs", jobs)
+    print(done.stderr)
+    assert done.returncode == 2
+    assert done.stderr == f"nitsize tables: --jobs {jobs}: give one or more\n"
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_unknown_device_or_corner_in_the_lookup_fails(small_tables):
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_lv_nmos", "tt", small_tables.folder)
+    print(caught.value)
+    assert str(caught.value) == "no device sg13_lv_nmos; known: sg13_hv_nmos, sg13_hv_pmos"
+
+    # Check that an unknown corner names the file it looked for
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_nmos", "tt_hot", small_tables.folder)
+    print(caught.value)
+    assert str(caught.value).startswith(f"{small_tables.folder / 'sg13_hv_nmos_tt_hot.npz'}: no table")
+
+
+# Garbled sweep output
+
+# Grid of the hand-written sweeps: two sweeps of four points
+TINY_GRID = tables.Grid(width_um=1.0, vgs_step=0.5, vgs_stop=1.5, vds=(0.5, 1.0), vsb=(0.0,),
+                        lengths_um={"sg13_hv_nmos": (1.0,), "sg13_hv_pmos": (1.0,)})
+
+
+# Write sweep.txt as wrdata does, a header above each sweep
+def sweep_lines(device, current_sign=None):
+    sign = tables.DEVICES[device].sign
+    current_sign = -sign if current_sign is None else current_sign
+    names = ["v-sweep", "i(vd)"] + [f"@n.xm.n{device}[{name}]" for name in tables.OPERATING_POINT]
+    lines = []
+    for _ in range(len(TINY_GRID.vsb) * len(TINY_GRID.vds)):
+        lines.append(" " + " ".join(f"{name:<17}" for name in names))
+        for vgs in TINY_GRID.vgs:
+            values = [sign * vgs, current_sign * 1e-6 * (1 + vgs)] + [1e-6] * 3 + [1e-15] * 5 + [0.6, 0.2]
+            lines.append(" " + " ".join(f"{value: .10e}" for value in values) + " ")
+    return lines
+
+
+# Build a run of one device in tmp_path
+def hand_run(tmp_path, device, lines):
+    (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
+    return tables.Run(tables.DEVICES[device], TT, 1.0, tmp_path)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_read_sweeps_reads_a_clean_file(tmp_path, device):
+    data = tables.read_sweeps(hand_run(tmp_path, device, sweep_lines(device)), TINY_GRID)
+    assert set(data) == set(tables.QUANTITIES)
+    assert data["id_w"].shape == (1, 2, 4)
+    assert np.allclose(data["id_w"][0, 0], 1e-6 * (1 + TINY_GRID.vgs))
+    assert np.allclose(data["cgg_w"], 3e-15)
+
+
+@pytest.mark.parametrize("change, line, message", [
+    pytest.param(lambda lines: lines[:3] + ["Error: no such vector"] + lines[4:], 4,
+                 "not a line of numbers: Error: no such vector", id="words"),
+    pytest.param(lambda lines: lines[:7] + [" 1.5 -2.5e-06 nan?"] + lines[8:], 8,
+                 "not a line of numbers: 1.5 -2.5e-06 nan?", id="garbled-number"),
+    pytest.param(lambda lines: lines[:2] + [" ".join(lines[2].split()[:5])] + lines[3:], 3,
+                 "5 columns, 12 expected", id="short-row"),
+    pytest.param(lambda lines: lines[:5] + [lines[5].replace("[gm]", "[gmbs]")] + lines[6:], 6,
+                 r"columns v-sweep i\(vd\) .*\[gmbs\] .* are not v-sweep i\(vd\) .*\[gm\] ", id="wrong-header"),
+    pytest.param(lambda lines: [lines[0].replace("v-sweep", "v(g)")] + lines[1:], 1,
+                 r"not a line of numbers: v\(g\) ", id="unnamed-header"),
+])
+def test_read_sweeps_names_the_file_and_line(tmp_path, change, line, message):
+    run = hand_run(tmp_path, "sg13_hv_nmos", change(sweep_lines("sg13_hv_nmos")))
+    with pytest.raises(TableError) as caught:
+        tables.read_sweeps(run, TINY_GRID)
+    print(caught.value)
+    assert re.match(rf"{re.escape(str(tmp_path / 'sweep.txt'))}:{line}: {message}", str(caught.value)), caught.value
+
+
+def test_read_sweeps_names_the_file_of_a_short_sweep(tmp_path):
+    run = hand_run(tmp_path, "sg13_hv_nmos", sweep_lines("sg13_hv_nmos")[:-2])
+    with pytest.raises(TableError) as caught:
+        tables.read_sweeps(run, TINY_GRID)
+    print(caught.value)
+    assert str(caught.value) == f"{tmp_path / 'sweep.txt'}: 6 points, 8 expected; a sweep stopped short"
+
+
+def test_read_sweeps_names_a_swapped_polarity(tmp_path):
+    run = hand_run(tmp_path, "sg13_hv_pmos", sweep_lines("sg13_hv_pmos", current_sign=-1))
+    with pytest.raises(TableError) as caught:
+        tables.read_sweeps(run, TINY_GRID)
+    print(caught.value)
+    assert str(caught.value) == (f"{tmp_path / 'sweep.txt'}: drain current not positive in the p-channel sense; "
+                                 f"was the device's polarity swapped?")
+
+
+# Makefile
+
+def test_makefile_table_models_name_every_model_file():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+
+    # Check where KIT_NGSPICE points
+    kit = re.search(r"^KIT_NGSPICE\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    assert kit and kit.group(1) == "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice", kit
+
+    # Check the names against MODEL_FILES
+    models = re.search(r"^TABLE_MODELS\s*=\s*\$\(addprefix \$\(KIT_NGSPICE\)/,\s*([^)]*)\)\s*$", text, re.MULTILINE)
+    assert models, "the Makefile has no TABLE_MODELS = $(addprefix $(KIT_NGSPICE)/, ...)"
+    named = {f"libs.tech/ngspice/{name}" for name in models.group(1).split()}
+    print(sorted(named))
+    assert named == set(tables.MODEL_FILES), (sorted(set(tables.MODEL_FILES) - named),
+                                              sorted(named - set(tables.MODEL_FILES)))
+
+    # Check that the tables depend on them
+    assert "$(TABLE_MODELS)" in text.split("$(TABLES) &:")[1].splitlines()[0]
+
+
+# Charts of the small tables
+
+def test_chart_draws_one_png_per_device(small_tables, tmp_path):
+    from nitsize import chart
+    paths = chart.draw_all(small_tables.folder, "tt", tmp_path)
+    print("drew", *paths)
+    assert [path.name for path in paths] == [f"{device}_tt.png" for device in DEVICES]
+    for path in paths:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
