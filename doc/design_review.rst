@@ -175,6 +175,14 @@ the test or run that now covers each.
      - The loop-model tests against the study's candidate table in
        ``doc/compensation.rst``. Not yet written or run, step 5.
 
+The same reader made lesser points on the tables. They start at each
+device's minimum length (0.40 um for the pMOS), step VGS by 10 mV, are
+tested between grid nodes, and depend only on the sweep code, the kit's
+model files and the locked corners, so that a fault's build does not sweep
+them again. ``nitsize tables`` and its Makefile rule follow all four, and
+``tests/test_lookup.py`` places every coordinate of its cases between nodes.
+The fault builds of the sign-off run at commit 1238f74 logged no sweep.
+
 Second reading of the plan
 --------------------------
 

@@ -11,7 +11,7 @@ lays out. The plan is in doc/ and in the project's architecture notes.
 
 The README's two commands, from the project's root:
 
-    make        # builds every netlist and layout from source
+    make        # builds the gm/ID tables, every netlist and layout from source
     make test   # unit tests, build, `signoff run signoff/ldo.toml`, then prints signoff/pending
 
 Both expect the package installed in `.venv`, which `.ci/run` creates
@@ -27,7 +27,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | KLayout 0.30 and its Python module klayout.db | Drawing the cells with the kit's generators (library SG13_dev) |
 | Magic and netgen | Extraction and LVS, run by signoff |
 | The ihp-sg13g2 kit under `$PDK_ROOT` | Models, device generators and rule decks |
-| Python 3.11 with numpy, scipy, optuna, jinja2, klayout, pytest | The nitsize package and its tests |
+| Python 3.11 with numpy, scipy, optuna, jinja2, matplotlib, klayout, pytest | The nitsize package and its tests |
 | `python3` on PATH, standard library only | The stb and settle benches' post scripts, `python3 -m nitsize.loopgain` and `python3 -m nitsize.settle`, run from the project's root |
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/ldo.toml` means
@@ -44,8 +44,15 @@ second runner for a check that signoff makes.
 
 | Step | Command | Output |
 |---|---|---|
+| gm/ID tables | `nitsize tables` | `build/tables/DEVICE_CORNER.npz`, both 3.3 V devices at the five corners |
+| gm/ID charts | `nitsize chart` | `build/tables/charts/DEVICE_tt.png` |
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
+
+The tables are swept again only when `nitsize/tables.py`, a kit model file
+or the locked limits file changes, so a planted fault's build reuses them.
+The ten tables take about 480 MB under `build/tables/`. Their grid, file
+format and lookup are described in `doc/tables.rst`.
 
 The compensation study is not part of `make`. Run it by hand with
 `.venv/bin/python -m nitsize study` (options `--candidate`, `--corner`,
@@ -90,11 +97,23 @@ schematic's lag pair in `doc/compensation.rst`.
 | settle | 25 | 170 s | 449 s |
 | recovery | 10 | 11.3 s | 54.8 s |
 
+The gm/ID tables are swept by `make` before sign-off and are not part of the
+stages above. Both figures below come from commit 1238f74 on the same
+machine. The wall time on 8 cores is the sweep's own report in the clean-clone
+run of `.ci/run`. The run on 2 cores was `nitsize tables --jobs 2` pinned to
+two cores with `taskset`, timed by `/usr/bin/time`.
+
+| Table sweep | Runs | Wall time | CPU time |
+|---|---|---|---|
+| 8 cores, 8 runs at a time | 120, one a device, corner and length | 111 s | not measured |
+| 2 cores, 2 runs at a time | 120 | 3 min 50 s | 7 min 22 s |
+
 The study's benches are the same decks, and sign-off runs them as above.
 The settle bench dominates. Its runs at no load and 10 uA are the longest,
 because their windows of ten crossover periods last milliseconds at
 tolerances far below the excursion, and the longest settle run sets the spec
 stage's wall time. The plan's CI budget
-assumed two cores. Scaled by CPU time, the whole run would take about seven
-minutes there, inside the budget. The extracted block is not in these
-figures yet.
+assumed two cores. Scaled by CPU time, the sign-off run would take about
+seven minutes there, and the table sweep adds about four, inside the budget.
+The whole clean-clone run of `.ci/run` at commit 1238f74 took 6 min 4 s on
+8 cores. The extracted block is not in these figures yet.
