@@ -140,6 +140,7 @@ class Config:
     benches: dict
     corners: dict
     rows: dict
+    kits: tuple = ()
 
 
 @dataclass
@@ -333,7 +334,7 @@ def load_candidate(path, index, table):
 
 # Read the sign-off configuration and its include
 def load_config(path):
-    """Return the benches, corners and raw [[spec]] rows of a sign-off configuration."""
+    """Return the benches, corners, raw [[spec]] rows and kits of a sign-off configuration."""
     path = Path(path)
     data = read_toml(path, "sign-off configuration")
     include = data.get("include", [])
@@ -343,8 +344,10 @@ def load_config(path):
     files = [(path, data)] + [(ROOT / name, read_toml(ROOT / name, f"include of {path}")) for name in includes]
 
     # Gather the tables of every file
-    benches, corners, rows = {}, {}, {}
+    benches, corners, rows, kits = {}, {}, {}, []
     for origin, table in files:
+        if "kit" in table and table["kit"] not in kits:
+            kits.append(table["kit"])
         for entry in table.get("bench", []):
             bench = load_bench(origin, entry)
             if bench.name in benches:
@@ -362,7 +365,7 @@ def load_config(path):
             rows[name] = (origin, entry)
     if not corners:
         raise StudyError(f"{path}: no [[corner]] tables, here or in its include")
-    return Config(path, benches, corners, rows)
+    return Config(path, benches, corners, rows, tuple(kits))
 
 
 # Read one [[bench]]

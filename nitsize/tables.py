@@ -35,10 +35,11 @@ from nitsize import study
 # Format of a table file, checked by the lookup
 FORMAT = "nitsize gm/ID table 1"
 
-# Kit files, below $PDK_ROOT/KIT
-DEFAULT_PDK_ROOT = "/opt/pdk"
-MODELS = "libs.tech/ngspice/models"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
+# Kit and its files, as the study finds them below $PDK_ROOT
+DEFAULT_PDK_ROOT = study.DEFAULT_PDK_ROOT
+KIT = study.KIT
+MODELS = study.MODELS
+SPICEINIT = study.SPICEINIT
 SPICEINIT_ADDED = "* added by nitsize tables\nset num_threads=1\nset numdgt=10\n"
 
 # Every kit file that a sweep reads. The Makefile's TABLE_MODELS names the
@@ -98,7 +99,6 @@ class Device:
 
 
 # Devices of the kit that the tables cover
-KIT = "ihp-sg13g2"
 DEVICES = {
     "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45),
     "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40),
@@ -237,20 +237,12 @@ def kit_root(kit):
 
 
 # Read the kit that a configuration names
-def config_kit(path):
-    """Return the kit of a sign-off configuration, here or in its include."""
-    path = Path(path)
-    data = study.read_toml(path, "sign-off configuration")
-    include = data.get("include", [])
-    includes = [include] if isinstance(include, str) else include
-    kits = {data["kit"]} if "kit" in data else set()
-    for name in includes:
-        included = study.read_toml(study.ROOT / name, f"include of {path}")
-        if "kit" in included:
-            kits.add(included["kit"])
-    if len(kits) != 1 or not all(isinstance(kit, str) for kit in kits):
-        raise TableError(f"{path}: names {len(kits)} kits; a configuration names one")
-    return kits.pop()
+def config_kit(configuration):
+    """Return the one kit of a sign-off configuration, here or in its include."""
+    kits = configuration.kits
+    if len(kits) != 1 or not isinstance(kits[0], str):
+        raise TableError(f"{configuration.path}: names {len(kits)} kits; a configuration names one")
+    return kits[0]
 
 
 # Fingerprint a model file
@@ -353,15 +345,6 @@ def read_sweeps(run, grid):
     }
 
 
-# Environment of one ngspice run
-def run_environment(root, folder):
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
-
-    # Drop SPICE_USERINIT_DIR, so that ngspice reads the run folder's .spiceinit
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return environment
-
-
 # Sweep one device at one corner and one length
 def sweep(run, root, grid):
     """Run one deck in its folder and return its quantities, or raise TableError."""
@@ -380,7 +363,7 @@ def sweep(run, root, grid):
     # Run ngspice
     command = ["ngspice", "-b", "sweep.sp"]
     with open(folder / "sweep.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, env=run_environment(root, folder),
+        done = subprocess.run(command, cwd=folder, env=study.run_environment(root, folder),
                               stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "sweep.log").read_text(errors="replace")
     voids = study.void_lines(text)
@@ -470,7 +453,7 @@ def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None,
                 jobs=None, output="build/tables"):
     """Sweep the chosen devices at the chosen corners and write their tables; return the paths."""
     configuration = study.load_config(config)
-    root = kit_root(kit or config_kit(config))
+    root = kit_root(kit or config_kit(configuration))
     chosen_devices = choose(devices, DEVICES, "device")
     chosen_corners = choose(corners, configuration.corners, "corner")
     grid = load_grid(grid_path) if grid_path else DEFAULT_GRID
