@@ -98,6 +98,39 @@ point, because the line that computes the dropout uses a measure that found
 nothing. The stb and settle benches void their runs through their post
 scripts, which exit with an error on any input they cannot judge.
 
+``tests/test_benches.py`` runs the dropout, psrr, load_step and line_step
+benches as they stand, with an ideal stand-in in place of ``ldo``, and holds
+each printed figure to the stand-in's hand figure within 0.001 of its unit.
+The stand-ins are in ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Stand-in
+     - What it shows
+     - Bench
+   * - ``standin_headroom.sp``
+     - The dropout reads the stand-in's headroom of 150 mV or 300 mV at
+       rails of 3.0 V, 3.3 V and 3.6 V. An output whose floor is 1.9 %
+       below 1.8 V never reaches the 2 % point, and that run is void, as is
+       a run without any cell.
+     - dropout
+   * - ``standin_line.sp``
+     - A line transfer with a zero at 300 Hz reads its closed-form loss at
+       both frequencies, and an output that moves twice as much as the
+       input reads -6.02 dB. In the line step, the same stand-in reads its
+       gain times 0.6 V, plus the zero's share while the edge lasts.
+     - psrr, line_step
+   * - ``standin_output_resistance.sp``
+     - 1 Ohm behind 1.8 V reads 9.95 mV for the step of 9.95 mA, at both
+       ESRs.
+     - load_step
+   * - ``standin_waveform.sp``
+     - A fixed output waveform with two excursions, the larger one first
+       or last, reads the larger one and its time in both orders.
+     - load_step, line_step
+
 Running one bench
 -----------------
 
