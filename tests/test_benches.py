@@ -137,10 +137,11 @@ def test_undershoot_is_the_lowest_point_in_either_order(tmp_path, early, late, t
 
 # Line step
 
+@pytest.mark.parametrize("iload", [0, 1e-2])
 @pytest.mark.parametrize("zero_hz", [1e12, 1e4])
-def test_overshoot_reads_the_line_transfer(tmp_path, zero_hz):
+def test_overshoot_reads_the_line_transfer(tmp_path, zero_hz, iload):
     gain = 0.01
-    output = run_bench("line_step", "standin_line", {"iload": 0, "line_gain": gain, "zero_hz": zero_hz},
+    output = run_bench("line_step", "standin_line", {"iload": iload, "line_gain": gain, "zero_hz": zero_hz},
                        tmp_path)
 
     # Add the zero's share while the edge lasts
@@ -148,8 +149,10 @@ def test_overshoot_reads_the_line_transfer(tmp_path, zero_hz):
     assert_figure(output, "overshoot", gain * (LINE_STEP + slope / (2 * math.pi * zero_hz)) * 1000)
 
 
+@pytest.mark.parametrize("iload", [0, 1e-2])
 @pytest.mark.parametrize("early, late, time_us", [(1.806, 1.803, 8.0), (1.803, 1.806, 28.0)])
-def test_overshoot_is_the_highest_point_in_either_order(tmp_path, early, late, time_us):
-    output = run_bench("line_step", "standin_waveform", {"iload": 0, "early": early, "late": late}, tmp_path)
+def test_overshoot_is_the_highest_point_in_either_order(tmp_path, early, late, time_us, iload):
+    output = run_bench("line_step", "standin_waveform", {"iload": iload, "early": early, "late": late},
+                       tmp_path)
     assert_figure(output, "overshoot", (max(early, late) - OUTPUT) * 1000)
     assert_figure(output, "overshoot_time_us", time_us)
