@@ -76,7 +76,8 @@ The benches
        undershoot_time_us
      - ESR 10 mOhm and 0.5 Ohm
    * - line_step
-     - Transient to 60 us, VIN from 3.0 V to 3.6 V in 6 us at 5 us
+     - Transient, VIN from 3.0 V to 3.6 V in 6 us at 5 us, to 60 us at
+       10 mA and to 4 ms below 1 mA
      - overshoot (mV) above the output just before the step, and
        overshoot_time_us
      - 0 and 10 mA
@@ -401,9 +402,31 @@ the compensation study.
      - The fresh review's own transient deck of the same dip at ff_hot,
        100 uA, written apart from the bench.
      - 1.868 V against the bench's 1.8678 V
+   * - overshoot
+     - The line transfer of an AC sweep at tt, 10 mA, turned into the
+       response to the bench's ramp (``tests/cases/crosscheck_line_ac.sp``
+       and ``crosscheck_line_ac.py``).
+     - 1.231 mV at 11.08 us against 1.245 mV at 11.07 us
 
-The line overshoot was not compared with a second simulation or a hand
-calculation.
+The AC sweep of the overshoot's check holds VIN at 3.3 V, the middle of the
+step. Before it reads the sweep, the script checks its transform on a low
+pass and a high pass, whose ramp responses it computes in closed form, and
+comes within 0.34 % of both.
+
+At no load the AC transfer does not predict the bench. The 0.6 V step
+drives MP, which carries about 1 uA in weak inversion, far from its
+operating point.
+PG lags VIN during the edge, MP's gate-source voltage grows from 0.35 V to
+0.54 V, and MP charges the output faster than the small-signal transfer
+allows. Copies of the bench with smaller steps around 3.3 V, scaled to
+0.6 V, read 0.561 mV for 60 mV, 0.452 mV for 6 mV and 0.440 mV for 0.6 mV
+at 60 us, against the transfer's 0.439 mV, so the transform holds once the
+step is small. The transfer's settled level, H(0) times 0.6 V, is 0.867 mV,
+and the bench's highest point at tt, 0.890 mV at 646.5 us, lies just above
+it. The AC sweeps and the scaled copies ran on the schematic of commit
+bced243, and the bench's figures come from ``signoff sim signoff/ldo.toml
+line_step --schematic`` at commit e41d21f, with the same schematic. None of
+these runs is part of CI.
 
 Planted faults
 --------------

@@ -74,7 +74,9 @@ come from `signoff sim signoff/ldo.toml BENCH --schematic` of each bench alone
 on the same machine and commit, at all five corners. The ldo and ldo_ea cells
 are not drawn yet, so every bench ran on the schematic. The benches are
 described in `doc/benches.rst`, and the compensation study that chose the
-schematic's lag pair in `doc/compensation.rst`.
+schematic's lag pair in `doc/compensation.rst`. The line_step row is newer.
+It comes from the same command at commit e41d21f, which gave that bench a
+window of 4 ms below 1 mA.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
@@ -93,7 +95,7 @@ schematic's lag pair in `doc/compensation.rst`.
 | stb | 75, two AC sweeps each | 8.0 s | 52 s |
 | psrr | 5 | 1.6 s | 4.2 s |
 | load_step | 10 | 3.3 s | 14.3 s |
-| line_step | 10 | 2.8 s | 14.8 s |
+| line_step | 10, 4 ms windows below 1 mA | 2.8 s | 12.8 s |
 | settle | 25 | 170 s | 449 s |
 | recovery | 10 | 11.3 s | 54.8 s |
 
