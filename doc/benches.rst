@@ -398,6 +398,13 @@ the compensation study.
        operating point of ``tests/cases/hand_loop_op.sp``
        (``doc/compensation.rst``).
      - 45.5 kHz against 45.1 kHz, and 65.4 to 67.7 deg against 66.3 deg
+   * - loop_gain_db
+     - The hand calculation at tt, 1 mA of ``doc/compensation.rst``, taken
+       to DC, where CZ is open. The OTA's transconductance from VOUT into
+       EO's resistance at DC, times the buffer's gain and MP's gm over its
+       gds, is 86,200. The bench's figure comes from the signoff run at
+       commit 0d3cefb, on the same schematic.
+     - 98.7 dB against 98.6 dB
    * - vout_peak
      - The fresh review's own transient deck of the same dip at ff_hot,
        100 uA, written apart from the bench.
