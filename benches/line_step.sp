@@ -8,7 +8,7 @@
 * The window follows the load. At 10 mA the loop crosses over near 500 kHz
 * and 60 us hold its whole response. Below 1 mA the crossover falls to about
 * 1 kHz, the output is still rising at 60 us, and its highest point comes
-* between 0.5 ms and 1.2 ms, so the window is 4 ms there.
+* between 0.4 ms and 1.2 ms over the corners, so the window is 4 ms there.
 
 * supply step, reference and bias pin
 Vin vin 0 pwl(0 3.0 5u 3.0 11u 3.6)
