@@ -24,12 +24,13 @@ CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
 
 all: tables charts netlist layout
 
-# Sweep the gm/ID tables. They depend on the sweep code, the kit's model
-# files and the corners of the locked specification only, so that a planted
-# fault's make does not sweep them again.
+# Sweep the gm/ID tables. They depend on the sweep code (the sweep, its
+# runner and the configuration readers), the kit's model files and the
+# corners of the locked specification only, so that a planted fault's make
+# does not sweep them again.
 tables: $(TABLES)
 
-$(TABLES) &: nitsize/tables.py signoff/ldo.limits.toml $(TABLE_MODELS)
+$(TABLES) &: nitsize/tables.py nitsize/runner.py nitsize/config.py signoff/ldo.limits.toml $(TABLE_MODELS)
 	$(NITSIZE) tables --output build/tables
 
 # Draw the gm/ID charts at tt

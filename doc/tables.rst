@@ -33,8 +33,10 @@ written only when every run of its device and corner has passed. The run
 folders keep each deck and log, and the sweep's text output is deleted once
 it is read, because it is large.
 
-The tables depend only on the sweep code (``nitsize/tables.py``), the kit
-files that a sweep reads, and the locked limits file that holds the corners.
+The tables depend only on the sweep code (``nitsize/tables.py``, the batch
+runner ``nitsize/runner.py`` and the configuration readers
+``nitsize/config.py``), the kit files that a sweep reads, and the locked
+limits file that holds the corners.
 A planted fault's ``make`` therefore finds them up to date and does not sweep
 them again. The README's time table gives the sweep's wall time and CPU
 time.
@@ -120,7 +122,9 @@ A table is ``build/tables/DEVICE_CORNER.npz``, for example
 ``build/tables/sg13_hv_nmos_tt.npz``, written by numpy without pickling.
 The grid's axes are the arrays ``length_um``, ``vsb_v``, ``vds_v`` and
 ``vgs_v``. Each quantity above is a single-precision array of shape (L, VSB,
-VDS, VGS). The array ``header`` holds one JSON text with these keys.
+VDS, VGS). The channel conductance at zero drain voltage, ``gds0_w``, is a
+single-precision array of shape (L, VSB, VGS) on the same axes. The array
+``header`` holds one JSON text with these keys.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +133,8 @@ VDS, VGS). The array ``header`` holds one JSON text with these keys.
    * - Key
      - Meaning
    * - ``format``
-     - ``nitsize gm/ID table 1``, which the lookup checks
+     - ``nitsize gm/ID table 2``, which the lookup checks. A table of an
+       older format fails to load and must be swept again.
    * - ``device``, ``polarity``
      - The device's name and ``n`` or ``p``
    * - ``corner``, ``process``, ``temperature_c``
@@ -142,6 +147,9 @@ VDS, VGS). The array ``header`` holds one JSON text with these keys.
      - The swept finger
    * - ``axes``, ``grid``, ``units``
      - The order of the axes, their nodes and the unit of each quantity
+   * - ``zero_vds_axes``, ``zero_vds_units``
+     - The axes of ``gds0_w`` (``length_um``, ``vsb_v``, ``vgs_v``) and its
+       unit
    * - ``generator``
      - The command that wrote the file
 
@@ -209,6 +217,119 @@ The lookup raises ``TableError`` with the reason when
 ``nitsize tables`` fails the same way on a kit that is not under
 ``$PDK_ROOT`` (a kit named nokit, for example), an unknown device or corner,
 or a garbled grid file, and writes no table.
+
+Channel conductance at zero drain voltage
+-----------------------------------------
+
+MZ, the pMOS of the error amplifier's lag pair, carries no DC current. Its
+source and drain both sit at VIN's potential, so it works as a resistor at
+VDS = 0 whose conductance follows the gate drive and therefore the load. The
+main grid cannot give that conductance. It starts at VDS = 0.05 V, where
+ID/VDS in weak inversion reads less than half the conductance at zero, and at
+VDS = 0 the drain current is only leakage, which the lookup refuses because
+the gm/ID form divides by it.
+
+Each run therefore adds one DC sweep of VGS at VDS = 0 for each VSB of the
+grid and saves the device's gds from its operating point. The table stores
+it per micrometre of width as ``gds0_w`` (S/um), over the main grid's
+lengths, VSB values and VGS axis. The sweep reads these sweeps as strictly
+as the main ones and fails on a missing or short file. Both the sweep and
+the lookup refuse a conductance that is not positive and finite. At VGS = 0
+a pMOS's conductance is at leakage level but positive.
+
+Ask for it at a length, VSB and VGS, and multiply by the device's width::
+
+    table = lookup.load("sg13_hv_pmos", "tt")
+    conductance = table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.705) * width_um
+
+The lookup interpolates it as the other conductances, with cubics in log(L)
+and VSB and a spline along VGS on asinh(x / 1 fS/um), and refuses a query
+outside the grid.
+
+``tests/test_lookup.py`` compares it with a fresh ngspice operating point at
+VDS = 0 at MZ's bias. The pMOS has L = 1.5 um, between nodes, and VSB is 0 or
+0.35 V. VGS is 0.555, 0.705 or 0.905 V, between nodes, from weak inversion to
+about 0.2 V above threshold at tt. Only gds is compared, within 2 % at the
+table's width of 5 um. The case also runs the fresh point at MZ's own finger
+of 0.6 um and prints how far the per-width lookup scaled to 0.6 um lies from
+it, without failing on it. The table gives both, as ``pytest -s
+tests/test_lookup.py`` printed them on the tables of format 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 25 30
+
+   * - Corner
+     - VSB (V)
+     - VGS (V)
+     - At 5 um
+     - Scaled to 0.6 um
+   * - tt
+     - 0
+     - 0.555
+     - -0.013 %
+     - -26.9 %
+   * - tt
+     - 0
+     - 0.705
+     - +0.004 %
+     - -17.0 %
+   * - tt
+     - 0
+     - 0.905
+     - +0.005 %
+     - -12.4 %
+   * - tt
+     - 0.35
+     - 0.555
+     - -0.026 %
+     - -24.7 %
+   * - tt
+     - 0.35
+     - 0.705
+     - -0.020 %
+     - -21.8 %
+   * - tt
+     - 0.35
+     - 0.905
+     - +0.027 %
+     - -13.2 %
+   * - ss_cold
+     - 0
+     - 0.555
+     - -0.010 %
+     - -36.7 %
+   * - ss_cold
+     - 0
+     - 0.705
+     - +0.003 %
+     - -31.5 %
+   * - ss_cold
+     - 0
+     - 0.905
+     - +0.015 %
+     - -16.8 %
+   * - ss_cold
+     - 0.35
+     - 0.555
+     - -0.040 %
+     - -31.9 %
+   * - ss_cold
+     - 0.35
+     - 0.705
+     - -0.017 %
+     - -29.8 %
+   * - ss_cold
+     - 0.35
+     - 0.905
+     - -0.428 %
+     - -22.4 %
+
+The lookup holds 2 % at the table's width. A finger of 0.6 um conducts more
+per micrometre of width than the table's finger of 5 um, so the per-width
+lookup reads MZ's conductance too low, by more in weak inversion and at
+-40 C. Where you need MZ's conductance closer than the last column shows,
+take it from an operating point of MZ itself.
 
 Accuracy
 --------

@@ -8,6 +8,11 @@ gate-source voltage or at a wanted gm/ID:
     table.look_up("GM_ID", length_um=1.0, vds=1.0, vsb=0.0, vgs=0.7)
     table.look_up("ID_W", length_um=1.0, vds=1.0, vsb=0.0, gm_id=12.0)
     table.vgs(12.0, length_um=1.0, vds=1.0, vsb=0.0)
+    table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.7)
+
+The channel conductance at VDS = 0 (gds0_w) is stored beside the main grid,
+over length, VSB and VGS, and answered only by channel_conductance, since
+the drain current there is leakage and no gm/ID form applies.
 
 Voltages and currents are magnitudes, as in the table. Between grid nodes the
 lookup interpolates with cubics through the four nearest nodes of each axis,
@@ -28,12 +33,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from nitsize.tables import DEVICES, FORMAT, QUANTITIES, TableError
+from nitsize.tables import DEVICES, FORMAT, QUANTITIES, ZERO_VDS_AXES, ZERO_VDS_QUANTITIES, TableError
 
 DEFAULT_FOLDER = "build/tables"
 
 # Header keys that a table must hold
-HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units"}
+HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units", "zero_vds_axes"}
 AXES = ["length_um", "vsb_v", "vds_v", "vgs_v"]
 
 # Slack on the grid's edges, in the axis' unit
@@ -44,7 +49,8 @@ EDGE = 1e-9
 # jumps across the sign change.
 SIGNED_LOG_SCALE = 1e-15
 SCALES = {"id_w": "signed log", "gm_w": "signed log", "gds_w": "signed log", "gmb_w": "signed log",
-          "cgg_w": "log", "cgs_w": "log", "cgd_w": "log", "vth": "linear", "vdsat": "linear"}
+          "cgg_w": "log", "cgs_w": "log", "cgd_w": "log", "vth": "linear", "vdsat": "linear",
+          "gds0_w": "signed log"}
 
 # Ratios that look_up answers, from the interpolated quantities
 RATIOS = {
@@ -135,10 +141,13 @@ class Table:
             header = json.loads(str(contents["header"]))
         except json.JSONDecodeError as error:
             raise TableError(f"{path}: header is not JSON ({error})") from None
-        if not isinstance(header, dict) or not HEADER_KEYS <= set(header):
-            raise TableError(f"{path}: header lacks {', '.join(sorted(HEADER_KEYS - set(header or {})))}")
-        if header["format"] != FORMAT:
-            raise TableError(f"{path}: format {header['format']!r} is not {FORMAT!r}")
+        if not isinstance(header, dict):
+            raise TableError(f"{path}: header is not a JSON object")
+        if header.get("format") != FORMAT:
+            raise TableError(f"{path}: format {header.get('format')!r} is not {FORMAT!r}; "
+                             f"build it again with `make tables`")
+        if not HEADER_KEYS <= set(header):
+            raise TableError(f"{path}: header lacks {', '.join(sorted(HEADER_KEYS - set(header)))}")
         if header["device"] != self.device.name or header["polarity"] != self.device.polarity:
             raise TableError(f"{path}: holds {header['device']}, {header['polarity']}-channel, "
                              f"but {self.device.name} is {self.device.polarity}-channel")
@@ -146,11 +155,13 @@ class Table:
             raise TableError(f"{path}: holds corner {header['corner']}, not {corner}")
         if header["axes"] != AXES:
             raise TableError(f"{path}: axes {header['axes']} are not {AXES}")
+        if header["zero_vds_axes"] != ZERO_VDS_AXES:
+            raise TableError(f"{path}: zero_vds_axes {header['zero_vds_axes']} are not {ZERO_VDS_AXES}")
         self.header = header
         self.corner = header["corner"]
 
         # Check the grid and the quantities
-        missing = [name for name in AXES + list(QUANTITIES) if name not in contents]
+        missing = [name for name in AXES + list(QUANTITIES) + list(ZERO_VDS_QUANTITIES) if name not in contents]
         if missing:
             raise TableError(f"{path}: lacks {', '.join(missing)}")
         self.grid = {}
@@ -174,8 +185,23 @@ class Table:
         if not np.all(self.data["id_w"] > 0):
             raise TableError(f"{path}: id_w is not positive throughout")
 
+        # Check the conductance at VDS = 0, leakage-level but positive at VGS = 0
+        zero_shape = tuple(len(self.grid[name]) for name in ZERO_VDS_AXES)
+        zero_vds = {}
+        for name in ZERO_VDS_QUANTITIES:
+            values = np.asarray(contents[name], dtype=float)
+            if values.shape != zero_shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, the grid at VDS = 0 {zero_shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} holds a value that is not finite")
+            if not np.all(values > 0):
+                raise TableError(f"{path}: {name} is not positive throughout")
+            zero_vds[name] = values
+
         # Transform each quantity for interpolation, kept in single precision
         self._knots = {name: self.forward(name, values).astype(np.float32) for name, values in self.data.items()}
+        self._zero_vds_knots = {name: self.forward(name, values).astype(np.float32)
+                                for name, values in zero_vds.items()}
         self._log_lengths = np.log(self.grid["length_um"])
         del self.data
 
@@ -232,6 +258,23 @@ class Table:
         for name, curve in curves.items():
             values[name] = float(self.backward(name, CubicSpline(self.grid["vgs_v"], curve)(vgs)))
         return values
+
+    # Interpolate the channel conductance at VDS = 0
+    def channel_conductance(self, length_um, vsb, vgs):
+        """Return the channel conductance gds at VDS = 0 in S/um at a length, VSB and VGS.
+
+        It is interpolated as the other conductances are: cubics through the
+        four nearest nodes in log(L) and VSB, then a cubic spline along VGS.
+        """
+        length_um = self._within("length_um", "L", length_um, "um")
+        vsb = self._within("vsb_v", "VSB", vsb, "V")
+        vgs = self._within("vgs_v", "VGS", vgs, "V")
+        lengths, length_weights = weights(self._log_lengths, math.log(length_um))
+        sources, source_weights = weights(self.grid["vsb_v"], vsb)
+        block = np.ix_(lengths, sources, np.arange(len(self.grid["vgs_v"])))
+        curve = np.einsum("a,b,abv->v", length_weights, source_weights,
+                          self._zero_vds_knots["gds0_w"][block].astype(float))
+        return float(self.backward("gds0_w", CubicSpline(self.grid["vgs_v"], curve)(vgs)))
 
     # Find the VGS of a wanted gm/ID
     def vgs(self, gm_id, length_um, vds, vsb=0.0):

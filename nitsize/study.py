@@ -19,54 +19,27 @@ Paths in the study file and in the configuration are relative to the
 project's root.
 """
 
+import contextlib
 import copy
 import itertools
 import json
-import math
-import os
 import re
-import shutil
 import subprocess
-import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
 from nitsize import design as design_input
-from nitsize import netlist
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# Kit files, below $PDK_ROOT
-DEFAULT_PDK_ROOT = "/opt/pdk"
-KIT = "ihp-sg13g2"
-MODELS = "libs.tech/ngspice/models"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
-SPICEINIT_ADDED = "* added by nitsize study\nset num_threads=1\nset numdgt=10\n"
+from nitsize import netlist, runner
+from nitsize.config import (KIT, MODELS, NAME, ROOT, Bench, Config, ConfigError, Corner, load_config, load_row,
+                            names_of, pdk_root, read_toml, refuse_unknown, text_of)
+from nitsize.runner import value_text
 
 # Keys that a study file may hold
 TOP_KEYS = {"study", "candidate"}
 STUDY_KEYS = {"config", "design", "rows"}
 CANDIDATE_KEYS = {"name", "about", "templates", "set", "drop", "add"}
-
-# Names that become folder names
-NAME = re.compile(r"[A-Za-z0-9_][\w.+-]*")
-
-# Figures printed by a bench or its post script, "name = value"
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-# Lines of an ngspice log that void its run. ngspice exits 0 after most
-# errors inside a control block, so the log is searched as well. A failed
-# measure alone does not void: the figure it feeds goes missing instead.
-VOID_LINE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|^\s*undefined parameter|no such (command|vector|variable)|could not find include file"
-    r"|^\s*too (few|many) parameters for subcircuit",
-    re.IGNORECASE,
-)
 
 # Bench lines that take in a file of the project
 INCLUDE_LINE = re.compile(r"""^\s*\.include\s+(["']?)\$ROOT/(\S+?)\1\s*$""", re.IGNORECASE)
@@ -79,39 +52,13 @@ class StudyError(Exception):
     """A study that cannot be planned, or runs that failed."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    res: str
-    cap: str
-    vdd: float
-    temp: float
-
-
-@dataclass(frozen=True)
-class Bench:
-    name: str
-    deck: Path
-    post: str
-
-
-@dataclass(frozen=True)
-class Row:
-    """One [[spec]] row; at holds (parameter, values) pairs in the row's order."""
-
-    name: str
-    bench: str
-    figure: str
-    minimum: float = None
-    maximum: float = None
-    unit: str = ""
-    at: tuple = ()
-    corners: tuple = None
-
-    @property
-    def keys(self):
-        return tuple(key for key, _ in self.at)
+# Give the configuration readers' errors the study's class
+@contextlib.contextmanager
+def study_errors():
+    try:
+        yield
+    except ConfigError as error:
+        raise StudyError(str(error)) from None
 
 
 @dataclass
@@ -132,15 +79,6 @@ class Study:
     design: Path
     rows: list
     candidates: list
-
-
-@dataclass
-class Config:
-    path: Path
-    benches: dict
-    corners: dict
-    rows: dict
-    kits: tuple = ()
 
 
 @dataclass
@@ -192,14 +130,6 @@ class Plan:
     output: Path
 
 
-# Format one parameter value
-def value_text(value):
-    """Return a parameter value as it goes into a deck and a folder name."""
-    if isinstance(value, float):
-        return repr(value)
-    return str(value)
-
-
 # Format a grid point
 def point_text(pairs):
     """Return 'key=value ...' of a point."""
@@ -211,56 +141,6 @@ def point_text(pairs):
 def shown_path(path):
     path = Path(path)
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-# Read one TOML file
-def read_toml(path, what):
-    """Return the data of a TOML file, or raise StudyError naming it."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no such {what}")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: not valid TOML ({error})") from None
-
-
-# Refuse keys a table may not hold
-def refuse_unknown(path, where, table, allowed):
-    unknown = sorted(set(table) - set(allowed))
-    if unknown:
-        raise StudyError(f"{path}: {where} has unknown keys {', '.join(unknown)}; "
-                         f"allowed: {', '.join(sorted(allowed))}")
-
-
-# Read one string
-def text_of(path, where, table, key, default=None):
-    if key not in table and default is None:
-        raise StudyError(f"{path}: {where} has no '{key}'")
-    value = table.get(key, default)
-    if not isinstance(value, str) or not value:
-        raise StudyError(f"{path}: {where}.{key} = {value!r} is not a string")
-    return value
-
-
-# Read one number
-def number_of(path, where, table, key, default=None):
-    if key not in table and default is None:
-        raise StudyError(f"{path}: {where} has no '{key}'")
-    value = table.get(key, default)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{path}: {where}.{key} = {value!r} is not a number")
-    return value
-
-
-# Read a list of names
-def names_of(path, where, table, key):
-    value = table.get(key, [])
-    if not isinstance(value, list) or not all(isinstance(name, str) and name for name in value):
-        raise StudyError(f"{path}: {where}.{key} must be a list of names")
-    if len(set(value)) != len(value):
-        raise StudyError(f"{path}: {where}.{key} names something twice")
-    return value
 
 
 # Read the study file
@@ -330,109 +210,6 @@ def load_candidate(path, index, table):
     if not isinstance(add, dict) or not all(isinstance(device, dict) for device in add.values()):
         raise StudyError(f"{path}: {where}.add must hold one [candidate.add.DEVICE] table a device")
     return Candidate(name, about, templates, settings, drop, add)
-
-
-# Read the sign-off configuration and its include
-def load_config(path):
-    """Return the benches, corners, raw [[spec]] rows and kits of a sign-off configuration."""
-    path = Path(path)
-    data = read_toml(path, "sign-off configuration")
-    include = data.get("include", [])
-    includes = [include] if isinstance(include, str) else include
-    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
-        raise StudyError(f"{path}: include must be a path or a list of paths")
-    files = [(path, data)] + [(ROOT / name, read_toml(ROOT / name, f"include of {path}")) for name in includes]
-
-    # Gather the tables of every file
-    benches, corners, rows, kits = {}, {}, {}, []
-    for origin, table in files:
-        if "kit" in table and table["kit"] not in kits:
-            kits.append(table["kit"])
-        for entry in table.get("bench", []):
-            bench = load_bench(origin, entry)
-            if bench.name in benches:
-                raise StudyError(f"{origin}: bench {bench.name} is defined twice")
-            benches[bench.name] = bench
-        for entry in table.get("corner", []):
-            corner = load_corner(origin, entry)
-            if corner.name in corners:
-                raise StudyError(f"{origin}: corner {corner.name} is defined twice")
-            corners[corner.name] = corner
-        for entry in table.get("spec", []):
-            name = text_of(origin, "a [[spec]] row", entry, "name")
-            if name in rows:
-                raise StudyError(f"{origin}: row {name} is defined twice")
-            rows[name] = (origin, entry)
-    if not corners:
-        raise StudyError(f"{path}: no [[corner]] tables, here or in its include")
-    return Config(path, benches, corners, rows, tuple(kits))
-
-
-# Read one [[bench]]
-def load_bench(path, entry):
-    if not isinstance(entry, dict):
-        raise StudyError(f"{path}: a [[bench]] is not a table")
-    name = text_of(path, "a [[bench]]", entry, "name")
-    deck = ROOT / text_of(path, f"bench {name}", entry, "deck")
-    post = entry.get("post", "")
-    if not isinstance(post, str):
-        raise StudyError(f"{path}: bench {name}.post must be a command line")
-    return Bench(name, deck, post)
-
-
-# Read one [[corner]]
-def load_corner(path, entry):
-    if not isinstance(entry, dict):
-        raise StudyError(f"{path}: a [[corner]] is not a table")
-    name = text_of(path, "a [[corner]]", entry, "name")
-    where = f"corner {name}"
-    if not NAME.fullmatch(name):
-        raise StudyError(f"{path}: corner name {name!r} must be letters, digits and _ . + -")
-    return Corner(name,
-                  text_of(path, where, entry, "process"),
-                  text_of(path, where, entry, "res", "typ"),
-                  text_of(path, where, entry, "cap", "typ"),
-                  number_of(path, where, entry, "vdd"),
-                  number_of(path, where, entry, "temp"))
-
-
-# Read one chosen [[spec]] row
-def load_row(config, name):
-    """Return the Row of a [[spec]] row of the configuration."""
-    path, entry = config.rows[name]
-    where = f"row {name}"
-
-    # Split the figure into bench and name
-    figure = entry.get("figure")
-    bench, _, figure_name = figure.partition(".") if isinstance(figure, str) else ("", "", "")
-    if bench not in config.benches or not re.fullmatch(r"\w+", figure_name):
-        raise StudyError(f"{path}: {where}: figure {figure!r} is not BENCH.NAME of a [[bench]] "
-                         f"({', '.join(config.benches)})")
-
-    # Read the limits
-    limits = [number_of(path, where, entry, key) if key in entry else None for key in ("min", "max")]
-    unit = str(entry.get("unit", ""))
-
-    # Read the grid, each value a scalar or a list
-    at = entry.get("at", {})
-    if not isinstance(at, dict):
-        raise StudyError(f"{path}: {where}.at must be a table")
-    grid = []
-    for key, values in at.items():
-        values = values if isinstance(values, list) else [values]
-        if not re.fullmatch(r"[A-Za-z]\w*", key) or not values or not all(
-                isinstance(value, (int, float, str)) and not isinstance(value, bool) for value in values):
-            raise StudyError(f"{path}: {where}.at.{key} = {at[key]!r} is not a parameter with values")
-        grid.append((key, tuple(values)))
-
-    # Keep the row's own corners
-    corners = None
-    if "corners" in entry:
-        corners = tuple(names_of(path, where, entry, "corners"))
-        unknown = [corner for corner in corners if corner not in config.corners]
-        if unknown:
-            raise StudyError(f"{path}: {where}.corners names unknown corners {', '.join(unknown)}")
-    return Row(name, bench, figure_name, limits[0], limits[1], unit, tuple(grid), corners)
 
 
 # Pick what the command line names
@@ -541,15 +318,6 @@ def bench_text(bench):
     return "\n".join(lines) + "\n"
 
 
-# Find the kit
-def pdk_root():
-    """Return $PDK_ROOT as an absolute path, with the kit's .spiceinit checked."""
-    root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT).absolute()
-    if not (root / KIT / SPICEINIT).is_file():
-        raise StudyError(f"{root / KIT / SPICEINIT}: missing; set PDK_ROOT to the kit's parent folder")
-    return root
-
-
 # Assemble one run's deck
 def deck_text(run, netlist_path, kit_root, bench):
     """Return run.sp: title, models of the corner, temperature, parameters, netlist and bench."""
@@ -568,6 +336,7 @@ def deck_text(run, netlist_path, kit_root, bench):
 
 
 # Plan the runs
+@study_errors()
 def plan(study_path, candidates=None, corners=None, rows=None, output="build/study"):
     """Check everything and return the Plan of a study; nothing is written or run."""
     study = load_study(study_path)
@@ -631,120 +400,46 @@ def share_run(runs, folders, candidate_folder, bench, corner, shown):
     return runs[key]
 
 
-# Find the lines that void a log
-def void_lines(text):
-    return [line.strip() for line in text.splitlines() if VOID_LINE.search(line)]
-
-
-# Read the figures of a log
-def figure_texts(text):
-    """Return {name: text} of the 'name = value' lines of a log, the last of each name."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match[1]] = match[2]
-    return found
-
-
-# Parse one figure
-def parse_figure(text):
-    """Return a figure's value, or None unless it is a finite number."""
-    if not NUMBER.fullmatch(text):
-        return None
-    value = float(text)
-    return value if math.isfinite(value) else None
-
-
-# Last line of a log, for a failure
-def last_words(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1][:200] if lines else "no output"
-
-
-# Describe an exit status
-def exit_text(code):
-    return f"was killed by signal {-code}" if code < 0 else f"exited with code {code}"
-
-
-# Environment of ngspice and the post scripts
-def run_environment(kit_root, folder):
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root), OMP_NUM_THREADS="1",
-                       SIGNOFF_DIR=str(folder.absolute()))
-
-    # Drop SPICE_USERINIT_DIR, so that ngspice reads the run folder's .spiceinit
-    environment.pop("SPICE_USERINIT_DIR", None)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
-    return environment
-
-
 # Run one deck and its post script
 def simulate(run, kit_root):
-    """Run a deck in its folder, then its post script; return the figures or raise StudyError."""
+    """Run a deck in its folder, then its post script; store the figures or raise StudyError."""
     folder = run.folder
-
-    # Start from an empty folder: a data file left by an earlier run would
-    # be read by the post script as if this run had written it
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(run.deck)
-
-    # Copy the kit's .spiceinit, which loads the OSDI models, with two
-    # settings added. Built with OpenMP, ngspice takes two threads whatever
-    # OMP_NUM_THREADS says, and a full pool of 8 such runs on 8 cores ran
-    # about a hundred times slower than one run alone. wrdata writes 8
-    # digits by default, too coarse for the settle reader's microvolts;
-    # signoff writes 10.
-    init = (kit_root / KIT / SPICEINIT).read_text().rstrip("\n")
-    (folder / ".spiceinit").write_text(f"{init}\n\n{SPICEINIT_ADDED}")
-    environment = run_environment(kit_root, folder)
-
-    # Run ngspice with its stdout line-buffered. Fully buffered, its stdout
-    # lands in the log after its stderr, and a message can split a figure's line.
-    command = ["ngspice", "-b", "run.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL"] + command
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    voids = void_lines(text)
-    if done.returncode != 0:
-        raise StudyError(f"{folder}: ngspice {exit_text(done.returncode)}: {(voids or [last_words(text)])[0]}")
-    if voids:
-        raise StudyError(f"{folder}: ngspice: {voids[0]}")
+    text = runner.run_deck(folder, "run.sp", run.deck, kit_root, "study", error=StudyError)
 
     # Run the post script
     if run.bench.post:
         with open(folder / "post.log", "w") as log:
             done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", run.bench.post], cwd=folder,
-                                  env=environment, stdout=log, stderr=subprocess.STDOUT)
+                                  env=runner.run_environment(kit_root, folder), stdout=log,
+                                  stderr=subprocess.STDOUT)
         post = (folder / "post.log").read_text(errors="replace")
         if done.returncode != 0:
-            raise StudyError(f"{folder}: post script '{run.bench.post}' {exit_text(done.returncode)}: "
-                             f"{last_words(post)}")
+            raise StudyError(f"{folder}: post script '{run.bench.post}' {runner.exit_text(done.returncode)}: "
+                             f"{runner.last_words(post)}")
         text += "\n" + post
 
     # Read the figures, the post's last
-    texts = figure_texts(text)
+    texts = runner.figure_texts(text)
     for name in run.needs:
         if name not in texts:
             raise StudyError(f"{folder}: prints no {name}")
-        if parse_figure(texts[name]) is None:
+        if runner.parse_figure(texts[name]) is None:
             raise StudyError(f"{folder}: {name} = {texts[name]!r} is not a finite number")
-    figures = {name: parse_figure(value) for name, value in texts.items()}
-    return {name: value for name, value in figures.items() if value is not None}
+    figures = {name: runner.parse_figure(value) for name, value in texts.items()}
+    run.figures = {name: value for name, value in figures.items() if value is not None}
+
+
+# Show the figures of a run that passed
+def figures_shown(run):
+    return ", ".join(f"{name} = {run.figures[name]:.5g}" for name in run.needs)
 
 
 # Run every run through a pool
+@study_errors()
 def execute(plan, jobs=None):
     """Run the plan's runs, jobs at a time, printing each as it ends; return the failures."""
     kit_root = pdk_root()
-    if not shutil.which("ngspice"):
-        raise StudyError("ngspice is not on PATH")
-    if jobs is None:
-        jobs = os.cpu_count() or 1
-    if jobs < 1:
-        raise StudyError(f"--jobs {jobs}: give one or more")
+    jobs = runner.check(jobs, error=StudyError)
 
     # Write each candidate's netlist, clearing its old results
     for candidate in plan.candidates:
@@ -755,22 +450,8 @@ def execute(plan, jobs=None):
             (folder / name).unlink(missing_ok=True)
 
     # Run the pool and report each run as it ends
-    total = len(plan.runs)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(simulate, run, kit_root): run for run in plan.runs}
-        for count, future in enumerate(as_completed(pending), start=1):
-            run = pending[future]
-            try:
-                run.figures = future.result()
-                shown = ", ".join(f"{name} = {run.figures[name]:.5g}" for name in run.needs)
-            except StudyError as error:
-                run.failure = str(error)
-            except OSError as error:
-                run.failure = f"{run.folder}: {error}"
-            if run.failure:
-                shown = f"FAILED, {run.failure}"
-            print(f"study: [{count}/{total}] {run.label}: {shown}", flush=True)
-    return [run for run in plan.runs if run.failure]
+    return runner.run_pool(plan.runs, lambda run: simulate(run, kit_root), jobs, "study", figures_shown,
+                           error=StudyError)
 
 
 # Judge a value against a row's limits
@@ -930,8 +611,7 @@ def run_study(study_path, candidates=None, corners=None, rows=None, jobs=None, o
     Raises StudyError before anything runs on a fault of the study, and on
     failed runs once every table is written, listing each.
     """
-    if jobs is not None and jobs < 1:
-        raise StudyError(f"--jobs {jobs}: give one or more")
+    jobs = runner.check(jobs, error=StudyError)
     plan_of_study = plan(study_path, candidates, corners, rows, output)
     names = ", ".join(candidate.name for candidate in plan_of_study.candidates)
     print(f"study: {len(plan_of_study.runs)} runs of {names} into {plan_of_study.output}", flush=True)

@@ -10,37 +10,31 @@ A table holds one finger of fixed width, swept over length, source-bulk,
 drain-source and gate-source voltage, and is stored per micrometre of width
 in OUTPUT/DEVICE_CORNER.npz. A run is one device at one corner and one
 length, with a folder of its own under OUTPUT/runs/ and one ngspice thread;
-it holds one DC sweep of VGS for each VSB and VDS. Voltages and currents are
-magnitudes, so a pMOS table reads like an nMOS one, and the header names the
-polarity. The grid is DEFAULT_GRID unless a grid file replaces it.
+it holds one DC sweep of VGS for each VSB and VDS, and one for each VSB with
+the drain at the source, which gives the channel conductance at VDS = 0
+outside the main grid. Voltages and currents are magnitudes, so a pMOS table
+reads like an nMOS one, and the header names the polarity. The grid is
+DEFAULT_GRID unless a grid file replaces it.
 """
 
 import hashlib
 import json
 import math
 import os
-import re
-import shutil
 import subprocess
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from nitsize import study
+from nitsize import runner
+from nitsize.config import DEFAULT_PDK_ROOT, KIT, MODELS, NAME, ConfigError, Corner, load_config
+from nitsize.runner import value_text
 
 # Format of a table file, checked by the lookup
-FORMAT = "nitsize gm/ID table 1"
-
-# Kit and its files, as the study finds them below $PDK_ROOT
-DEFAULT_PDK_ROOT = study.DEFAULT_PDK_ROOT
-KIT = study.KIT
-MODELS = study.MODELS
-SPICEINIT = study.SPICEINIT
-SPICEINIT_ADDED = "* added by nitsize tables\nset num_threads=1\nset numdgt=10\n"
+FORMAT = "nitsize gm/ID table 2"
 
 # Every kit file that a sweep reads. The Makefile's TABLE_MODELS names the
 # same files, so that a table is swept again when one of them changes.
@@ -69,6 +63,17 @@ QUANTITIES = {
     "vdsat": "V",
 }
 
+# Quantities at VDS = 0, over length, VSB and VGS only. The main grid
+# starts at VDS = 0.05 V, where ID/VDS in weak inversion reads less than
+# half the conductance at zero, and at zero the drain current is leakage,
+# which the lookup's gm/ID form cannot divide by.
+ZERO_VDS_QUANTITIES = {"gds0_w": "S/um"}
+ZERO_VDS_AXES = ["length_um", "vsb_v", "vgs_v"]
+
+# Files that the sweeps write into a run folder
+SWEEP_FILE = "sweep.txt"
+ZERO_VDS_FILE = "zero_vds.txt"
+
 # Operating-point values that a sweep writes, after its drain current
 OPERATING_POINT = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth", "vdss")
 
@@ -78,9 +83,6 @@ SOLVER_OPTIONS = "reltol=1e-5 abstol=1e-16 vntol=1e-9"
 
 # Lines of a grid file
 GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um"}
-
-# Names that become file names
-NAME = re.compile(r"[A-Za-z0-9_][\w.+-]*")
 
 
 class TableError(Exception):
@@ -153,7 +155,7 @@ class Run:
     """One ngspice run: one device at one corner and one length."""
 
     device: Device
-    corner: study.Corner
+    corner: Corner
     length_um: float
     folder: Path
     seconds: float = 0.0
@@ -252,7 +254,7 @@ def digest(path):
 
 # Write one run's deck
 def deck_text(run, root, grid):
-    """Return sweep.sp: models of the corner, the device and one DC sweep a VSB and VDS."""
+    """Return sweep.sp: models of the corner, the device, one DC sweep a VSB and VDS and one a VSB at VDS = 0."""
     device, corner = run.device, run.corner
     sign = device.sign
     instance = f"@n.xm.n{device.name}"
@@ -261,7 +263,7 @@ def deck_text(run, root, grid):
         f"* nitsize tables: {device.name} at {corner.name}, L = {run.length_um:g} um, "
         f"W = {grid.width_um:g} um, one finger",
         f".lib {root / KIT / MODELS}/cornerMOShv.lib mos_{corner.process}",
-        f".temp {study.value_text(corner.temp)}",
+        f".temp {value_text(corner.temp)}",
         f".option {SOLVER_OPTIONS}",
         "VG g 0 0",
         "VD d 0 0",
@@ -275,30 +277,41 @@ def deck_text(run, root, grid):
     ]
 
     # Sweep VGS at each VSB and VDS, in the device's own sense
-    stop = study.value_text(sign * grid.vgs_stop)
-    step = study.value_text(sign * grid.vgs_step)
+    stop = value_text(sign * grid.vgs_stop)
+    step = value_text(sign * grid.vgs_step)
     for vsb in grid.vsb:
         for vds in grid.vds:
             lines += [
                 f"* VSB = {vsb:g} V, VDS = {vds:g} V",
-                f"alter vb dc = {study.value_text(-sign * vsb)}",
-                f"alter vd dc = {study.value_text(sign * vds)}",
+                f"alter vb dc = {value_text(-sign * vsb)}",
+                f"alter vd dc = {value_text(sign * vds)}",
                 f"dc vg 0 {stop} {step}",
-                f"wrdata sweep.txt {vectors}",
+                f"wrdata {SWEEP_FILE} {vectors}",
                 "destroy all",
             ]
+
+    # Sweep VGS at each VSB with the drain at the source
+    for vsb in grid.vsb:
+        lines += [
+            f"* VSB = {vsb:g} V, VDS = 0",
+            f"alter vb dc = {value_text(-sign * vsb)}",
+            "alter vd dc = 0",
+            f"dc vg 0 {stop} {step}",
+            f"wrdata {ZERO_VDS_FILE} {instance}[gds]",
+            "destroy all",
+        ]
     lines += ["echo sweep done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# Read one run's sweeps
-def read_sweeps(run, grid):
-    """Return {quantity: array (VSB, VDS, VGS)} from sweep.txt, or raise TableError."""
-    path = run.folder / "sweep.txt"
+# Read one file that wrdata wrote
+def read_wrdata(path, names, count):
+    """Return the rows of a wrdata file with the columns names, count of them, or raise TableError.
+
+    Each sweep repeats the header line, which must name the columns exactly.
+    """
     if not path.is_file():
         raise TableError(f"{path}: missing; ngspice wrote no sweep")
-    vgs = grid.vgs
-    names = ["v-sweep", "i(vd)"] + [f"@n.xm.n{run.device.name}[{name}]" for name in OPERATING_POINT]
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
@@ -314,12 +327,23 @@ def read_sweeps(run, grid):
             raise TableError(f"{path}:{number}: not a line of numbers: {line.strip()[:80]}") from None
         if len(words) != len(names):
             raise TableError(f"{path}:{number}: {len(words)} columns, {len(names)} expected")
-    expected = len(grid.vsb) * len(grid.vds) * len(vgs)
-    if len(rows) != expected:
-        raise TableError(f"{path}: {len(rows)} points, {expected} expected; a sweep stopped short")
+    if len(rows) < count:
+        raise TableError(f"{path}: {len(rows)} points, {count} expected; a sweep stopped short")
+    if len(rows) > count:
+        raise TableError(f"{path}: {len(rows)} points, {count} expected; more than the grid holds")
+    return np.array(rows)
+
+
+# Read one run's sweeps
+def read_sweeps(run, grid):
+    """Return {quantity: array (VSB, VDS, VGS)} from sweep.txt, or raise TableError."""
+    path = run.folder / SWEEP_FILE
+    vgs = grid.vgs
+    names = ["v-sweep", "i(vd)"] + [f"@n.xm.n{run.device.name}[{name}]" for name in OPERATING_POINT]
+    rows = read_wrdata(path, names, len(grid.vsb) * len(grid.vds) * len(vgs))
 
     # Shape the sweeps and check their VGS column
-    data = np.array(rows).reshape(len(grid.vsb), len(grid.vds), len(vgs), len(names))
+    data = rows.reshape(len(grid.vsb), len(grid.vds), len(vgs), len(names))
     if not np.all(np.isfinite(data)):
         raise TableError(f"{path}: holds a value that is not finite")
     if np.max(np.abs(run.device.sign * data[..., 0] - vgs)) > 1e-6:
@@ -345,41 +369,43 @@ def read_sweeps(run, grid):
     }
 
 
+# Read one run's sweeps at VDS = 0
+def read_zero_vds(run, grid):
+    """Return {"gds0_w": array (VSB, VGS)} from zero_vds.txt, or raise TableError."""
+    path = run.folder / ZERO_VDS_FILE
+    vgs = grid.vgs
+    names = ["v-sweep", f"@n.xm.n{run.device.name}[gds]"]
+    rows = read_wrdata(path, names, len(grid.vsb) * len(vgs))
+
+    # Shape the sweeps and check their VGS column
+    data = rows.reshape(len(grid.vsb), len(vgs), len(names))
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: holds a value that is not finite")
+    if np.max(np.abs(run.device.sign * data[..., 0] - vgs)) > 1e-6:
+        raise TableError(f"{path}: the VGS column does not follow the grid")
+
+    # Check the conductance, leakage-level but positive at VGS = 0
+    conductance = data[..., 1]
+    if not np.all(conductance > 0):
+        raise TableError(f"{path}: gds at VDS = 0 is not positive throughout "
+                         f"(least {np.min(conductance):.3g} S)")
+    return {"gds0_w": conductance / grid.width_um}
+
+
 # Sweep one device at one corner and one length
 def sweep(run, root, grid):
-    """Run one deck in its folder and return its quantities, or raise TableError."""
-    folder = run.folder
+    """Run one deck in its folder and store its quantities on the run, or raise TableError."""
     started = time.monotonic()
-
-    # Start from an empty folder, since sweep.txt is appended to
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(deck_text(run, root, grid))
-
-    # Copy the kit's .spiceinit with one thread and ten digits, as the study does
-    init = (root / KIT / SPICEINIT).read_text().rstrip("\n")
-    (folder / ".spiceinit").write_text(f"{init}\n\n{SPICEINIT_ADDED}")
-
-    # Run ngspice
-    command = ["ngspice", "-b", "sweep.sp"]
-    with open(folder / "sweep.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, env=study.run_environment(root, folder),
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "sweep.log").read_text(errors="replace")
-    voids = study.void_lines(text)
-    if done.returncode != 0:
-        raise TableError(f"{folder}: ngspice {study.exit_text(done.returncode)}: "
-                         f"{(voids or [study.last_words(text)])[0]}")
-    if voids:
-        raise TableError(f"{folder}: ngspice: {voids[0]}")
+    text = runner.run_deck(run.folder, "sweep.sp", deck_text(run, root, grid), root, "tables", error=TableError)
     if "sweep done" not in text:
-        raise TableError(f"{folder}: ngspice stopped before the last sweep: {study.last_words(text)}")
+        raise TableError(f"{run.folder}: ngspice stopped before the last sweep: {runner.last_words(text)}")
 
-    # Read the sweeps, then drop the text, which is large
-    data = read_sweeps(run, grid)
-    (folder / "sweep.txt").unlink()
+    # Read the sweeps, then drop their text, which is large
+    data = read_sweeps(run, grid) | read_zero_vds(run, grid)
+    for name in (SWEEP_FILE, ZERO_VDS_FILE):
+        (run.folder / name).unlink()
     run.seconds = time.monotonic() - started
-    return data
+    run.data = data
 
 
 # Name the ngspice that sweeps
@@ -409,6 +435,8 @@ def write_table(path, device, corner, runs, root, grid, version):
         "axes": ["length_um", "vsb_v", "vds_v", "vgs_v"],
         "grid": grid.as_header(device.name),
         "units": QUANTITIES,
+        "zero_vds_axes": ZERO_VDS_AXES,
+        "zero_vds_units": ZERO_VDS_QUANTITIES,
         "sense": "voltages and currents are magnitudes; vth and vdsat as the model reports them",
     }
     arrays = {
@@ -417,7 +445,7 @@ def write_table(path, device, corner, runs, root, grid, version):
         "vds_v": np.array(grid.vds),
         "vgs_v": grid.vgs,
     }
-    for name in QUANTITIES:
+    for name in list(QUANTITIES) + list(ZERO_VDS_QUANTITIES):
         arrays[name] = np.stack([run.data[name] for run in runs]).astype(np.float32)
 
     # Write beside the target, then rename, so that no reader sees half a file
@@ -452,17 +480,15 @@ def choose(names, known, what):
 def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None, grid_path=None,
                 jobs=None, output="build/tables"):
     """Sweep the chosen devices at the chosen corners and write their tables; return the paths."""
-    configuration = study.load_config(config)
+    try:
+        configuration = load_config(config)
+    except ConfigError as error:
+        raise TableError(str(error)) from None
     root = kit_root(kit or config_kit(configuration))
     chosen_devices = choose(devices, DEVICES, "device")
     chosen_corners = choose(corners, configuration.corners, "corner")
     grid = load_grid(grid_path) if grid_path else DEFAULT_GRID
-    if not shutil.which("ngspice"):
-        raise TableError("ngspice is not on PATH")
-    if jobs is None:
-        jobs = os.cpu_count() or 1
-    if jobs < 1:
-        raise TableError(f"--jobs {jobs}: give one or more")
+    jobs = runner.check(jobs, error=TableError)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
     version = ngspice_version()
@@ -472,17 +498,9 @@ def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None,
     started = time.monotonic()
     print(f"tables: {len(runs)} runs of {len(grid.vsb) * len(grid.vds)} sweeps each, {jobs} at a time",
           flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(sweep, run, root, grid): run for run in runs}
-        for count, future in enumerate(as_completed(pending), start=1):
-            run = pending[future]
-            try:
-                run.data = future.result()
-                shown = f"{run.seconds:.1f} s"
-            except (TableError, OSError) as error:
-                run.failure = str(error)
-                shown = f"FAILED, {run.failure}"
-            print(f"tables: [{count}/{len(runs)}] {run.label}: {shown}", flush=True)
+    print(f"tables: each run also sweeps VGS at VDS = 0 for each of its {len(grid.vsb)} VSB values", flush=True)
+    runner.run_pool(runs, lambda run: sweep(run, root, grid), jobs, "tables", lambda run: f"{run.seconds:.1f} s",
+                    error=TableError)
 
     # Write the tables whose runs all passed
     written, failed = [], []

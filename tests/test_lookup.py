@@ -6,6 +6,14 @@ them with a fresh ngspice operating point of one finger of the table's width
 at that bias. The cases read the tables in build/tables, which `make
 tables` sweeps; a missing table fails the cases, it does not skip them.
 
+The channel conductance at VDS = 0 is compared at the bias of MZ, the pMOS
+of the error amplifier's lag pair that works as a resistor without DC
+current: L = 1.5 um, VSB of 0 and 0.35 V, and VGS from weak inversion up to
+about 0.2 V above threshold, at tt and ss_cold. Only gds is compared, since
+the drain current at VDS = 0 is leakage. The fresh point also runs at MZ's
+own width, and the case prints how far the per-width lookup scaled to that
+width lies from it, without failing on it.
+
 Two harder cases sit where the grid is known to be too coarse for 2 %: gds
 at the edge of saturation in strong inversion, and a short nMOS at -40 C,
 whose threshold bends with length. They fail, and stay in as listed misses
@@ -22,7 +30,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nitsize import lookup
+from nitsize import lookup, runner
 from tests.conftest import ROOT
 
 TABLES = ROOT / "build" / "tables"
@@ -52,6 +60,15 @@ HARD_CASES = [
     ("tt", "sg13_hv_pmos", 7.0, 5.0, 0.45, 0.06),
     ("ss_cold", "sg13_hv_nmos", 0.65, 24.0, 2.35, 1.35),
 ]
+
+# Bias of MZ: one finger of 0.6 um, L between the nodes 1.3 um and 2 um,
+# drain at the source, and VGS between nodes from weak inversion up to
+# about 0.2 V above threshold
+MZ_WIDTH_UM = 0.6
+MZ_LENGTH_UM = 1.5
+MZ_VSB = (0.0, 0.35)
+MZ_VGS = (0.555, 0.705, 0.905)
+MZ_CASES = [(corner, vsb, vgs) for corner in CORNERS for vsb in MZ_VSB for vgs in MZ_VGS]
 
 
 # Run one operating point
@@ -86,6 +103,32 @@ def fresh_operating_point(folder, device, length_um, width_um, vgs, vds, vsb, co
     names = ["i(vd)", f"{instance}[gm]", f"{instance}[gds]"]
     assert all(name in values for name in names), f"ngspice printed no {names}: {done.stdout[-400:]}"
     return -sign * float(values[names[0]]), float(values[names[1]]), float(values[names[2]])
+
+
+# Run one operating point at VDS = 0
+def fresh_channel_conductance(folder, device, length_um, width_um, vgs, vsb, corner):
+    """Return gds of one finger at VDS = 0 at a corner."""
+    process, temperature = CORNERS[corner]
+    sign = 1 if device.endswith("nmos") else -1
+    name = f"@n.xm.n{device}[gds]"
+    deck = "\n".join([
+        f"* fresh channel conductance of {device} at VDS = 0",
+        f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
+        f".temp {temperature}",
+        f"VG g 0 {sign * vgs:.12g}",
+        "VD d 0 0",
+        f"VB b 0 {-sign * vsb:.12g}",
+        f"XM d g 0 b {device} w={width_um:g}u l={length_um:g}u ng=1",
+        ".control",
+        "op",
+        f"print {name}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = runner.run_deck(folder, "op.sp", deck, KIT.parent, "test_lookup")
+    values = dict(re.findall(r"^\s*(\S+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+    assert name in values, f"ngspice printed no {name}: {log[-400:]}"
+    return float(values[name])
 
 
 @pytest.fixture(scope="module")
@@ -134,6 +177,37 @@ def test_lookup_matches_fresh_operating_point(tables, tmp_path, device, length_u
 @pytest.mark.parametrize("corner, device, length_um, wanted, vds, vsb", HARD_CASES)
 def test_lookup_hard_case(tables, tmp_path, corner, device, length_um, wanted, vds, vsb):
     compare(tables(device, corner), tmp_path, corner, wanted, length_um, vds, vsb)
+
+
+@pytest.mark.parametrize("corner, vsb, vgs", MZ_CASES)
+def test_channel_conductance_matches_fresh_point_at_mz_bias(tables, tmp_path, corner, vsb, vgs):
+    table = tables("sg13_hv_pmos", corner)
+    width = table.header["width_um"]
+
+    # Check that L and VGS lie off their nodes
+    for axis, value in (("length_um", MZ_LENGTH_UM), ("vgs_v", vgs)):
+        assert np.min(np.abs(table.grid[axis] - value)) > 1e-4, f"{axis} {value} lies on a node"
+
+    # Run ngspice at the table's width and at MZ's
+    predicted = table.channel_conductance(MZ_LENGTH_UM, vsb, vgs)
+    at_table_width = fresh_channel_conductance(tmp_path / "table_width", "sg13_hv_pmos", MZ_LENGTH_UM, width,
+                                               vgs, vsb, corner)
+    at_mz_width = fresh_channel_conductance(tmp_path / "mz_width", "sg13_hv_pmos", MZ_LENGTH_UM, MZ_WIDTH_UM,
+                                            vgs, vsb, corner)
+    error = predicted * width / at_table_width - 1
+    scaled_error = predicted * MZ_WIDTH_UM / at_mz_width - 1
+
+    # Compare with ID/VDS at the lowest VDS node, which the conductance replaces
+    lowest_vds = table.grid["vds_v"][0]
+    ratio = table.look_up("ID_W", length_um=MZ_LENGTH_UM, vds=lowest_vds, vsb=vsb, vgs=vgs) / lowest_vds / predicted
+    print(f"sg13_hv_pmos at {corner}, L = {MZ_LENGTH_UM} um, VDS = 0, VSB = {vsb} V, VGS = {vgs} V: "
+          f"gds0 {predicted:.4g} S/um, {100 * error:+.3f} % at W = {width:g} um, "
+          f"{100 * scaled_error:+.3f} % scaled to W = {MZ_WIDTH_UM} um, "
+          f"ID/VDS at {lowest_vds:g} V reads {ratio:.3f} of gds0")
+    if abs(scaled_error) > TOLERANCE:
+        print(f"  the per-width lookup scaled to MZ's {MZ_WIDTH_UM} um is {100 * scaled_error:+.2f} % off; "
+              f"reported, not failed")
+    assert abs(error) <= TOLERANCE, f"gds at VDS = 0 off by {100 * error:.2f} %"
 
 
 def test_hard_cases_are_listed():

@@ -13,7 +13,7 @@ import tomllib
 
 import pytest
 
-from nitsize import cli
+from nitsize import cli, config
 from nitsize import design as design_input
 from nitsize import study
 from tests.conftest import CASES, DESIGN, changed_copy
@@ -21,9 +21,9 @@ from tests.conftest import CASES, DESIGN, changed_copy
 STUDY = CASES / "study_echo.toml"
 
 # Rows of the pure cases
-PM = study.Row("pm", "stb", "pm", minimum=45, unit="deg")
-UNDERSHOOT = study.Row("undershoot", "load_step", "undershoot", maximum=150, unit="mV")
-VOUT = study.Row("vout_min", "dc", "vout_min", minimum=1.764, maximum=1.836, unit="V")
+PM = config.Row("pm", "stb", "pm", minimum=45, unit="deg")
+UNDERSHOOT = config.Row("undershoot", "load_step", "undershoot", maximum=150, unit="mV")
+VOUT = config.Row("vout_min", "dc", "vout_min", minimum=1.764, maximum=1.836, unit="V")
 
 
 # Pair values with points

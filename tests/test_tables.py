@@ -21,14 +21,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nitsize import lookup, study, tables
+from nitsize import config, lookup, tables
 from nitsize.tables import TableError
 from tests.conftest import CASES, ROOT, changed_copy
 
 SMALL_GRID = CASES / "tables_small_grid.toml"
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 POLARITIES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
-TT = study.Corner("tt", "tt", "typ", "typ", 3.3, 27)
+TT = config.Corner("tt", "tt", "typ", "typ", 3.3, 27)
 
 
 @dataclass
@@ -152,7 +152,8 @@ def test_arrays_have_the_grid_shape_and_positive_current(small_tables, device):
     assert np.allclose(contents["vgs_v"], vgs, rtol=0, atol=1e-9)
 
     # Check the quantities
-    assert set(contents) == {"header", "length_um", "vsb_v", "vds_v", "vgs_v"} | set(tables.QUANTITIES)
+    assert set(contents) == ({"header", "length_um", "vsb_v", "vds_v", "vgs_v"} | set(tables.QUANTITIES)
+                             | set(tables.ZERO_VDS_QUANTITIES))
     for name in tables.QUANTITIES:
         assert contents[name].shape == shape, name
         assert contents[name].dtype == np.float32, name
@@ -177,6 +178,30 @@ def test_peak_gm_id_and_strong_inversion_are_physical(small_tables, device):
 
     # Check the current at VGS = 0 against the current at full gate drive
     assert np.all(id_w[..., -1] / id_w[..., 0] > 1e6)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_zero_vds_conductance_has_its_own_axes_and_is_positive(small_tables, device):
+    grid = small_grid_data()
+    vgs_count = round(grid["vgs_stop"] / grid["vgs_step"]) + 1
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        header = json.loads(str(stored["header"]))
+        conductance = stored["gds0_w"]
+        lowest_vds = stored["gds_w"][:, :, 0, :]
+    print(f"{device} gds0_w at tt: {conductance.min():.3g} to {conductance.max():.3g} S/um")
+
+    # Check the header's axes and unit
+    assert header["zero_vds_axes"] == ["length_um", "vsb_v", "vgs_v"]
+    assert header["zero_vds_units"] == {"gds0_w": "S/um"}
+
+    # Check the shape, the type and the values
+    assert conductance.shape == (len(grid["lengths_um"][device]), len(grid["vsb"]), vgs_count)
+    assert conductance.dtype == np.float32
+    assert np.all(np.isfinite(conductance))
+    assert np.all(conductance > 0)
+
+    # Check that the conductance at VDS = 0 exceeds gds at the lowest VDS node
+    assert np.all(conductance > lowest_vds)
 
 
 def test_nmos_carries_more_current_than_pmos(small_tables):
@@ -212,6 +237,34 @@ def test_query_on_a_grid_node_returns_the_stored_value(small_tables, device, len
         assert values[name] == pytest.approx(node[name], rel=1e-4), name
     assert table.look_up("ID_W", vgs=at_vgs, **bias) == pytest.approx(node["id_w"], rel=1e-4)
     assert table.look_up("GM_ID", vgs=at_vgs, **bias) == pytest.approx(node["gm_w"] / node["id_w"], rel=1e-4)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("length, vsb, vgs", [(0, 0, 0), (1, 1, 14), (0, 1, 66), (1, 0, 30)])
+def test_channel_conductance_on_a_grid_node_returns_the_stored_value(small_tables, device, length, vsb, vgs):
+    table = lookup.load(device, "tt", small_tables.folder)
+    with np.load(small_tables.folder / f"{device}_tt.npz") as stored:
+        bias = {"length_um": float(stored["length_um"][length]), "vsb": float(stored["vsb_v"][vsb]),
+                "vgs": float(stored["vgs_v"][vgs])}
+        node = float(stored["gds0_w"][length, vsb, vgs])
+    print(f"{device} gds0_w at {bias}: {node:.4g} S/um")
+    assert table.channel_conductance(**bias) == pytest.approx(node, rel=1e-4)
+
+
+@pytest.mark.parametrize("query, message", [
+    ({"length_um": 0.3}, r"L = 0.3 um is outside the table's 0.45 to 2 um"),
+    ({"vsb": 1.1}, r"VSB = 1.1 V is outside the table's 0 to 1 V"),
+    ({"vgs": -0.01}, r"VGS = -0.01 V is outside the table's 0 to 3.3 V"),
+    ({"vgs": 3.31}, r"VGS = 3.31 V is outside the table's 0 to 3.3 V"),
+])
+def test_channel_conductance_outside_the_grid_is_refused(nmos, small_tables, query, message):
+    bias = {"length_um": 1.0, "vsb": 0.0, "vgs": 1.0} | query
+    with pytest.raises(TableError) as caught:
+        nmos.channel_conductance(**bias)
+    print(caught.value)
+    path = small_tables.folder / "sg13_hv_nmos_tt.npz"
+    assert re.fullmatch(rf"{message} \({re.escape(str(path))}\); the table is never extrapolated",
+                        str(caught.value)), caught.value
 
 
 def test_gm_id_of_a_node_gives_back_its_vgs(nmos, small_tables):
@@ -262,6 +315,71 @@ def test_table_of_another_corner_names_both(small_tables, tmp_path):
         lookup.load("sg13_hv_nmos", "ss_cold", tmp_path)
     print(caught.value)
     assert str(caught.value) == f"{path}: holds corner tt, not ss_cold"
+
+
+# Rewrite a table copy with its header and arrays changed
+def rewrite_table(path, change):
+    with np.load(path) as stored:
+        contents = {name: stored[name] for name in stored.files}
+    header = json.loads(str(contents["header"]))
+    change(header, contents)
+    contents["header"] = np.array(json.dumps(header))
+    with open(path, "wb") as stream:
+        np.savez(stream, **contents)
+
+
+# Turn a table into one of the first format, without the conductance at VDS = 0
+def first_format(header, contents):
+    header["format"] = "nitsize gm/ID table 1"
+    del header["zero_vds_axes"], header["zero_vds_units"], contents["gds0_w"]
+
+
+def test_table_of_the_first_format_says_to_build_it_again(small_tables, tmp_path):
+    path = table_copy(small_tables, tmp_path, "sg13_hv_pmos")
+    rewrite_table(path, first_format)
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_pmos", "tt", tmp_path)
+    print(caught.value)
+    assert str(caught.value) == (f"{path}: format 'nitsize gm/ID table 1' is not 'nitsize gm/ID table 2'; "
+                                 f"build it again with `make tables`")
+
+
+# Damage the conductance at VDS = 0 at one point
+def damage_at(value):
+    def change(header, contents):
+        contents["gds0_w"][1, 0, 3] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    pytest.param(damage_at(0.0), "gds0_w is not positive throughout", id="zero"),
+    pytest.param(damage_at(-1e-18), "gds0_w is not positive throughout", id="negative"),
+    pytest.param(damage_at(np.nan), "gds0_w holds a value that is not finite", id="nan"),
+    pytest.param(lambda header, contents: contents.update(gds0_w=contents["gds0_w"][:, :, :-1]),
+                 r"gds0_w has shape \(2, 2, 66\), the grid at VDS = 0 \(2, 2, 67\)", id="short"),
+    pytest.param(lambda header, contents: contents.pop("gds0_w"), "lacks gds0_w", id="missing"),
+    pytest.param(lambda header, contents: header.update(zero_vds_axes=["length_um", "vgs_v", "vsb_v"]),
+                 r"zero_vds_axes \['length_um', 'vgs_v', 'vsb_v'\] are not", id="axes"),
+    pytest.param(lambda header, contents: header.pop("zero_vds_axes"), "header lacks zero_vds_axes",
+                 id="no-axes"),
+])
+def test_damaged_zero_vds_conductance_fails_to_load(small_tables, tmp_path, change, message):
+    path = table_copy(small_tables, tmp_path, "sg13_hv_pmos")
+    rewrite_table(path, change)
+    with pytest.raises(TableError) as caught:
+        lookup.load("sg13_hv_pmos", "tt", tmp_path)
+    print(caught.value)
+    assert re.match(rf"{re.escape(str(path))}: {message}", str(caught.value)), caught.value
+
+
+def test_least_positive_zero_vds_conductance_loads(small_tables, tmp_path):
+    path = table_copy(small_tables, tmp_path, "sg13_hv_pmos")
+    rewrite_table(path, damage_at(1e-30))
+    table = lookup.load("sg13_hv_pmos", "tt", tmp_path)
+    with np.load(path) as stored:
+        bias = {"length_um": float(stored["length_um"][1]), "vsb": 0.0, "vgs": float(stored["vgs_v"][3])}
+    print(f"gds0_w at {bias}: {table.channel_conductance(**bias):.3g} S/um")
+    assert table.channel_conductance(**bias) == pytest.approx(1e-30, abs=1e-18)
 
 
 # Queries outside the grid
@@ -354,6 +472,22 @@ def test_unknown_device_or_corner_on_the_command_line_fails(tmp_path, arguments,
     assert not list(tmp_path.rglob("*.npz"))
 
 
+@pytest.mark.parametrize("text, message", [
+    (None, "no such sign-off configuration"),
+    ("kit = \"ihp-sg13g2\"\n[[corner]\n", "not valid TOML"),
+    ("kit = \"ihp-sg13g2\"\n", "no \\[\\[corner\\]\\] tables, here or in its include"),
+])
+def test_missing_or_garbled_configuration_is_a_table_error(tmp_path, text, message):
+    path = tmp_path / "signoff.toml"
+    if text is not None:
+        path.write_text(text)
+    done = nitsize("tables", "--config", path, "--grid", SMALL_GRID, "--output", tmp_path / "out")
+    print(done.stderr)
+    assert done.returncode == 2
+    assert re.match(rf"nitsize tables: {re.escape(str(path))}: {message}", done.stderr), done.stderr
+    assert not list(tmp_path.rglob("*.npz"))
+
+
 @pytest.mark.parametrize("jobs", [0, -1])
 def test_jobs_below_one_are_refused(tmp_path, jobs):
     done = nitsize("tables", "--corner", "tt", "--grid", SMALL_GRID, "--output", tmp_path / "out", "--jobs", jobs)
@@ -401,6 +535,68 @@ def sweep_lines(device, current_sign=None):
 def hand_run(tmp_path, device, lines):
     (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
     return tables.Run(tables.DEVICES[device], TT, 1.0, tmp_path)
+
+
+# Write zero_vds.txt as wrdata does, a header above each sweep
+def zero_vds_lines(device, conductance=1e-6):
+    sign = tables.DEVICES[device].sign
+    lines = []
+    for _ in TINY_GRID.vsb:
+        lines.append(f" {'v-sweep':<17} @n.xm.n{device}[gds]")
+        for vgs in TINY_GRID.vgs:
+            lines.append(f" {sign * vgs: .10e} {conductance * (1 + vgs): .10e} ")
+    return lines
+
+
+# Build a run of one device whose zero_vds.txt holds lines, or none
+def zero_vds_run(tmp_path, device, lines):
+    if lines is not None:
+        (tmp_path / tables.ZERO_VDS_FILE).write_text("\n".join(lines) + "\n")
+    return tables.Run(tables.DEVICES[device], TT, 1.0, tmp_path)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_read_zero_vds_reads_a_clean_file(tmp_path, device):
+    data = tables.read_zero_vds(zero_vds_run(tmp_path, device, zero_vds_lines(device)), TINY_GRID)
+    assert set(data) == set(tables.ZERO_VDS_QUANTITIES)
+    assert data["gds0_w"].shape == (1, 4)
+    assert np.allclose(data["gds0_w"][0], 1e-6 * (1 + TINY_GRID.vgs))
+
+
+@pytest.mark.parametrize("change, message", [
+    pytest.param(lambda lines: None, ": missing; ngspice wrote no sweep", id="missing"),
+    pytest.param(lambda lines: lines[:-1], ": 3 points, 4 expected; a sweep stopped short", id="truncated"),
+    pytest.param(lambda lines: [], ": 0 points, 4 expected; a sweep stopped short", id="empty"),
+    pytest.param(lambda lines: lines + [lines[-1]], ": 5 points, 4 expected; more than the grid holds", id="long"),
+    pytest.param(lambda lines: lines[:2] + [lines[2] + " 1e-6"] + lines[3:],
+                 ":3: 3 columns, 2 expected", id="extra-column"),
+    pytest.param(lambda lines: [lines[0].replace("[gds]", "[gm]")] + lines[1:],
+                 r":1: columns v-sweep @n.xm.nsg13_hv_nmos\[gm\] are not", id="wrong-header"),
+    pytest.param(lambda lines: lines[:3] + [" 1.0 nan?"], ":4: not a line of numbers: 1.0 nan?", id="garbled"),
+    pytest.param(lambda lines: lines[:4] + [" 1.5 inf"], ": holds a value that is not finite", id="infinite"),
+    pytest.param(lambda lines: lines[:4] + [" 1.4 2.5e-06"], ": the VGS column does not follow the grid",
+                 id="vgs-column"),
+])
+def test_read_zero_vds_fails_on_a_damaged_file(tmp_path, change, message):
+    run = zero_vds_run(tmp_path, "sg13_hv_nmos", change(zero_vds_lines("sg13_hv_nmos")))
+    with pytest.raises(TableError) as caught:
+        tables.read_zero_vds(run, TINY_GRID)
+    print(caught.value)
+    assert re.match(rf"{re.escape(str(tmp_path / tables.ZERO_VDS_FILE))}{message}", str(caught.value)), caught.value
+
+
+@pytest.mark.parametrize("conductance, passes", [(1e-30, True), (0.0, False), (-1e-30, False)])
+def test_read_zero_vds_needs_a_positive_conductance(tmp_path, conductance, passes):
+    lines = zero_vds_lines("sg13_hv_pmos")
+    lines[1] = " 0.0000000000e+00 " + f"{conductance: .10e}"
+    run = zero_vds_run(tmp_path, "sg13_hv_pmos", lines)
+    if passes:
+        assert tables.read_zero_vds(run, TINY_GRID)["gds0_w"][0, 0] == conductance
+        return
+    with pytest.raises(TableError) as caught:
+        tables.read_zero_vds(run, TINY_GRID)
+    print(caught.value)
+    assert str(caught.value).startswith(f"{tmp_path / tables.ZERO_VDS_FILE}: gds at VDS = 0 is not positive")
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -468,6 +664,23 @@ def test_makefile_table_models_name_every_model_file():
 
     # Check that the tables depend on them
     assert "$(TABLE_MODELS)" in text.split("$(TABLES) &:")[1].splitlines()[0]
+
+
+def test_makefile_tables_depend_on_the_sweep_code_only():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    prerequisites = text.split("$(TABLES) &:")[1].splitlines()[0].split()
+    print(prerequisites)
+    code = {name for name in prerequisites if name.startswith("nitsize/")}
+    assert code == {"nitsize/tables.py", "nitsize/runner.py", "nitsize/config.py"}
+
+    # Check that the sweep code imports no other module of the package
+    for name in sorted(code):
+        source = (ROOT / name).read_text()
+        imported = set(re.findall(r"^from nitsize(?:\.(\w+))? import ([\w, ]+)$", source, re.MULTILINE))
+        modules = {module or word.strip() for module, words in imported for word in words.split(",")}
+        modules |= set(re.findall(r"^import nitsize\.(\w+)", source, re.MULTILINE))
+        print(name, "imports", sorted(modules))
+        assert {f"nitsize/{module}.py" for module in modules} <= code, name
 
 
 # Charts of the small tables

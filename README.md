@@ -49,8 +49,9 @@ second runner for a check that signoff makes.
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
 
-The tables are swept again only when `nitsize/tables.py`, a kit model file
-or the locked limits file changes, so a planted fault's build reuses them.
+The tables are swept again only when the sweep code (`nitsize/tables.py`,
+`nitsize/runner.py` and `nitsize/config.py`), a kit model file or the locked
+limits file changes, so a planted fault's build reuses them.
 The ten tables take about 480 MB under `build/tables/`. Their grid, file
 format and lookup are described in `doc/tables.rst`.
 
