@@ -9,9 +9,11 @@ each of the five corners of the specification (the corner's process section
 of ``cornerMOShv.lib`` at its temperature, without mismatch).
 
 Each table is swept on one finger of 5 um width and stored per micrometre of
-width. Voltages and currents are magnitudes, so a pMOS table reads exactly
-like an nMOS one, with VGS, VDS and VSB all positive. The header of the file
-names the polarity.
+width. The channel conductance at zero drain voltage is the exception. It is
+swept on fingers of six widths, because a narrow finger conducts a
+different current per micrometre than a wide one. Voltages and currents are magnitudes, so a pMOS
+table reads exactly like an nMOS one, with VGS, VDS and VSB all positive.
+The header of the file names the polarity.
 
 Building the tables
 -------------------
@@ -27,7 +29,9 @@ the sweep by hand::
 The corners and the kit come from the sign-off configuration and its locked
 limits file. One run sweeps one device at one corner and one length in batch
 ngspice, with one thread, in a folder of its own under
-``build/tables/runs/``. The runs are spread over the cores, one a core
+``build/tables/runs/``. It runs two decks one after the other, the main
+sweep in the run's folder and the sweep at zero drain voltage in its
+subfolder ``zero_vds/``. The runs are spread over the cores, one a core
 unless you give ``--jobs``, and each prints a line as it ends. A table is
 written only when every run of its device and corner has passed. The run
 folders keep each deck and log, and the sweep's text output is deleted once
@@ -61,11 +65,21 @@ The grid
    * - VDS
      - 0.05 to 0.2 V in steps of 25 mV, 0.25 to 0.4 V in steps of 50 mV,
        0.5 to 0.8 V in steps of 0.1 V, 1.0 to 2.2 V in steps of 0.2 V,
-       then 2.5, 2.8, 3.0 and 3.3 V
-     - 26
+       then 2.5, 2.8, 3.0, 3.3, 3.45 and 3.6 V
+     - 28
    * - VGS
-     - 0 to 3.3 V in steps of 10 mV
-     - 331
+     - 0 to 3.6 V in steps of 10 mV
+     - 361
+   * - W, at zero VDS only
+     - 0.3, 0.45, 0.6, 1, 2 and 5 um
+     - 6
+
+The voltages reach 3.6 V, the highest rail of the specification's corners
+(ff_cold and ff_hot). That lies above the devices' 3.3 V rating, but the
+devices see it. On that rail the buffer MB's source-drain voltage reaches
+about 3.5 V, and the lookup answers only inside the grid. The finger widths
+run from the least finger that the kit's generators draw, 0.3 um for both
+devices, to the main grid's 5 um, and include MZ's 0.6 um.
 
 The plan asked for about eight lengths and VSB at 0, 0.5, 1.0 and 1.5 V.
 That grid is kept as a subset, and it was made denser because the
@@ -80,7 +94,8 @@ there.
 
 The default grid is ``DEFAULT_GRID`` in ``nitsize/tables.py``. A TOML file
 given with ``--grid`` replaces it, as ``tests/cases/tables_small_grid.toml``
-does for the tests.
+does for the tests. The file must give every key of the grid, among them
+``zero_vds_widths_um`` with two or more increasing widths of 0.3 um or more.
 
 What a table holds
 ------------------
@@ -123,7 +138,8 @@ A table is ``build/tables/DEVICE_CORNER.npz``, for example
 The grid's axes are the arrays ``length_um``, ``vsb_v``, ``vds_v`` and
 ``vgs_v``. Each quantity above is a single-precision array of shape (L, VSB,
 VDS, VGS). The channel conductance at zero drain voltage, ``gds0_w``, is a
-single-precision array of shape (L, VSB, VGS) on the same axes. The array
+single-precision array of shape (W, L, VSB, VGS). Its finger widths are the
+array ``width_um``, and its other axes are those of the main grid. The array
 ``header`` holds one JSON text with these keys.
 
 .. list-table::
@@ -133,7 +149,7 @@ single-precision array of shape (L, VSB, VGS) on the same axes. The array
    * - Key
      - Meaning
    * - ``format``
-     - ``nitsize gm/ID table 2``, which the lookup checks. A table of an
+     - ``nitsize gm/ID table 3``, which the lookup checks. A table of an
        older format fails to load and must be swept again.
    * - ``device``, ``polarity``
      - The device's name and ``n`` or ``p``
@@ -144,12 +160,14 @@ single-precision array of shape (L, VSB, VGS) on the same axes. The array
    * - ``ngspice``
      - The simulator's version line
    * - ``width_um``, ``fingers``
-     - The swept finger
+     - The finger of the main grid
    * - ``axes``, ``grid``, ``units``
-     - The order of the axes, their nodes and the unit of each quantity
+     - The order of the axes, their nodes and the unit of each quantity.
+       The ``grid`` also lists the finger widths at zero VDS as
+       ``width_um``.
    * - ``zero_vds_axes``, ``zero_vds_units``
-     - The axes of ``gds0_w`` (``length_um``, ``vsb_v``, ``vgs_v``) and its
-       unit
+     - The axes of ``gds0_w`` (``width_um``, ``length_um``, ``vsb_v``,
+       ``vgs_v``) and its unit
    * - ``generator``
      - The command that wrote the file
 
@@ -209,10 +227,11 @@ The lookup raises ``TableError`` with the reason when
 
 - the table file is missing, truncated or of another format,
 - the file holds the other device's polarity or another corner,
-- L, VDS, VSB or VGS lies outside the swept grid (for example L below the
-  device's minimum), since the lookup never extrapolates, or
+- L, VDS, VSB, VGS or a finger width lies outside the swept grid (for
+  example L below the device's minimum), since the lookup never
+  extrapolates, or
 - the wanted gm/ID is above the peak of gm/ID or below its value at
-  VGS = 3.3 V.
+  VGS = 3.6 V.
 
 ``nitsize tables`` fails the same way on a kit that is not under
 ``$PDK_ROOT`` (a kit named nokit, for example), an unknown device or corner,
@@ -229,31 +248,48 @@ ID/VDS in weak inversion reads less than half the conductance at zero, and at
 VDS = 0 the drain current is only leakage, which the lookup refuses because
 the gm/ID form divides by it.
 
-Each run therefore adds one DC sweep of VGS at VDS = 0 for each VSB of the
-grid and saves the device's gds from its operating point. The table stores
-it per micrometre of width as ``gds0_w`` (S/um), over the main grid's
-lengths, VSB values and VGS axis. The sweep reads these sweeps as strictly
-as the main ones and fails on a missing or short file. Both the sweep and
-the lookup refuse a conductance that is not positive and finite. At VGS = 0
-a pMOS's conductance is at leakage level but positive.
+MZ is one finger of 0.6 um by 1.5 um, and a narrow pMOS finger conducts more
+per micrometre of width than the main grid's 5 um finger. When the conductance
+was swept on the 5 um finger alone, its value per micrometre scaled to
+0.6 um read MZ's conductance 12 % to 37 % low, by the most in weak inversion
+and at -40 C. The conductance is therefore swept over finger width as well.
 
-Ask for it at a length, VSB and VGS, and multiply by the device's width::
+Each run has a second deck for it, in the run folder's ``zero_vds/``. The
+deck holds one finger of each width at the run's length. Each finger has its
+drain tied to its source, and all share the gate and bulk sources. The deck
+runs one DC sweep of VGS for each VSB of the grid and saves each finger's gds
+from its operating point. A separate deck keeps the cost low, because
+fingers added to the main deck would be evaluated at every point of its
+sweeps. The table stores the conductance per micrometre of each finger's
+width as ``gds0_w`` (S/um), over the widths, the main grid's lengths, VSB
+values and VGS axis. The sweep reads the file as strictly as the main one and
+fails on a missing or short file or on columns that do not name the fingers
+in order. Both the sweep and the lookup refuse a conductance that is not
+positive and finite. At VGS = 0 a pMOS's conductance is at leakage level but
+positive.
 
+Ask for it at a length, VSB, VGS and finger width, and multiply by the finger
+width and the number of fingers::
+
+    finger_width_um, fingers = 0.6, 1
     table = lookup.load("sg13_hv_pmos", "tt")
-    conductance = table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.705) * width_um
+    per_width = table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.705,
+                                          finger_width_um=finger_width_um)
+    conductance = per_width * finger_width_um * fingers
 
-The lookup interpolates it as the other conductances, with cubics in log(L)
-and VSB and a spline along VGS on asinh(x / 1 fS/um), and refuses a query
-outside the grid.
+The finger width is required. The lookup interpolates across widths with the
+cubic through the four nearest widths in log(W), as across lengths, then as
+the other conductances, with cubics in log(L) and VSB and a spline along VGS
+on asinh(x / 1 fS/um). A finger width outside 0.3 to 5 um, like any other
+coordinate outside the grid, raises ``TableError``.
 
 ``tests/test_lookup.py`` compares it with a fresh ngspice operating point at
-VDS = 0 at MZ's bias. The pMOS has L = 1.5 um, between nodes, and VSB is 0 or
-0.35 V. VGS is 0.555, 0.705 or 0.905 V, between nodes, from weak inversion to
-about 0.2 V above threshold at tt. Only gds is compared, within 2 % at the
-table's width of 5 um. The case also runs the fresh point at MZ's own finger
-of 0.6 um and prints how far the per-width lookup scaled to 0.6 um lies from
-it, without failing on it. The table gives both, as ``pytest -s
-tests/test_lookup.py`` printed them on the tables of format 2.
+VDS = 0 at MZ's bias, on one finger of MZ's 0.6 um, which is a node of the
+widths, and on one of 0.8 um, between the nodes 0.6 um and 1 um. The pMOS
+has L = 1.5 um, between nodes, and VSB is 0 or 0.35 V. VGS is 0.555, 0.705 or
+0.905 V, between nodes, from weak inversion to about 0.2 V above threshold
+at tt. Only gds is compared, within 2 %. The table gives the errors as
+``pytest -s tests/test_lookup.py`` printed them on the tables of format 3.
 
 .. list-table::
    :header-rows: 1
@@ -262,74 +298,72 @@ tests/test_lookup.py`` printed them on the tables of format 2.
    * - Corner
      - VSB (V)
      - VGS (V)
-     - At 5 um
-     - Scaled to 0.6 um
+     - At 0.6 um
+     - At 0.8 um
    * - tt
      - 0
      - 0.555
-     - -0.013 %
-     - -26.9 %
+     - -0.007 %
+     - -0.067 %
    * - tt
      - 0
      - 0.705
-     - +0.004 %
-     - -17.0 %
+     - +0.008 %
+     - -0.015 %
    * - tt
      - 0
      - 0.905
-     - +0.005 %
-     - -12.4 %
+     - +0.007 %
+     - -0.007 %
    * - tt
      - 0.35
      - 0.555
-     - -0.026 %
-     - -24.7 %
-   * - tt
-     - 0.35
-     - 0.705
-     - -0.020 %
-     - -21.8 %
-   * - tt
-     - 0.35
-     - 0.905
-     - +0.027 %
-     - -13.2 %
-   * - ss_cold
-     - 0
-     - 0.555
-     - -0.010 %
-     - -36.7 %
-   * - ss_cold
-     - 0
-     - 0.705
-     - +0.003 %
-     - -31.5 %
-   * - ss_cold
-     - 0
-     - 0.905
-     - +0.015 %
-     - -16.8 %
-   * - ss_cold
-     - 0.35
-     - 0.555
-     - -0.040 %
-     - -31.9 %
-   * - ss_cold
-     - 0.35
-     - 0.705
      - -0.017 %
-     - -29.8 %
+     - -0.105 %
+   * - tt
+     - 0.35
+     - 0.705
+     - -0.049 %
+     - -0.101 %
+   * - tt
+     - 0.35
+     - 0.905
+     - +0.032 %
+     - +0.010 %
+   * - ss_cold
+     - 0
+     - 0.555
+     - +0.007 %
+     - -0.109 %
+   * - ss_cold
+     - 0
+     - 0.705
+     - +0.012 %
+     - -0.055 %
+   * - ss_cold
+     - 0
+     - 0.905
+     - +0.019 %
+     - -0.004 %
+   * - ss_cold
+     - 0.35
+     - 0.555
+     - -0.023 %
+     - -0.143 %
+   * - ss_cold
+     - 0.35
+     - 0.705
+     - +0.011 %
+     - -0.114 %
    * - ss_cold
      - 0.35
      - 0.905
-     - -0.428 %
-     - -22.4 %
+     - -0.389 %
+     - -0.466 %
 
-The lookup holds 2 % at the table's width. A finger of 0.6 um conducts more
-per micrometre of width than the table's finger of 5 um, so the per-width
-lookup reads MZ's conductance too low, by more in weak inversion and at
--40 C. Where you need MZ's conductance closer than the last column shows,
-take it from an operating point of MZ itself.
+The largest errors, at ss_cold with VSB of 0.35 V and VGS of 0.905 V, are
+nearly as large at the 0.6 um node, where no interpolation across widths
+takes part. Between widths the lookup adds about 0.1 % at most.
 
 Accuracy
 --------
@@ -371,6 +405,10 @@ is 2 %.
      - 0.08 %
      - 0.23 %
      - 0.19 %
+
+One more case lies above the devices' rating, at VDS of 3.5 V, between the
+nodes 3.45 V and 3.6 V. A pMOS of L = 0.45 um at gm/ID of 5 and VSB of
+0.35 V reads ID, gm and gds within 0.001 % there.
 
 The grid is still too coarse in two places, and two harder cases of the same
 test show them. They fail and are listed in ``signoff/pending`` under

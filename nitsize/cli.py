@@ -7,6 +7,8 @@ import sys
 from nitsize import design as design_input
 from nitsize import study as study_driver
 from nitsize.layout.kit import LayoutError
+from nitsize.models.devices import ModelError
+from nitsize.predict import PredictError
 from nitsize.tables import TableError
 
 DEFAULT_DESIGN = "designs/ldo/design.toml"
@@ -35,6 +37,13 @@ def _study(arguments):
     # Run the compensation study
     study_driver.run_study(arguments.study, arguments.candidate, arguments.corner, arguments.row,
                            arguments.jobs, arguments.output)
+    return 0
+
+
+def _model(arguments):
+    # Evaluate the loop model on the study's candidates
+    from nitsize import predict
+    predict.run_model(arguments.study, arguments.candidate, arguments.corner, arguments.tables, arguments.output)
     return 0
 
 
@@ -82,6 +91,16 @@ def main(argv=None):
     study.add_argument("--output", default="build/study")
     study.set_defaults(run=_study)
 
+    model = commands.add_parser("model", help="evaluate the loop model on the study's candidates")
+    model.add_argument("--study", default=DEFAULT_STUDY)
+    model.add_argument("--candidate", nargs="+", action="extend", metavar="NAME",
+                       help="candidates to model (default: every candidate that the model describes)")
+    model.add_argument("--corner", nargs="+", action="extend", metavar="NAME",
+                       help="corners to model (default: every corner of the sign-off configuration)")
+    model.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
+    model.add_argument("--output", default="build/model")
+    model.set_defaults(run=_model)
+
     tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V devices")
     tables.add_argument("--config", default=DEFAULT_CONFIG, help="sign-off configuration with the corners")
     tables.add_argument("--kit", help="kit under $PDK_ROOT (default: the configuration's)")
@@ -104,6 +123,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError) as error:
+    except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError, ModelError,
+            PredictError) as error:
         print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
         return 2

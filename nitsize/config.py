@@ -43,9 +43,12 @@ class Corner:
 
 @dataclass(frozen=True)
 class Bench:
+    """One [[bench]]: a deck with its post script, or a command that signoff runs in place of a deck."""
+
     name: str
     deck: Path
     post: str
+    command: str = ""
 
 
 @dataclass(frozen=True)
@@ -166,6 +169,8 @@ def load_bench(path, entry):
     if not isinstance(entry, dict):
         raise ConfigError(f"{path}: a [[bench]] is not a table")
     name = text_of(path, "a [[bench]]", entry, "name")
+    if "command" in entry:
+        return Bench(name, None, "", text_of(path, f"bench {name}", entry, "command"))
     deck = ROOT / text_of(path, f"bench {name}", entry, "deck")
     post = entry.get("post", "")
     if not isinstance(post, str):

@@ -8,16 +8,17 @@ gate-source voltage or at a wanted gm/ID:
     table.look_up("GM_ID", length_um=1.0, vds=1.0, vsb=0.0, vgs=0.7)
     table.look_up("ID_W", length_um=1.0, vds=1.0, vsb=0.0, gm_id=12.0)
     table.vgs(12.0, length_um=1.0, vds=1.0, vsb=0.0)
-    table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.7)
+    table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.7, finger_width_um=0.6)
 
 The channel conductance at VDS = 0 (gds0_w) is stored beside the main grid,
-over length, VSB and VGS, and answered only by channel_conductance, since
-the drain current there is leakage and no gm/ID form applies.
+over finger width, length, VSB and VGS, and answered only by
+channel_conductance, since the drain current there is leakage and no gm/ID
+form applies.
 
 Voltages and currents are magnitudes, as in the table. Between grid nodes the
 lookup interpolates with cubics through the four nearest nodes of each axis,
-in log(L) across lengths, and with a cubic spline along VGS. Currents
-and conductances are interpolated on asinh(x / SIGNED_LOG_SCALE), which is
+in log(L) across lengths and in log(W) across finger widths, and with a
+cubic spline along VGS. Currents and conductances are interpolated on asinh(x / SIGNED_LOG_SCALE), which is
 their logarithm where they are positive and still defined where a pMOS's gm
 turns negative at VGS = 0 under gate-induced leakage. Capacitances are
 interpolated on their logarithm and the voltages as they are. A query
@@ -40,6 +41,12 @@ DEFAULT_FOLDER = "build/tables"
 # Header keys that a table must hold
 HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units", "zero_vds_axes"}
 AXES = ["length_um", "vsb_v", "vds_v", "vgs_v"]
+
+# Axes of the main grid and the zero-VDS grid, each read once
+ALL_AXES = list(dict.fromkeys(AXES + ZERO_VDS_AXES))
+
+# Axes interpolated in their logarithm
+LOG_AXES = ("length_um", "width_um")
 
 # Slack on the grid's edges, in the axis' unit
 EDGE = 1e-9
@@ -161,14 +168,17 @@ class Table:
         self.corner = header["corner"]
 
         # Check the grid and the quantities
-        missing = [name for name in AXES + list(QUANTITIES) + list(ZERO_VDS_QUANTITIES) if name not in contents]
+        wanted = ALL_AXES + list(QUANTITIES) + list(ZERO_VDS_QUANTITIES)
+        missing = [name for name in wanted if name not in contents]
         if missing:
             raise TableError(f"{path}: lacks {', '.join(missing)}")
         self.grid = {}
-        for name in AXES:
+        for name in ALL_AXES:
             nodes = np.asarray(contents[name], dtype=float)
             if nodes.ndim != 1 or not len(nodes) or not np.all(np.diff(nodes) > 0):
                 raise TableError(f"{path}: axis {name} does not increase strictly")
+            if name in LOG_AXES and not nodes[0] > 0:
+                raise TableError(f"{path}: axis {name} is not positive throughout")
             self.grid[name] = nodes
         shape = tuple(len(self.grid[name]) for name in AXES)
         self.data = {}
@@ -203,6 +213,7 @@ class Table:
         self._zero_vds_knots = {name: self.forward(name, values).astype(np.float32)
                                 for name, values in zero_vds.items()}
         self._log_lengths = np.log(self.grid["length_um"])
+        self._log_widths = np.log(self.grid["width_um"])
         del self.data
 
     # Map a quantity onto its interpolation scale and back
@@ -260,19 +271,24 @@ class Table:
         return values
 
     # Interpolate the channel conductance at VDS = 0
-    def channel_conductance(self, length_um, vsb, vgs):
-        """Return the channel conductance gds at VDS = 0 in S/um at a length, VSB and VGS.
+    def channel_conductance(self, length_um, vsb, vgs, finger_width_um):
+        """Return the channel conductance gds at VDS = 0 in S per um of finger width.
 
-        It is interpolated as the other conductances are: cubics through the
-        four nearest nodes in log(L) and VSB, then a cubic spline along VGS.
+        Multiply by the finger width and the number of fingers for a
+        device's conductance. It is interpolated as the other conductances
+        are, with cubics through the four nearest nodes in log(W), log(L)
+        and VSB, then a cubic spline along VGS. A finger width outside the
+        swept widths is refused, as any other coordinate.
         """
+        finger_width_um = self._within("width_um", "W", finger_width_um, "um")
         length_um = self._within("length_um", "L", length_um, "um")
         vsb = self._within("vsb_v", "VSB", vsb, "V")
         vgs = self._within("vgs_v", "VGS", vgs, "V")
+        widths, width_weights = weights(self._log_widths, math.log(finger_width_um))
         lengths, length_weights = weights(self._log_lengths, math.log(length_um))
         sources, source_weights = weights(self.grid["vsb_v"], vsb)
-        block = np.ix_(lengths, sources, np.arange(len(self.grid["vgs_v"])))
-        curve = np.einsum("a,b,abv->v", length_weights, source_weights,
+        block = np.ix_(widths, lengths, sources, np.arange(len(self.grid["vgs_v"])))
+        curve = np.einsum("w,a,b,wabv->v", width_weights, length_weights, source_weights,
                           self._zero_vds_knots["gds0_w"][block].astype(float))
         return float(self.backward("gds0_w", CubicSpline(self.grid["vgs_v"], curve)(vgs)))
 

@@ -39,7 +39,7 @@ from nitsize.runner import value_text
 # Keys that a study file may hold
 TOP_KEYS = {"study", "candidate"}
 STUDY_KEYS = {"config", "design", "rows"}
-CANDIDATE_KEYS = {"name", "about", "templates", "set", "drop", "add"}
+CANDIDATE_KEYS = {"name", "about", "templates", "set", "drop", "add", "model"}
 
 # Bench lines that take in a file of the project
 INCLUDE_LINE = re.compile(r"""^\s*\.include\s+(["']?)\$ROOT/(\S+?)\1\s*$""", re.IGNORECASE)
@@ -69,6 +69,7 @@ class Candidate:
     settings: list
     drop: list
     add: dict
+    model: dict = None
     text: str = ""
 
 
@@ -209,7 +210,12 @@ def load_candidate(path, index, table):
     add = table.get("add", {})
     if not isinstance(add, dict) or not all(isinstance(device, dict) for device in add.values()):
         raise StudyError(f"{path}: {where}.add must hold one [candidate.add.DEVICE] table a device")
-    return Candidate(name, about, templates, settings, drop, add)
+
+    # Keep the loop model's description of a changed topology; the study runs no model
+    model = table.get("model")
+    if model is not None and not isinstance(model, dict):
+        raise StudyError(f"{path}: {where}.model must be a table of the loop model's variant keys")
+    return Candidate(name, about, templates, settings, drop, add, model)
 
 
 # Pick what the command line names
@@ -304,6 +310,8 @@ def render(study, data, candidate):
 # Read a bench deck with its includes written out
 def bench_text(bench):
     """Return a bench's deck, each .include $ROOT/PATH line replaced by the file."""
+    if bench.deck is None:
+        raise StudyError(f"bench {bench.name} runs a command, not a deck; the study runs decks only")
     if not bench.deck.is_file():
         raise StudyError(f"bench {bench.name}: no deck {bench.deck}")
     lines = []

@@ -9,11 +9,13 @@ sign-off configuration and writes one table a device and corner:
 A table holds one finger of fixed width, swept over length, source-bulk,
 drain-source and gate-source voltage, and is stored per micrometre of width
 in OUTPUT/DEVICE_CORNER.npz. A run is one device at one corner and one
-length, with a folder of its own under OUTPUT/runs/ and one ngspice thread;
-it holds one DC sweep of VGS for each VSB and VDS, and one for each VSB with
-the drain at the source, which gives the channel conductance at VDS = 0
-outside the main grid. Voltages and currents are magnitudes, so a pMOS table
-reads like an nMOS one, and the header names the polarity. The grid is
+length, with a folder of its own under OUTPUT/runs/ and one ngspice thread.
+Its main deck holds one DC sweep of VGS for each VSB and VDS. Its second
+deck, in the run folder's zero_vds/, holds one finger of each zero-VDS
+width with the drain tied to the source, and one DC sweep of VGS for each
+VSB; it gives the channel conductance at VDS = 0 over finger width, outside
+the main grid. Voltages and currents are magnitudes, so a pMOS table reads
+like an nMOS one, and the header names the polarity. The grid is
 DEFAULT_GRID unless a grid file replaces it.
 """
 
@@ -34,7 +36,7 @@ from nitsize.config import DEFAULT_PDK_ROOT, KIT, MODELS, NAME, ConfigError, Cor
 from nitsize.runner import value_text
 
 # Format of a table file, checked by the lookup
-FORMAT = "nitsize gm/ID table 2"
+FORMAT = "nitsize gm/ID table 3"
 
 # Every kit file that a sweep reads. The Makefile's TABLE_MODELS names the
 # same files, so that a table is swept again when one of them changes.
@@ -63,15 +65,19 @@ QUANTITIES = {
     "vdsat": "V",
 }
 
-# Quantities at VDS = 0, over length, VSB and VGS only. The main grid
-# starts at VDS = 0.05 V, where ID/VDS in weak inversion reads less than
-# half the conductance at zero, and at zero the drain current is leakage,
-# which the lookup's gm/ID form cannot divide by.
+# Quantities at VDS = 0, over finger width, length, VSB and VGS. The main
+# grid starts at VDS = 0.05 V, where ID/VDS in weak inversion reads less
+# than half the conductance at zero, and at zero the drain current is
+# leakage, which the lookup's gm/ID form cannot divide by. The 5 um finger
+# of the main grid reads a 0.6 um finger's conductance per micrometre up to
+# 37 % low, so the conductance is swept at several finger widths.
 ZERO_VDS_QUANTITIES = {"gds0_w": "S/um"}
-ZERO_VDS_AXES = ["length_um", "vsb_v", "vgs_v"]
+ZERO_VDS_AXES = ["width_um", "length_um", "vsb_v", "vgs_v"]
 
-# Files that the sweeps write into a run folder
+# Files that the sweeps write, the zero-VDS deck's in a subfolder of the
+# run folder, since each deck's run empties its own folder
 SWEEP_FILE = "sweep.txt"
+ZERO_VDS_FOLDER = "zero_vds"
 ZERO_VDS_FILE = "zero_vds.txt"
 
 # Operating-point values that a sweep writes, after its drain current
@@ -82,7 +88,7 @@ OPERATING_POINT = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol", "v
 SOLVER_OPTIONS = "reltol=1e-5 abstol=1e-16 vntol=1e-9"
 
 # Lines of a grid file
-GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um"}
+GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um", "zero_vds_widths_um"}
 
 
 class TableError(Exception):
@@ -94,17 +100,23 @@ class Device:
     name: str
     polarity: str
     minimum_length_um: float
+    minimum_width_um: float
 
     @property
     def sign(self):
         return 1 if self.polarity == "n" else -1
 
 
-# Devices of the kit that the tables cover
+# Devices of the kit that the tables cover, with the least length and
+# finger width that the kit's generators draw (nmosHV_minW and pmosHV_minW
+# of sg13g2_tech.json)
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45, 0.30),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40, 0.30),
 }
+
+# Widest finger of a grid, in micrometres
+MAXIMUM_WIDTH_UM = 100.0
 
 
 @dataclass(frozen=True)
@@ -117,6 +129,7 @@ class Grid:
     vds: tuple
     vsb: tuple
     lengths_um: dict
+    zero_vds_widths_um: tuple
 
     @property
     def vgs(self):
@@ -125,29 +138,35 @@ class Grid:
 
     def as_header(self, device):
         return {"length_um": list(self.lengths_um[device]), "vsb_v": list(self.vsb),
-                "vds_v": list(self.vds), "vgs_v": {"start": 0.0, "stop": self.vgs_stop, "step": self.vgs_step}}
+                "vds_v": list(self.vds), "vgs_v": {"start": 0.0, "stop": self.vgs_stop, "step": self.vgs_step},
+                "width_um": list(self.zero_vds_widths_um)}
 
 
 # Default grid. It is denser than the eight lengths and four VSB values first
 # planned. Near threshold, a cubic through VSB nodes 0.25 V apart still
 # missed the drain current by 3 % at 27 C (7 % at -40 C), one through lengths
 # 0.45 um and 0.6 um by 4.7 %, and one through VDS nodes 50 mV apart missed
-# gds in weak inversion by 10 %, where it falls as exp(-VDS/UT).
+# gds in weak inversion by 10 %, where it falls as exp(-VDS/UT). The
+# zero-VDS widths run from the kit's least finger of 0.3 um to the main
+# grid's 5 um.
 DEFAULT_GRID = Grid(
     width_um=5.0,
     vgs_step=0.01,
-    vgs_stop=3.3,
+    vgs_stop=3.6,
     vds=(0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0,
-         1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.5, 2.8, 3.0, 3.3),
+         1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.5, 2.8, 3.0, 3.3, 3.45, 3.6),
     vsb=tuple(0.125 * step for step in range(13)),
     lengths_um={
         "sg13_hv_nmos": (0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0),
         "sg13_hv_pmos": (0.40, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0),
     },
+    zero_vds_widths_um=(0.3, 0.45, 0.6, 1.0, 2.0, 5.0),
 )
 
-# Largest magnitude of any terminal voltage, the devices' rating
-MAXIMUM_VOLTAGE = 3.3
+# Largest magnitude of any terminal voltage. It is the highest rail of the
+# specification's corners, 3.6 V at ff_cold and ff_hot. That lies above the
+# devices' 3.3 V rating, but the devices see it at those corners.
+MAXIMUM_VOLTAGE = 3.6
 
 
 @dataclass
@@ -213,6 +232,10 @@ def load_grid(path):
     lengths = data["lengths_um"]
     if not isinstance(lengths, dict) or set(lengths) != set(DEVICES):
         raise TableError(f"{path}: [lengths_um] must give a list for each of {', '.join(DEVICES)}")
+    least_width = max(device.minimum_width_um for device in DEVICES.values())
+    widths = increasing(path, "zero_vds_widths_um", data["zero_vds_widths_um"], least_width, MAXIMUM_WIDTH_UM)
+    if len(widths) < 2:
+        raise TableError(f"{path}: zero_vds_widths_um must give two or more widths")
     return Grid(
         width_um=float(data["width_um"]),
         vgs_step=float(data["vgs_step"]),
@@ -221,6 +244,7 @@ def load_grid(path):
         vsb=increasing(path, "vsb", data["vsb"], 0.0, MAXIMUM_VOLTAGE),
         lengths_um={name: increasing(path, f"lengths_um.{name}", lengths[name],
                                      DEVICES[name].minimum_length_um, 100.0) for name in DEVICES},
+        zero_vds_widths_um=widths,
     )
 
 
@@ -252,19 +276,29 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-# Write one run's deck
-def deck_text(run, root, grid):
-    """Return sweep.sp: models of the corner, the device, one DC sweep a VSB and VDS and one a VSB at VDS = 0."""
-    device, corner = run.device, run.corner
-    sign = device.sign
-    instance = f"@n.xm.n{device.name}"
-    vectors = " ".join(["i(vd)"] + [f"{instance}[{name}]" for name in OPERATING_POINT])
-    lines = [
-        f"* nitsize tables: {device.name} at {corner.name}, L = {run.length_um:g} um, "
-        f"W = {grid.width_um:g} um, one finger",
-        f".lib {root / KIT / MODELS}/cornerMOShv.lib mos_{corner.process}",
-        f".temp {value_text(corner.temp)}",
+# Start a deck
+def deck_lines(run, root, title):
+    """Return the first lines of a deck: its title, the corner's models, the temperature and the options."""
+    return [
+        f"* nitsize tables: {run.device.name} at {run.corner.name}, L = {run.length_um:g} um, {title}",
+        f".lib {root / KIT / MODELS}/cornerMOShv.lib mos_{run.corner.process}",
+        f".temp {value_text(run.corner.temp)}",
         f".option {SOLVER_OPTIONS}",
+    ]
+
+
+# Name the operating-point vector of one instance
+def vector(instance, device, name):
+    return f"@n.{instance}.n{device.name}[{name}]"
+
+
+# Write one run's main deck
+def deck_text(run, root, grid):
+    """Return sweep.sp: models of the corner, the device, and one DC sweep of VGS a VSB and VDS."""
+    device = run.device
+    sign = device.sign
+    vectors = " ".join(["i(vd)"] + [vector("xm", device, name) for name in OPERATING_POINT])
+    lines = deck_lines(run, root, f"W = {grid.width_um:g} um, one finger") + [
         "VG g 0 0",
         "VD d 0 0",
         "VB b 0 0",
@@ -289,15 +323,50 @@ def deck_text(run, root, grid):
                 f"wrdata {SWEEP_FILE} {vectors}",
                 "destroy all",
             ]
+    lines += ["echo sweep done", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    # Sweep VGS at each VSB with the drain at the source
+
+# Name the instances of the zero-VDS deck, one a finger width
+def zero_vds_instances(grid):
+    return [f"xw{index}" for index in range(1, len(grid.zero_vds_widths_um) + 1)]
+
+
+# Write one run's zero-VDS deck
+def zero_vds_deck_text(run, root, grid):
+    """Return zero_vds.sp: one finger of each zero-VDS width, drain tied to source, one DC sweep of VGS a VSB.
+
+    The instances share the gate and bulk sources. Each drain sits on the
+    source's node, so VDS is exactly 0 and no drain source is needed.
+    """
+    device = run.device
+    sign = device.sign
+    instances = zero_vds_instances(grid)
+    vectors = " ".join(vector(instance, device, "gds") for instance in instances)
+    widths = ", ".join(f"{width:g}" for width in grid.zero_vds_widths_um)
+    lines = deck_lines(run, root, f"VDS = 0, one finger each of W = {widths} um") + [
+        "VG g 0 0",
+        "VB b 0 0",
+    ]
+    lines += [f"{instance.upper()} 0 g 0 b {device.name} w={width:g}u l={run.length_um:g}u ng=1"
+              for instance, width in zip(instances, grid.zero_vds_widths_um)]
+    lines += [
+        ".control",
+        f"save {vectors}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+    ]
+
+    # Sweep VGS at each VSB, in the device's own sense
+    stop = value_text(sign * grid.vgs_stop)
+    step = value_text(sign * grid.vgs_step)
     for vsb in grid.vsb:
         lines += [
             f"* VSB = {vsb:g} V, VDS = 0",
             f"alter vb dc = {value_text(-sign * vsb)}",
-            "alter vd dc = 0",
             f"dc vg 0 {stop} {step}",
-            f"wrdata {ZERO_VDS_FILE} {instance}[gds]",
+            f"wrdata {ZERO_VDS_FILE} {vectors}",
             "destroy all",
         ]
     lines += ["echo sweep done", "quit", ".endc", ".end"]
@@ -339,7 +408,7 @@ def read_sweeps(run, grid):
     """Return {quantity: array (VSB, VDS, VGS)} from sweep.txt, or raise TableError."""
     path = run.folder / SWEEP_FILE
     vgs = grid.vgs
-    names = ["v-sweep", "i(vd)"] + [f"@n.xm.n{run.device.name}[{name}]" for name in OPERATING_POINT]
+    names = ["v-sweep", "i(vd)"] + [vector("xm", run.device, name) for name in OPERATING_POINT]
     rows = read_wrdata(path, names, len(grid.vsb) * len(grid.vds) * len(vgs))
 
     # Shape the sweeps and check their VGS column
@@ -371,10 +440,11 @@ def read_sweeps(run, grid):
 
 # Read one run's sweeps at VDS = 0
 def read_zero_vds(run, grid):
-    """Return {"gds0_w": array (VSB, VGS)} from zero_vds.txt, or raise TableError."""
-    path = run.folder / ZERO_VDS_FILE
+    """Return {"gds0_w": array (width, VSB, VGS)} from zero_vds/zero_vds.txt, or raise TableError."""
+    path = run.folder / ZERO_VDS_FOLDER / ZERO_VDS_FILE
     vgs = grid.vgs
-    names = ["v-sweep", f"@n.xm.n{run.device.name}[gds]"]
+    widths = np.array(grid.zero_vds_widths_um)
+    names = ["v-sweep"] + [vector(instance, run.device, "gds") for instance in zero_vds_instances(grid)]
     rows = read_wrdata(path, names, len(grid.vsb) * len(vgs))
 
     # Shape the sweeps and check their VGS column
@@ -385,25 +455,34 @@ def read_zero_vds(run, grid):
         raise TableError(f"{path}: the VGS column does not follow the grid")
 
     # Check the conductance, leakage-level but positive at VGS = 0
-    conductance = data[..., 1]
+    conductance = np.moveaxis(data[..., 1:], -1, 0)
     if not np.all(conductance > 0):
+        least = np.unravel_index(np.argmin(conductance), conductance.shape)
         raise TableError(f"{path}: gds at VDS = 0 is not positive throughout "
-                         f"(least {np.min(conductance):.3g} S)")
-    return {"gds0_w": conductance / grid.width_um}
+                         f"(least {conductance[least]:.3g} S, at W = {widths[least[0]]:g} um)")
+    return {"gds0_w": conductance / widths[:, None, None]}
 
 
 # Sweep one device at one corner and one length
 def sweep(run, root, grid):
-    """Run one deck in its folder and store its quantities on the run, or raise TableError."""
+    """Run both decks, the main one in the run's folder and the zero-VDS one in its subfolder.
+
+    Store their quantities on the run, or raise TableError. The main deck
+    runs first, since its run empties the run's folder with the subfolder.
+    """
     started = time.monotonic()
-    text = runner.run_deck(run.folder, "sweep.sp", deck_text(run, root, grid), root, "tables", error=TableError)
-    if "sweep done" not in text:
-        raise TableError(f"{run.folder}: ngspice stopped before the last sweep: {runner.last_words(text)}")
+    zero_vds_folder = run.folder / ZERO_VDS_FOLDER
+    decks = ((run.folder, "sweep.sp", deck_text(run, root, grid)),
+             (zero_vds_folder, "zero_vds.sp", zero_vds_deck_text(run, root, grid)))
+    for folder, name, text in decks:
+        log = runner.run_deck(folder, name, text, root, "tables", error=TableError)
+        if "sweep done" not in log:
+            raise TableError(f"{folder}: ngspice stopped before the last sweep: {runner.last_words(log)}")
 
     # Read the sweeps, then drop their text, which is large
     data = read_sweeps(run, grid) | read_zero_vds(run, grid)
-    for name in (SWEEP_FILE, ZERO_VDS_FILE):
-        (run.folder / name).unlink()
+    for path in (run.folder / SWEEP_FILE, zero_vds_folder / ZERO_VDS_FILE):
+        path.unlink()
     run.seconds = time.monotonic() - started
     run.data = data
 
@@ -445,8 +524,13 @@ def write_table(path, device, corner, runs, root, grid, version):
         "vds_v": np.array(grid.vds),
         "vgs_v": grid.vgs,
     }
-    for name in list(QUANTITIES) + list(ZERO_VDS_QUANTITIES):
+    for name in QUANTITIES:
         arrays[name] = np.stack([run.data[name] for run in runs]).astype(np.float32)
+
+    # Stack the zero-VDS quantities by length behind their width axis
+    arrays["width_um"] = np.array(grid.zero_vds_widths_um)
+    for name in ZERO_VDS_QUANTITIES:
+        arrays[name] = np.stack([run.data[name] for run in runs], axis=1).astype(np.float32)
 
     # Write beside the target, then rename, so that no reader sees half a file
     partial = path.with_name(path.name + ".partial")
@@ -498,7 +582,8 @@ def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None,
     started = time.monotonic()
     print(f"tables: {len(runs)} runs of {len(grid.vsb) * len(grid.vds)} sweeps each, {jobs} at a time",
           flush=True)
-    print(f"tables: each run also sweeps VGS at VDS = 0 for each of its {len(grid.vsb)} VSB values", flush=True)
+    print(f"tables: each run also sweeps VGS at VDS = 0 for each of its {len(grid.vsb)} VSB values, "
+          f"at {len(grid.zero_vds_widths_um)} finger widths in a deck of its own", flush=True)
     runner.run_pool(runs, lambda run: sweep(run, root, grid), jobs, "tables", lambda run: f"{run.seconds:.1f} s",
                     error=TableError)
 

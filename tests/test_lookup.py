@@ -6,13 +6,17 @@ them with a fresh ngspice operating point of one finger of the table's width
 at that bias. The cases read the tables in build/tables, which `make
 tables` sweeps; a missing table fails the cases, it does not skip them.
 
+One more case lies above the devices' 3.3 V rating, at VDS = 3.5 V, which
+the buffer MB's source-drain voltage reaches on the 3.6 V rail: a pMOS of
+the least length but one, L = 0.45 um, in strong inversion.
+
 The channel conductance at VDS = 0 is compared at the bias of MZ, the pMOS
 of the error amplifier's lag pair that works as a resistor without DC
 current: L = 1.5 um, VSB of 0 and 0.35 V, and VGS from weak inversion up to
 about 0.2 V above threshold, at tt and ss_cold. Only gds is compared, since
-the drain current at VDS = 0 is leakage. The fresh point also runs at MZ's
-own width, and the case prints how far the per-width lookup scaled to that
-width lies from it, without failing on it.
+the drain current at VDS = 0 is leakage. It is compared on one finger of
+MZ's own width of 0.6 um, a node of the zero-VDS widths, and of 0.8 um,
+between nodes.
 
 Two harder cases sit where the grid is known to be too coarse for 2 %: gds
 at the edge of saturation in strong inversion, and a short nMOS at -40 C,
@@ -51,6 +55,12 @@ REGIONS = {"weak": 24.0, "moderate": 14.0, "strong": 5.0}
 CASES = [(device, length, region) for device in ("sg13_hv_nmos", "sg13_hv_pmos")
          for length in LENGTHS_UM for region in REGIONS]
 
+# Bias above the devices' rating: VDS between the nodes 3.45 V and 3.6 V,
+# VSB between nodes, and the strong-inversion gm/ID
+HIGH_VDS = 3.5
+HIGH_VDS_DEVICE = "sg13_hv_pmos"
+HIGH_VDS_LENGTH_UM = 0.45
+
 # Corners of the cases: model section and temperature
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40)}
 
@@ -63,12 +73,15 @@ HARD_CASES = [
 
 # Bias of MZ: one finger of 0.6 um, L between the nodes 1.3 um and 2 um,
 # drain at the source, and VGS between nodes from weak inversion up to
-# about 0.2 V above threshold
+# about 0.2 V above threshold. The finger widths are MZ's, a node, and one
+# between the nodes 0.6 um and 1 um.
 MZ_WIDTH_UM = 0.6
+BETWEEN_WIDTH_UM = 0.8
 MZ_LENGTH_UM = 1.5
 MZ_VSB = (0.0, 0.35)
 MZ_VGS = (0.555, 0.705, 0.905)
-MZ_CASES = [(corner, vsb, vgs) for corner in CORNERS for vsb in MZ_VSB for vgs in MZ_VGS]
+MZ_CASES = [(corner, width, vsb, vgs) for corner in CORNERS for width in (MZ_WIDTH_UM, BETWEEN_WIDTH_UM)
+            for vsb in MZ_VSB for vgs in MZ_VGS]
 
 
 # Run one operating point
@@ -173,40 +186,37 @@ def test_lookup_matches_fresh_operating_point(tables, tmp_path, device, length_u
     compare(tables(device, "tt"), tmp_path, "tt", REGIONS[region], length_um, VDS, VSB)
 
 
+def test_lookup_matches_fresh_operating_point_above_the_rating(tables, tmp_path):
+    table = tables(HIGH_VDS_DEVICE, "tt")
+    for axis, value in (("vds_v", HIGH_VDS), ("vsb_v", VSB)):
+        assert np.min(np.abs(table.grid[axis] - value)) > 1e-4, f"{axis} {value} lies on a node"
+    assert table.grid["vds_v"][-1] > HIGH_VDS
+    compare(table, tmp_path, "tt", REGIONS["strong"], HIGH_VDS_LENGTH_UM, HIGH_VDS, VSB)
+
+
 @pytest.mark.xfail(strict=True, reason=f"listed miss {MISS_ROW}")
 @pytest.mark.parametrize("corner, device, length_um, wanted, vds, vsb", HARD_CASES)
 def test_lookup_hard_case(tables, tmp_path, corner, device, length_um, wanted, vds, vsb):
     compare(tables(device, corner), tmp_path, corner, wanted, length_um, vds, vsb)
 
 
-@pytest.mark.parametrize("corner, vsb, vgs", MZ_CASES)
-def test_channel_conductance_matches_fresh_point_at_mz_bias(tables, tmp_path, corner, vsb, vgs):
+@pytest.mark.parametrize("corner, width, vsb, vgs", MZ_CASES)
+def test_channel_conductance_matches_fresh_point_at_mz_bias(tables, tmp_path, corner, width, vsb, vgs):
     table = tables("sg13_hv_pmos", corner)
-    width = table.header["width_um"]
 
-    # Check that L and VGS lie off their nodes
+    # Check that L and VGS lie off their nodes, and the width on or off its node
     for axis, value in (("length_um", MZ_LENGTH_UM), ("vgs_v", vgs)):
         assert np.min(np.abs(table.grid[axis] - value)) > 1e-4, f"{axis} {value} lies on a node"
+    on_node = np.min(np.abs(table.grid["width_um"] - width)) < 1e-9
+    assert on_node == (width == MZ_WIDTH_UM), f"width {width} um is {'' if on_node else 'not '}a node"
 
-    # Run ngspice at the table's width and at MZ's
-    predicted = table.channel_conductance(MZ_LENGTH_UM, vsb, vgs)
-    at_table_width = fresh_channel_conductance(tmp_path / "table_width", "sg13_hv_pmos", MZ_LENGTH_UM, width,
-                                               vgs, vsb, corner)
-    at_mz_width = fresh_channel_conductance(tmp_path / "mz_width", "sg13_hv_pmos", MZ_LENGTH_UM, MZ_WIDTH_UM,
-                                            vgs, vsb, corner)
-    error = predicted * width / at_table_width - 1
-    scaled_error = predicted * MZ_WIDTH_UM / at_mz_width - 1
-
-    # Compare with ID/VDS at the lowest VDS node, which the conductance replaces
-    lowest_vds = table.grid["vds_v"][0]
-    ratio = table.look_up("ID_W", length_um=MZ_LENGTH_UM, vds=lowest_vds, vsb=vsb, vgs=vgs) / lowest_vds / predicted
-    print(f"sg13_hv_pmos at {corner}, L = {MZ_LENGTH_UM} um, VDS = 0, VSB = {vsb} V, VGS = {vgs} V: "
-          f"gds0 {predicted:.4g} S/um, {100 * error:+.3f} % at W = {width:g} um, "
-          f"{100 * scaled_error:+.3f} % scaled to W = {MZ_WIDTH_UM} um, "
-          f"ID/VDS at {lowest_vds:g} V reads {ratio:.3f} of gds0")
-    if abs(scaled_error) > TOLERANCE:
-        print(f"  the per-width lookup scaled to MZ's {MZ_WIDTH_UM} um is {100 * scaled_error:+.2f} % off; "
-              f"reported, not failed")
+    # Run ngspice on one finger of that width and compare
+    predicted = table.channel_conductance(MZ_LENGTH_UM, vsb, vgs, width)
+    fresh = fresh_channel_conductance(tmp_path, "sg13_hv_pmos", MZ_LENGTH_UM, width, vgs, vsb, corner)
+    error = predicted * width / fresh - 1
+    print(f"sg13_hv_pmos at {corner}, W = {width:g} um ({'a node' if on_node else 'between nodes'}), "
+          f"L = {MZ_LENGTH_UM} um, VDS = 0, VSB = {vsb} V, VGS = {vgs} V: "
+          f"gds0 {predicted:.4g} S/um, {100 * error:+.3f} % off the fresh point")
     assert abs(error) <= TOLERANCE, f"gds at VDS = 0 off by {100 * error:.2f} %"
 
 

@@ -1,13 +1,15 @@
 # Small gm/ID sweep grid for the table tests
 #
 # Two lengths a device, the minimum and 2 um, a coarse VGS step and few VDS
-# and VSB nodes, so that one corner sweeps in a few seconds.
+# and VSB nodes, so that one corner sweeps in a few seconds. The zero-VDS
+# widths start at the kit's least finger of 0.3 um.
 
 width_um = 5.0
 vgs_step = 0.05
 vgs_stop = 3.3
 vds = [0.1, 0.5, 1.5, 3.3]
 vsb = [0.0, 1.0]
+zero_vds_widths_um = [0.3, 0.6, 2.0, 5.0]
 
 [lengths_um]
 sg13_hv_nmos = [0.45, 2.0]
