@@ -172,8 +172,11 @@ the test or run that now covers each.
        the optimiser's margin and rejection constraints had no source.
      - The order of work runs the study in step 3, the tables in step 4 and
        the loop model with the optimiser in step 5.
-     - The loop-model tests against the study's candidate table in
-       ``doc/compensation.rst``. Not yet written or run, step 5.
+     - ``tests/test_models.py``, run now. It holds the loop model to the
+       study's candidates at every load at tt and at the least margin over
+       the corners. Every case passes, the margin within 1.8 degrees, the
+       crossover within 6.6 % and the rejection within 0.8 dB
+       (``doc/models.rst``).
 
 The same reader made lesser points on the tables. They start at each
 device's minimum length (0.40 um for the pMOS), step VGS by 10 mV, are
@@ -279,3 +282,78 @@ failing case and what was done.
      - The bottom plate stays on Z and nothing but a VIN or VSS shield goes
        under CZ. VSENSE is settled when ldo_ea is drawn.
      - The layout of ldo_ea, step 6. Not yet run.
+
+Review of steps 5 to 8
+----------------------
+
+One reader checked the plan of the loop model, the optimiser, the error
+amplifier's layout and the whole block before that work began. It was given
+the margins of the hand sizing at the five corners, at one crossing outside
+them and under mismatch. Its five serious findings follow. The loop model
+and the agreement check answer T1 and T2 in part or in full, and the rest
+belong to the optimiser, the layout and the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The hand sizing reads 51.0 degrees at the five corners but 45.6
+       degrees with slow transistors, best-case passives, 125 C and 3.6 V.
+       An optimiser that sizes to the five corners alone can leave a
+       winner that fails at such a crossing, which CI never runs.
+     - The loop model takes any of the tables' five process and temperature
+       points with any resistor and capacitor corner and either rail, 90
+       crossings in all. The optimiser takes its constraints over all of
+       them, with a guard band for the model's error and the mismatch
+       spread, and the stb bench runs at the worst crossing with 40
+       mismatch samples before a sizing is committed.
+     - ``tests/test_models.py``, run now. The model reads 45.9 degrees at
+       that crossing against the study's 45.6, and solves all 90 crossings
+       at 1 mA. The optimiser's constraints and the mismatch run at the
+       worst crossing belong to step 6 and are not yet built.
+   * - T2
+     - MZ carries no DC current, so the lookup, which divides by the drain
+       current, cannot give its conductance at zero drain voltage. ID/VDS at
+       the first VDS node reads about 0.44 of it, and the per-width
+       conductance of the tables' 5 um finger reads 12 % to 37 % low for
+       MZ's 0.6 um finger.
+     - The sweep stores the channel conductance at zero drain voltage over
+       finger width, length, VSB and VGS, outside the main grid. The model
+       reads it at MZ's own finger width.
+     - ``tests/test_lookup.py``, run now, which holds the lookup at MZ's
+       bias to fresh operating points within 0.47 % at 0.6 um and 0.8 um,
+       and the agreement row agreement_mz (``doc/models.rst``).
+   * - T3
+     - The settle deck fixes one crossover a load. Once the optimiser
+       changes CZ, MZ and RZ, a higher crossover can leave the excursion
+       below the reader's floor, and a lower one makes a sound loop read as
+       ringing.
+     - The settle bench's crossover table follows the sizing, generated
+       from the loop model's lowest predicted crossover over the corners
+       divided by 1.25, or measured in the same deck.
+     - Step 6, with the optimiser. Not yet built. The loop model already
+       gives the crossover at every load and corner.
+   * - T4
+     - ML1, ML2, MT, MBD, MND and MNO are one finger each, so they cannot
+       share a centroid, the layout check fails on the clean design, and the
+       off_centroid fault cannot count as caught.
+     - The optimiser sizes every matched group as an even number of one unit
+       finger, at least two, and the ratio-4 devices in multiples of it,
+       and takes area and predictions after this rounding.
+     - Steps 6 and 7. Not yet built.
+   * - T5
+     - The settle bench already takes most of the benches' CPU time on the
+       schematic, and a transient on the extracted pass array costs about
+       28 times the schematic's, so the extracted settle row would overrun
+       CI and its longest run the 30-minute limit of one run.
+     - Every bench, fault and the sizing rerun is timed with the extracted
+       cells in place before the whole block is signed off, and the block
+       is signed off on a reduced extraction held to Magic's full one by
+       tests. A cut in cost never drops a load or a corner.
+     - Steps 7 and 8. Not yet built.
+

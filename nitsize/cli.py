@@ -43,6 +43,9 @@ def _study(arguments):
 def _model(arguments):
     # Evaluate the loop model on the study's candidates
     from nitsize import predict
+    if arguments.benchmark:
+        predict.benchmark(tables=arguments.tables)
+        return 0
     predict.run_model(arguments.study, arguments.candidate, arguments.corner, arguments.tables, arguments.output)
     return 0
 
@@ -99,6 +102,8 @@ def main(argv=None):
                        help="corners to model (default: every corner of the sign-off configuration)")
     model.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
     model.add_argument("--output", default="build/model")
+    model.add_argument("--benchmark", action="store_true",
+                       help="time full evaluations of the design input instead (one core, three repeats)")
     model.set_defaults(run=_model)
 
     tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V devices")

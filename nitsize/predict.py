@@ -6,6 +6,7 @@ prints, so that the two read side by side:
 
     python -m nitsize model [--study designs/ldo/study.toml] [--candidate NAME ...]
         [--corner NAME ...] [--tables build/tables] [--output build/model]
+    python -m nitsize model --benchmark [--tables build/tables]
 
 The rows are the study's rows that the model predicts (pm, psrr_100hz and
 psrr_1khz), at the grid points and corners of the sign-off configuration.
@@ -170,3 +171,29 @@ def run_model(study_path, candidates=None, corners=None, tables="build/tables", 
         print(f"\n{text}model: {candidate.name} in {time.monotonic() - started:.1f} s", flush=True)
         results[candidate.name] = judged
     return results
+
+
+# Time one full evaluation
+def benchmark(design_path="designs/ldo/design.toml", config_path="signoff/ldo.toml", tables="build/tables",
+              repeats=3):
+    """Return the CPU seconds of each of repeats full evaluations of a design, printing each.
+
+    A full evaluation solves every corner at every load and ESR of the pm
+    row and the loads between, and the supply rejection at each corner. The
+    tables are loaded once before the first, so only the model is timed.
+    """
+    configuration = config.load_config(config_path)
+    design = design_input.load(design_path)
+    pm_row = config.load_row(configuration, "pm")
+    for corner in configuration.corners.values():
+        ldo.regulator_at(design, corner, tables)
+
+    # Evaluate from scratch each time
+    seconds = []
+    for repeat in range(1, repeats + 1):
+        started = time.process_time()
+        for corner in configuration.corners.values():
+            corner_figures(ldo.regulator_at(design, corner, tables), pm_row)
+        seconds.append(time.process_time() - started)
+        print(f"model: full evaluation {repeat} of {repeats}: {seconds[-1]:.2f} s of CPU", flush=True)
+    return seconds

@@ -61,7 +61,10 @@ class FastTable:
     Along VGS it uses the same four-node cubic as along the other axes, where
     the lookup uses a spline through the whole curve; the two agree to well
     within the tables' own 2 % between nodes. The weights are worked out in
-    plain floats, which is several times faster than numpy for four nodes.
+    plain floats from denominators kept for every group of four nodes, which
+    is several times faster than numpy for four nodes. The block is taken to
+    double precision before it is contracted, because the Newton searches of
+    the DC solve stall on single-precision noise.
     """
 
     def __init__(self, table):
@@ -70,11 +73,12 @@ class FastTable:
         self.width_um = table.header["width_um"]
         self._stack = np.ascontiguousarray(np.stack([table._knots[name] for name in QUANTITIES]))
         grid = table.grid
-        self._axes = [list(np.log(grid["length_um"])), list(grid["vsb_v"]), list(grid["vds_v"]),
-                      list(grid["vgs_v"])]
-        self._limits = [(float(grid[axis][0]), float(grid[axis][-1])) for axis in lookup.AXES]
-        self._logarithmic = np.array([lookup.SCALES[name] != "linear" for name in QUANTITIES])
-        self._signed = np.array([lookup.SCALES[name] == "signed log" for name in QUANTITIES])
+        self._axes = [Axis(np.log(grid["length_um"])), Axis(grid["vsb_v"]), Axis(grid["vds_v"]),
+                      Axis(grid["vgs_v"])]
+        self._limits = [(float(grid[axis][0]) - lookup.EDGE, float(grid[axis][-1]) + lookup.EDGE)
+                        for axis in lookup.AXES]
+        self._signed = [index for index, name in enumerate(QUANTITIES) if lookup.SCALES[name] == "signed log"]
+        self._logarithmic = [index for index, name in enumerate(QUANTITIES) if lookup.SCALES[name] == "log"]
         self.last_vgs = {}
 
     # Interpolate every quantity at one bias
@@ -82,48 +86,51 @@ class FastTable:
         """Return the per-width quantities at a bias as an array in QUANTITIES' order."""
         coordinates = (length_um, vsb, vds, vgs)
         for (low, high), value, axis in zip(self._limits, coordinates, lookup.AXES):
-            if not low - lookup.EDGE <= value <= high + lookup.EDGE:
+            if not low <= value <= high:
                 self.table._within(axis, axis, value, "")
-        starts, factors = [], []
-        for nodes, value in zip(self._axes, (math.log(length_um),) + coordinates[1:]):
-            start, weights = _cubic(nodes, value)
-            starts.append(start)
-            factors.append(weights)
-        a, b, c, d = starts
-        block = self._stack[:, a:a + len(factors[0]), b:b + len(factors[1]), c:c + len(factors[2]),
-                            d:d + len(factors[3])]
-        values = block.astype(float) @ factors[3] @ factors[2] @ factors[1] @ factors[0]
-        return _backward(values, self._signed, self._logarithmic)
+        a, length_weights = self._axes[0].weights(math.log(length_um))
+        b, source_weights = self._axes[1].weights(vsb)
+        c, drain_weights = self._axes[2].weights(vds)
+        d, gate_weights = self._axes[3].weights(vgs)
+        block = self._stack[:, a:a + len(length_weights), b:b + len(source_weights), c:c + len(drain_weights),
+                            d:d + len(gate_weights)]
+        values = block.astype(float) @ gate_weights @ drain_weights @ source_weights @ length_weights
+        values[self._signed] = np.sinh(values[self._signed]) * lookup.SIGNED_LOG_SCALE
+        values[self._logarithmic] = np.exp(values[self._logarithmic])
+        return values
 
 
-# Weigh the four nodes nearest a value
-def _cubic(nodes, value):
-    """Return (first index, weights) of the Lagrange cubic through four nodes around value.
+class Axis:
+    """One axis of a table, with the Lagrange denominators of every group of four nodes."""
 
-    An axis of fewer than four nodes gives a polynomial through all of them,
-    as lookup.weights does.
-    """
-    count = min(4, len(nodes))
-    start = bisect.bisect_left(nodes, value) - count // 2
-    start = min(max(start, 0), len(nodes) - count)
-    points = nodes[start:start + count]
-    weights = []
-    for j in range(count):
-        factor = 1.0
-        for m in range(count):
-            if m != j:
-                factor *= (value - points[m]) / (points[j] - points[m])
-        weights.append(factor)
-    return start, np.array(weights)
+    def __init__(self, nodes):
+        self.nodes = [float(node) for node in nodes]
+        self.count = min(4, len(self.nodes))
+        self.inverse = []
+        for start in range(len(self.nodes) - self.count + 1):
+            points = self.nodes[start:start + self.count]
+            self.inverse.append([1.0 / math.prod(points[j] - points[m] for m in range(self.count) if m != j)
+                                 for j in range(self.count)])
 
+    # Weigh the nodes nearest a value
+    def weights(self, value):
+        """Return (first index, weights) of the Lagrange cubic through the four nodes around value.
 
-# Map interpolated values back from their scales
-def _backward(values, signed, logarithmic):
-    result = values.copy()
-    result[signed] = np.sinh(values[signed]) * lookup.SIGNED_LOG_SCALE
-    plain_log = logarithmic & ~signed
-    result[plain_log] = np.exp(values[plain_log])
-    return result
+        An axis of fewer than four nodes gives a polynomial through all of
+        them, as lookup.weights does.
+        """
+        count = self.count
+        start = bisect.bisect_left(self.nodes, value) - count // 2
+        start = min(max(start, 0), len(self.nodes) - count)
+        offsets = [value - node for node in self.nodes[start:start + count]]
+        inverse = self.inverse[start]
+        if count == 4:
+            first, second, third, fourth = offsets
+            products = (second * third * fourth, first * third * fourth, first * second * fourth,
+                        first * second * third)
+        else:
+            products = [math.prod(offsets[m] for m in range(count) if m != j) for j in range(count)]
+        return start, np.array([product * factor for product, factor in zip(products, inverse)])
 
 
 # Evaluate one device

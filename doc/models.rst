@@ -1,0 +1,271 @@
+Circuit models
+==============
+
+The optimiser searches the error amplifier's sizes on a model, not in
+ngspice, so the model decides how good its answer can be. This guide
+describes the model of the error amplifier that the compensation study chose,
+the loop model of the whole regulator built on it, and how closely both
+follow ngspice. You need it when you change the error amplifier's circuit,
+add a topology, or read a figure that the optimiser reports.
+
+Both models compute every operating point from the gm/ID tables of
+``doc/tables.rst`` and the kit's passives. They run no simulator, and one
+regulator at one corner solves in well under a second.
+
+The error amplifier
+-------------------
+
+``nitsize/models/symmetrical_ota.py`` describes the error amplifier of
+``templates/ldo_ea.spice.j2``. It is a symmetrical OTA with the input pair M1
+and M2 on the tail MT, the diode loads ML1 and ML2 and the ratio-4 mirrors
+MO1, MO2, MND and MNO. The pMOS source follower MB drives the pass device's
+gate PG, the floor MF copies ML1's current into PG, and the lag pair at the
+OTA output EO returns to VIN through MZ and RZ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Port
+     - Node in the model
+     - Meaning
+   * - VIN
+     - VIN
+     - Supply, the corner's rail. A voltage source that is an AC ground for
+       the loop and carries 1 V for the supply rejection
+   * - VREF
+     - VREF
+     - The 1.2 V reference, an AC ground
+   * - IBIAS
+     - IBIAS
+     - The 200 nA bias pin, an ideal current into MBD's diode
+   * - VSENSE
+     - VSENSE
+     - The divider's top, joined to VOUT outside the block
+   * - VFB
+     - VFB
+     - The divider's tap and M1's gate
+   * - PG
+     - PG
+     - The pass device's gate, driven by MB and MS
+   * - VSS
+     - 0
+     - Ground
+
+The module holds three kinds of description.
+
+* The wiring of every device, the same drain, gate, source and bulk as the
+  template. A ``Variant`` picks the floor and where RZ sits. The study's
+  candidates ``no_floor``, ``tracking_rz_at_eo`` and ``tracking_no_rz`` name
+  their variant in ``designs/ldo/study.toml`` with the key ``model``.
+* How each current follows from the bias pin. MBD carries the 200 nA, MT
+  copies it, the pair splits it, ML1 and ML2 carry the two halves, MO1 and
+  MF copy ML1, MO2 copies ML2 and MND hands MO2's current to MNO. MB carries
+  MF's current plus the current that MS feeds into PG.
+* How each node follows from the device above or below it. PG is set by MP
+  for the load, EO lies one gate-source voltage of MB below PG, N1, N2 and ND
+  are the diodes' gates, and the tail lies one gate-source voltage of M2 below
+  VREF.
+
+The OTA's split is the one unknown that the description does not give
+directly. The model searches the split at which MO1's current equals MNO's
+at the EO that the output stage sets. VFB follows from M1 at that split, and
+the divider turns VFB into the regulator's output, which in turn moves PG a
+little, so the solve makes two passes. Each device's current comes from the
+tables at its own VDS and VSB, so the mirrors' ratios carry their
+channel-length modulation.
+
+MZ is the one device that needs a quantity outside the main grid. It carries
+no DC current, so it works as a resistor at zero drain voltage, whose
+conductance follows its gate at PG. The model reads that conductance from the
+tables' zero-VDS sweep at MZ's own finger width (``doc/tables.rst``), and
+gives MZ no transconductance, since its drain current is zero whatever the
+gate does.
+
+The loop model
+--------------
+
+``nitsize/models/ldo.py`` adds the pass device MP, the sense device MS with
+RS, the divider R1 and R2, the 1 uF output capacitor with its ESR and the
+load. Its ``Regulator`` holds one design input at one corner.
+
+.. code-block:: python
+
+    from nitsize import config, design
+    from nitsize.models import ldo
+
+    corner = config.load_config("signoff/ldo.toml").corners["tt"]
+    regulator = ldo.regulator_at(design.load("designs/ldo/design.toml"), corner)
+    loop = regulator.loop(iload=1e-3, esr=0.01)      # pm, crossover_hz, loop_gain_db
+    poles, zeros = regulator.roots(iload=1e-3, esr=0.01)
+    rejection = regulator.psrr(iload=1e-3)           # {100.0: dB, 1000.0: dB}
+
+The shared code in ``nitsize/models/devices.py`` and
+``nitsize/models/network.py`` turns the operating points into small-signal
+stamps and solves the network in numpy.
+
+* Each transistor stamps its gm, gds and gmb and its gate capacitances cgs,
+  cgd and the rest of cgg to the bulk, all from the tables at its bias and
+  scaled to its width.
+* Each resistor is the kit's value at the corner (``nitsize/models/passives.py``
+  reads ``cornerRES.lib`` and the r3_cmc model), in two sections with its
+  substrate capacitance at their ends. CZ is the kit's cap_cmim at the
+  corner.
+* The loop is broken between VOUT and VSENSE by the same double injection as
+  ``benches/tian_probe.inc``, and the two runs are combined and read by
+  ``nitsize.loopgain`` exactly as the stb bench's are. The model sweeps ten
+  points a decade and adds sixteen points inside each decade step where the
+  gain crosses 1.
+* The supply rejection closes the loop and drives VIN, as ``benches/psrr.sp``
+  does.
+* The poles are the natural frequencies of the loop broken at VSENSE, with
+  VSENSE held and VOUT loaded by the divider as the closed loop loads it. The
+  zeros are those of the transfer from VSENSE to VOUT.
+
+A corner is any of the tables' five process and temperature points with any
+resistor and capacitor corner and either rail. ``ldo.crossings`` lists all
+90 of them for the optimiser, and ``regulator_at`` takes the table corner to
+read with ``table_corner``. It refuses a table whose process or temperature
+is not the corner's.
+
+You run the model on the study's candidates with::
+
+    .venv/bin/python -m nitsize model [--candidate NAME ...] [--corner NAME ...]
+        [--tables build/tables] [--output build/model]
+
+It prints the same table a candidate as ``nitsize study`` prints, for the
+rows that the model predicts (pm, psrr_100hz and psrr_1khz), and below it the
+least margin at every load, including the loads 3 uA, 30 uA, 300 uA, 2 mA and
+5 mA between the pm row's points. It writes ``table.txt`` and
+``figures.json`` to ``build/model/CANDIDATE/``. A candidate that changes the
+templates without a ``model`` key is refused, since the model does not
+describe it.
+
+Adding a topology
+-----------------
+
+A new error amplifier gets a module of its own beside
+``symmetrical_ota.py``. It lists its devices with their nodes, and it
+provides an ``operating_point`` function that returns the node voltages,
+the currents and a ``Point`` for every transistor, given the supply, the
+reference, the bias current, PG and the current that MS feeds into PG. The
+DC steps use the shared functions of ``devices.py``, which solve a
+gate-source voltage for a current (diode-connected or at a given VDS) and read
+a current at a bias. The loop model stamps whatever the wiring lists, so a
+topology with the same ports needs no change there.
+
+The model against the benches
+-----------------------------
+
+``tests/test_models.py`` holds the loop model to the stb and psrr benches for
+every candidate of the chosen topology and its value variants. The bench
+figures are those of ``nitsize study`` kept in ``tests/cases/study_loop/``
+(its README gives the command). The figures below come from the model at
+commit 86c19ab, computed as the test computes them. Each cell gives the
+model's figure and, in brackets, the bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 22 22
+
+   * - Candidate
+     - Least pm over the ESRs at tt, at 0, 10 uA, 100 uA, 1 mA and 10 mA, deg
+     - Least pm over every corner, load and ESR, deg, at the bench's point
+     - psrr_100hz at tt and at its worst corner, dB
+   * - chosen
+     - 88.4 (88.5), 81.3 (81.4), 77.7 (77.4), 66.7 (66.3), 69.8 (69.7)
+     - 51.8 (51.0), ff_hot 1 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - chosen_mb4
+     - 88.3 (88.3), 80.2 (80.4), 76.6 (76.4), 66.7 (66.3), 68.6 (68.5)
+     - 52.1 (51.5), ff_hot 1 mA
+     - 58.2 (57.4), 54.0 (53.6) at ff_hot
+   * - chosen_mz2
+     - 88.4 (88.5), 79.6 (79.8), 77.4 (77.2), 70.4 (70.0), 70.1 (69.8)
+     - 59.1 (58.8), ff_hot 10 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - chosen_mz1
+     - 88.4 (88.4), 82.7 (82.6), 71.1 (70.6), 61.2 (60.9), 69.5 (69.4)
+     - 41.9 (41.5), ff_hot 1 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - recovery_cz16
+     - 88.4 (88.4), 80.9 (81.0), 75.0 (74.6), 65.9 (65.6), 61.0 (61.2)
+     - 43.6 (44.5), ss_cold 10 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - recovery_cz125
+     - 88.4 (88.4), 80.5 (80.6), 72.9 (72.6), 63.8 (63.8), 50.3 (51.2)
+     - 31.6 (33.4), ss_cold 10 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - no_floor
+     - 77.1 (77.7), 76.2 (76.6), 75.8 (75.4), 66.0 (65.7), 70.5 (70.3)
+     - 50.6 (49.9), ff_hot 1 mA
+     - 58.2 (57.4), 54.2 (53.8) at ff_hot
+   * - tracking_rz_at_eo
+     - 84.0 (84.6), 64.1 (65.6), 69.3 (69.6), 64.8 (64.6), 69.3 (69.4)
+     - 49.4 (49.4), ff_hot 1 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+   * - tracking_no_rz
+     - 88.4 (88.4), 77.3 (77.6), 74.0 (74.1), 74.5 (73.9), 37.4 (36.7)
+     - 35.9 (35.5), ss_hot 10 mA
+     - 58.3 (57.5), 54.3 (53.9) at ff_hot
+
+The test allows 8 degrees of margin, 25 % of crossover and 3 dB of supply
+rejection. Over all these cases the model's margin lies within 1.8 degrees
+of the bench's, its crossover within 6.6 % and its supply rejection within
+0.8 dB, so no case is a listed miss. The model reads the supply rejection
+about 0.8 dB high at every corner.
+
+The test also holds the model to the crossing of review finding T1, slow
+transistors with best-case passives at 125 C and 3.6 V, which the five
+corners leave out. The study at that crossing, kept in
+``tests/cases/study_t1/``, reads a least margin of 45.6 degrees at 1 mA and
+10 mOhm, and the model reads 45.9 degrees there. Over all 90 crossings at
+1 mA and 10 mOhm the model's least margin is 45.1 degrees, with slow
+transistors at 125 C, best-case passives and 3.0 V.
+
+The hand calculation at 1 mA in ``doc/compensation.rst`` gives a fourth
+comparison. The model's figures come from ``tests/test_models.py`` at commit
+86c19ab.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at tt, 1 mA, 10 mOhm
+     - Model
+     - Hand
+     - Ratio
+   * - Crossover
+     - 45.7 kHz
+     - 45.5 kHz
+     - 1.00
+   * - Lag pole at EO
+     - 627 Hz
+     - 686 Hz
+     - 0.91
+   * - Lag zero at EO
+     - 16.5 kHz
+     - 16.8 kHz
+     - 0.98
+   * - Fast pole at EO
+     - 1.55 MHz
+     - 1.28 MHz
+     - 1.21
+
+The fast pole is the one the model places least well. The model's network
+has a complex pair near 1.5 MHz where the hand calculation has a real pole at
+EO and one at PG. The tables hold no junction capacitance, so the drains of
+MO1 and MNO add nothing to EO beyond their gate overlaps. At 1 mA this pole
+lies far above the crossover and costs about 2 degrees, which is why the
+margins still agree.
+
+How fast the model runs
+-----------------------
+
+One full evaluation solves the five corners at the pm row's five loads and
+the five loads between them, each at the three ESRs, and the supply
+rejection at each corner. You time it with ``.venv/bin/python -m nitsize
+model --benchmark``, which loads the tables first and then prints the CPU
+time of three evaluations. The README gives the figure. About two thirds of
+the time is the DC solve, whose table lookups cost about 55 us each in
+Python. The plan asks for well under 0.1 s, which this model does not reach.
