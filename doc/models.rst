@@ -259,6 +259,198 @@ MO1 and MNO add nothing to EO beyond their gate overlaps. At 1 mA this pole
 lies far above the crossover and costs about 2 degrees, which is why the
 margins still agree.
 
+The operating-point agreement check
+-----------------------------------
+
+The loop model predicts the regulator's DC state from the gm/ID tables, and
+every small-signal figure of the model follows from that state. The
+agreement check holds the prediction to one ngspice operating point of the
+schematic at the same corner, supply and load, so that you learn from the
+sign-off report when the tables, the lookup or the model's solution of the
+circuit have drifted away from the kit's models.
+
+Sign-off runs the check as the command of the bench ``agreement``,
+``.venv/bin/python -m nitsize.agreement``, once for each corner and load.
+For each run the command does three things.
+
+1. It reads the design input ``designs/ldo/design.toml`` and the corner of
+   ``signoff/ldo.toml``, and solves the model's DC state at the run's load
+   with ``nitsize.models.ldo``.
+2. It writes the deck ``op/op.sp`` in the run folder. The deck includes the
+   header and the netlist that sign-off hands it, adds the stb bench's
+   sources with VSENSE tied to VOUT, runs one ``op`` and writes ``op.txt``.
+   That file holds the ids, gm and gds of every transistor of ``ldo_ea`` and
+   of MP, and the voltages of the main nodes. The deck runs through the
+   package's batch runner, with one thread and the check of the log for
+   lines that void a run.
+3. It compares both sides and prints one line a device with the predicted
+   value, the simulated value and the error, the worst device of each
+   figure, and the four figures.
+
+Every error is the distance between the predicted and the simulated value
+over the simulated value, in percent. A line of ``run.log`` such as
+``worst gm: MND, 1.581 %`` tells you which device sets a figure.
+
+What the check reads
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Input
+     - What the check takes from it
+   * - ``SIGNOFF_CORNER``
+     - The corner of ``signoff/ldo.toml``, whose tables and passives the
+       model uses
+   * - ``SIGNOFF_PROCESS`` and ``SIGNOFF_TEMP``
+     - Checked against the corner, since the tables hold one temperature
+       each
+   * - ``SIGNOFF_VDD``
+     - The model's supply. The simulated VIN must equal it within 1 uV.
+   * - ``SIGNOFF_ILOAD``
+     - The load in A, for the model and for the deck's Iload
+   * - ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``
+     - The kit's model sections of the corner, and the cells
+   * - ``SIGNOFF_DIR``
+     - The run folder. The deck, its log and ``op.txt`` go into its
+       subfolder ``op/``.
+   * - ``build/tables``
+     - The gm/ID tables of both 3.3 V devices at the corner
+
+What the check prints
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Figure
+     - What it compares
+     - Row
+   * - ``gm_error_pct``
+     - gm of every transistor that carries current, which is every
+       transistor of ``ldo_ea`` except MZ, and MP
+     - ``agreement_gm``
+   * - ``rout_error_pct``
+     - The output resistance at EO, 1 / (gds of MO1 + gds of MNO). The gds
+       of each of the two devices is listed below it.
+     - ``agreement_rout``
+   * - ``mz_error_pct``
+     - MZ's channel conductance at zero drain voltage, against its gds at
+       the operating point
+     - ``agreement_mz``
+   * - ``bias_error_pct``
+     - The currents of MT, M1, M2, MB and MF
+     - ``agreement_bias``
+
+MZ carries no DC current, so its gm is zero on both sides, and only its
+channel conductance is compared. Each figure is the worst over its devices.
+
+The check fails its run, with one line on stderr and no figure, when
+ngspice exits with an error or prints a line that voids a run, when
+``op.txt`` or a device's value in it is missing, when a line of ``op.txt``
+cannot be parsed, when a predicted or simulated value is not finite or a
+simulated value is zero, and when the model cannot solve. Such a run is a
+failure of its rows, never a pass.
+
+The rows
+~~~~~~~~
+
+The project's rows ``agreement_gm``, ``agreement_rout``, ``agreement_mz`` and
+``agreement_bias`` in ``signoff/ldo.toml`` hold each figure to at most
+15 %, at every corner, at loads of 100 uA, 1 mA and 10 mA. The check reads
+the devices by their names in the schematic, so each row is judged on the
+schematic, in the item ``ROW/schematic`` of the sign-off report. Sign-off
+also judges every row on the extracted netlist, where it renumbers the
+devices, so the check cannot run there. Each row's item after extraction
+therefore stays in ``signoff/pending`` with a reason that starts with
+``tool:``, and the item on the schematic stands in for it.
+
+To run the check alone while you work on the model, use
+
+.. code-block:: sh
+
+   make netlist
+   signoff sim signoff/ldo.toml agreement --schematic
+
+``tests/test_agreement.py`` checks the comparison without ngspice. It holds
+the printed figure just past and just inside the rows' limit, picks the
+worst device with unequal errors in both orders, and refuses a missing or
+garbled ``op.txt``, a missing device and a value that is not finite. Two
+runs through ngspice show that a crash and a device missing from the
+netlist fail, and one whole run at tt and 1 mA prints all four figures.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff sim signoff/ldo.toml agreement
+--schematic``, which ran on the schematic of commit 86c19ab at all five
+corners with the tables of that commit. Each cell gives the worst of the
+three loads, its device and its load. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - gm (%)
+     - rout (%)
+     - mz (%)
+     - bias (%)
+   * - tt
+     - 1.592, MND, 100 uA
+     - 9.966, 10 mA
+     - 2.736, 100 uA
+     - 0.362, MB, 10 mA
+   * - ss_cold
+     - 1.701, MND, 100 uA
+     - 11.099, 10 mA
+     - 1.154, 10 mA
+     - 0.400, MB, 10 mA
+   * - ss_hot
+     - 1.560, MND, 100 uA
+     - 9.554, 10 mA
+     - 1.840, 100 uA
+     - 0.259, MB, 10 mA
+   * - ff_cold
+     - 1.532, MND, 100 uA
+     - 9.977, 10 mA
+     - 4.545, 100 uA
+     - 0.481, MB, 10 mA
+   * - ff_hot
+     - 1.418, MND, 100 uA
+     - 7.158, 10 mA
+     - 4.405, 100 uA
+     - 0.369, MF, 100 uA
+
+The output resistance at EO is the figure with the least room. The model
+predicts both conductances low, so it reads EO's resistance high. At
+ss_cold and 10 mA it gives 7.23 nS for MO1 and 5.16 nS for MNO, where the
+schematic has 7.99 nS and 5.78 nS. Most of the miss lies in the tables
+rather than in the model's solution of the circuit. The tables are swept at
+a width of 5 um and scaled to each device's width, and at the schematic's
+own bias they already read 6.99 nS for MO1 and 5.42 nS for MNO. The other
+figures stay below 5 %.
+
+The swapped_tables fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/swapped_tables.patch`` makes the lookup's
+``load`` hand out the pMOS table when the nMOS table is asked for, and the
+reverse. Each table is read as the device it holds, so every header check
+passes, and the model silently evaluates each device with the other
+device's data. The patch touches ``nitsize/lookup.py`` only, which is not a
+prerequisite of the tables in the ``Makefile``, so the fault's ``make``
+sweeps the tables only when they are out of date in the project itself.
+Its entry in ``signoff/ldo.toml`` names ``spec:agreement_gm/schematic``.
+
+The faults check of ``signoff run signoff/ldo.toml --only faults``, run at
+commit 86c19ab with the check's files added, catches it. The model still
+solves at every corner and load, and the gm figure reads from 42.4 %
+(ss_hot, 100 uA, MO2) to 98.0 % (ss_cold, 10 mA, MP), so all 15 runs miss
+the row.
+
 How fast the model runs
 -----------------------
 

@@ -63,6 +63,16 @@ ngspice, one thread and one folder a run, and writes
 `build/study/CANDIDATE/table.txt` and `figures.json`. Its results are in
 `doc/compensation.rst`.
 
+The loop model is not part of `make` either. `.venv/bin/python -m nitsize
+model` evaluates it on the study's candidates from the gm/ID tables and
+prints the same table a candidate as the study, into `build/model/`.
+`nitsize model --benchmark` times one full evaluation of the design input on
+one core (the five corners, the pm row's loads and the loads 3 uA, 30 uA,
+300 uA, 2 mA and 5 mA, each at the three ESRs, and the supply rejection). At
+commit 18122fe on the session machine, pinned to one core with `taskset`,
+three evaluations took 2.80 s, 2.77 s and 2.68 s of CPU. The model and its
+agreement with ngspice are described in `doc/models.rst`.
+
 The design input is `designs/ldo/design.toml`. The templates are in
 `templates/`, the benches in `benches/`, the sign-off configuration and its
 locked specification in `signoff/`.
