@@ -114,11 +114,7 @@ def table_text(plan_study, candidate, rows, corners, judged, figures):
         "tables. '!' breaks the row's limit, '-' the row does not run at that corner.",
         "",
     ]
-    grid = [["row", "limit", "unit"] + [corner.name for corner in corners]]
-    for row in rows:
-        grid.append([row.name, study.limit_text(row), row.unit]
-                    + [study.cell_text(row, judged[row.name].get(corner.name)) for corner in corners])
-    lines += study.columns(grid)
+    lines += study.row_lines(rows, corners, judged)
 
     # Tell where the worst margin sits
     if "pm" in judged:

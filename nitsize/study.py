@@ -542,6 +542,17 @@ def columns(lines):
     return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines]
 
 
+# Lay out one line a row, one column a corner
+def row_lines(rows, corners, judged):
+    """Return the lines of the rows' cells at each corner, with each row's limit and unit."""
+    grid = [["row", "limit", "unit"] + [corner.name for corner in corners]]
+    for row in rows:
+        cells = judged[row.name]
+        grid.append([row.name, limit_text(row), row.unit]
+                    + [cell_text(row, cells.get(corner.name)) for corner in corners])
+    return columns(grid)
+
+
 # Write the table of one candidate
 def table_text(plan, candidate, judged):
     """Return the plain table of a candidate: one line a row, one column a corner."""
@@ -554,12 +565,7 @@ def table_text(plan, candidate, judged):
         "Runs are nominal: the samples and statistic of Monte Carlo rows are not used.",
         "",
     ]
-    grid = [["row", "limit", "unit"] + [corner.name for corner in plan.corners]]
-    for row in plan.rows:
-        cells = judged[row.name]
-        grid.append([row.name, limit_text(row), row.unit]
-                    + [cell_text(row, cells.get(corner.name)) for corner in plan.corners])
-    lines += columns(grid)
+    lines += row_lines(plan.rows, plan.corners, judged)
 
     # Tell where the worst sits
     for row in plan.rows:

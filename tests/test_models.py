@@ -20,6 +20,7 @@ removed).
 
 import json
 import math
+import re
 
 import pytest
 
@@ -211,3 +212,33 @@ def test_table_of_another_corner_is_refused():
     design = design_input.load(ROOT / "designs" / "ldo" / "design.toml")
     with pytest.raises(ldo.ModelError, match="holds ss at 125"):
         ldo.regulator_at(design, configuration.corners["tt"], TABLES, table_corner="ss_hot")
+
+
+# Check the candidate table of nitsize model
+def test_model_table_has_the_study_rows_and_the_loads_between(tmp_path, capsys):
+    from nitsize import predict
+    judged = predict.run_model(STUDY, ["chosen"], ["tt"], TABLES, tmp_path)
+    table = (tmp_path / "chosen" / "table.txt").read_text()
+    print(table)
+    assert judged["chosen"]["pm"]["tt"].worst_at == {"iload": 1e-3, "esr": 0.01}
+    assert re.search(r"^pm\s+>= 45\s+deg\s+6\d\.\d+$", table, re.MULTILINE), table
+    assert re.search(r"^psrr_100hz\s+>= 50\s+dB\s+5\d\.\d+$", table, re.MULTILINE), table
+    for load in ("3e-06", "3e-05", "0.0003", "0.002", "0.005"):
+        assert re.search(rf"^{re.escape(load)}\s+\d+\.\d$", table, re.MULTILINE), load
+    figures = json.loads((tmp_path / "chosen" / "figures.json").read_text())
+    assert len(figures["corners"]["tt"]["points"]) == 10 * 3
+
+
+def test_candidate_that_the_model_does_not_describe_is_refused(tmp_path):
+    from nitsize import predict
+    with pytest.raises(predict.PredictError, match="start_pairs changes the templates .* gives no model key"):
+        predict.run_model(STUDY, ["start_pairs"], ["tt"], TABLES, tmp_path)
+    assert not (tmp_path / "start_pairs").exists()
+
+
+def test_unknown_variant_key_is_refused(tmp_path):
+    from nitsize import predict
+    study_file = tmp_path / "study.toml"
+    study_file.write_text(STUDY.read_text().replace('model = {floor = false}', 'model = {floors = false}'))
+    with pytest.raises(predict.PredictError, match="no_floor: model .*floors"):
+        predict.run_model(study_file, ["no_floor"], ["tt"], TABLES, tmp_path / "out")
