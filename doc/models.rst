@@ -385,7 +385,7 @@ Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures come from ``signoff sim signoff/ldo.toml agreement
---schematic``, which ran on the schematic of commit 86c19ab at all five
+--schematic``, which ran on the schematic of commit 014da88 at all five
 corners with the tables of that commit. Each cell gives the worst of the
 three loads, its device and its load. Every row is met.
 
@@ -445,11 +445,11 @@ prerequisite of the tables in the ``Makefile``, so the fault's ``make``
 sweeps the tables only when they are out of date in the project itself.
 Its entry in ``signoff/ldo.toml`` names ``spec:agreement_gm/schematic``.
 
-The faults check of ``signoff run signoff/ldo.toml --only faults``, run at
-commit 86c19ab with the check's files added, catches it. The model still
-solves at every corner and load, and the gm figure reads from 42.4 %
-(ss_hot, 100 uA, MO2) to 98.0 % (ss_cold, 10 mA, MP), so all 15 runs miss
-the row.
+The faults check of the sign-off run in the clean-clone run of ``.ci/run``
+at commit 014da88 catches it. In the check's first trial, run before that
+commit with the same model, the model still solved at every corner and
+load, and the gm figure read from 42.4 % (ss_hot, 100 uA, MO2) to 98.0 %
+(ss_cold, 10 mA, MP), so all 15 runs missed the row.
 
 How fast the model runs
 -----------------------

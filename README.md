@@ -79,24 +79,25 @@ locked specification in `signoff/`.
 
 ## Sign-off run times
 
-The stage times come from one `signoff run signoff/ldo.toml` at commit
-ae903e5 on 2026-12-22 on the session machine, with 8 cores. The bench times
-come from `signoff sim signoff/ldo.toml BENCH --schematic` of each bench alone
-on the same machine and commit, at all five corners. The ldo and ldo_ea cells
-are not drawn yet, so every bench ran on the schematic. The benches are
-described in `doc/benches.rst`, and the compensation study that chose the
-schematic's lag pair in `doc/compensation.rst`. The line_step row is newer.
-It comes from the same command at commit e41d21f, which gave that bench a
-window of 4 ms below 1 mA.
+The stage times come from the `signoff run signoff/ldo.toml` of the
+clean-clone run of `.ci/run` at commit 014da88 on 2026-12-23 on the session
+machine, with 8 cores. The bench times come from `signoff sim
+signoff/ldo.toml BENCH --schematic` of each bench alone on the same machine,
+at all five corners, at commit ae903e5 unless the row names another. The ldo
+and ldo_ea cells are not drawn yet, so every bench ran on the schematic. The
+benches are described in `doc/benches.rst`, the compensation study that
+chose the schematic's lag pair in `doc/compensation.rst`, and the agreement
+check in `doc/models.rst`. The line_step row comes from commit e41d21f,
+which gave that bench a window of 4 ms below 1 mA, and the agreement row
+from commit 014da88.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
-| DRC | 7 s | ldo_pass and ldo_divider, the kit's KLayout deck |
+| DRC | 8 s | ldo_pass and ldo_divider, the kit's KLayout deck |
 | LVS | 2 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
 | Extraction | 5 s | both cells, parasitics "rc" |
-| Spec | 197 s | the nine benches below |
-| Faults | 46 s | pass_quarter, open_divider and no_floor, each built with `make` |
-| Whole run | 4 min 4 s | 13 min 55 s of CPU |
+| Spec | 211 s | the ten benches below |
+| Faults | 36 s | pass_quarter, open_divider, no_floor and swapped_tables, each built with `make` |
 
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
@@ -109,24 +110,25 @@ window of 4 ms below 1 mA.
 | line_step | 10, 4 ms windows below 1 mA | 2.8 s | 12.8 s |
 | settle | 25 | 170 s | 449 s |
 | recovery | 10 | 11.3 s | 54.8 s |
+| agreement | 15, one operating point and one model solve each | 6.0 s | 36.7 s |
 
 The gm/ID tables are swept by `make` before sign-off and are not part of the
-stages above. Both figures below come from commit 1238f74 on the same
-machine. The wall time on 8 cores is the sweep's own report in the clean-clone
-run of `.ci/run`. The run on 2 cores was `nitsize tables --jobs 2` pinned to
-two cores with `taskset`, timed by `/usr/bin/time`.
+stages above. The wall time on 8 cores is the sweep's own report in the
+clean-clone run of `.ci/run` at commit 014da88. The run on 2 cores was
+`nitsize tables --jobs 2` pinned to two cores with `taskset`, timed by
+`/usr/bin/time`, at the same commit.
 
 | Table sweep | Runs | Wall time | CPU time |
 |---|---|---|---|
-| 8 cores, 8 runs at a time | 120, one a device, corner and length | 111 s | not measured |
-| 2 cores, 2 runs at a time | 120 | 3 min 50 s | 7 min 22 s |
+| 8 cores, 8 runs at a time | 120, one a device, corner and length | 161 s | not measured |
+| 2 cores, 2 runs at a time | 120 | 6 min 5 s | 11 min 39 s |
 
 The study's benches are the same decks, and sign-off runs them as above.
 The settle bench dominates. Its runs at no load and 10 uA are the longest,
 because their windows of ten crossover periods last milliseconds at
 tolerances far below the excursion, and the longest settle run sets the spec
-stage's wall time. The plan's CI budget
-assumed two cores. Scaled by CPU time, the sign-off run would take about
-seven minutes there, and the table sweep adds about four, inside the budget.
-The whole clean-clone run of `.ci/run` at commit 1238f74 took 6 min 4 s on
-8 cores. The extracted block is not in these figures yet.
+stage's wall time. The plan's CI budget assumes two cores.
+The whole clean-clone run of `.ci/run` at commit 014da88 took 8 min 15 s
+on 8 cores and 28 min 32 s of CPU, timed by `/usr/bin/time`. Spread evenly
+over two cores, that CPU time comes to about a quarter of an hour, inside
+the budget of 60 minutes. The extracted block is not in these figures yet.
