@@ -303,12 +303,7 @@ def deck_text(run, root, grid):
         "VD d 0 0",
         "VB b 0 0",
         f"XM d g 0 b {device.name} w={grid.width_um:g}u l={run.length_um:g}u ng=1",
-        ".control",
-        f"save {vectors}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set appendwrite",
-    ]
+    ] + control_lines(vectors)
 
     # Sweep VGS at each VSB and VDS, in the device's own sense
     stop = value_text(sign * grid.vgs_stop)
@@ -325,6 +320,11 @@ def deck_text(run, root, grid):
             ]
     lines += ["echo sweep done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Open a control block that appends the saved vectors of every sweep
+def control_lines(vectors):
+    return [".control", f"save {vectors}", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
 
 
 # Name the instances of the zero-VDS deck, one a finger width
@@ -350,13 +350,7 @@ def zero_vds_deck_text(run, root, grid):
     ]
     lines += [f"{instance.upper()} 0 g 0 b {device.name} w={width:g}u l={run.length_um:g}u ng=1"
               for instance, width in zip(instances, grid.zero_vds_widths_um)]
-    lines += [
-        ".control",
-        f"save {vectors}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set appendwrite",
-    ]
+    lines += control_lines(vectors)
 
     # Sweep VGS at each VSB, in the device's own sense
     stop = value_text(sign * grid.vgs_stop)
