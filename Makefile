@@ -1,12 +1,15 @@
 # nitsize build and test
 #
 # make       builds the gm/ID tables, every netlist and layout from source
-# make test  runs the unit tests, builds, signs off the LDO and prints the open items
+# make test  runs the unit tests, searches the sizing again and compares it with
+#            the committed file, builds, signs off the LDO and prints the open items
 
 PYTHON ?= .venv/bin/python
 NITSIZE = $(PYTHON) -m nitsize
 DESIGN = designs/ldo/design.toml
-SOURCES = $(wildcard nitsize/*.py nitsize/layout/*.py templates/*.j2) $(DESIGN)
+SIZING = designs/ldo/sizing.toml
+SPECIFICATION = designs/ldo/specification.toml
+SOURCES = $(wildcard nitsize/*.py nitsize/layout/*.py templates/*.j2) $(DESIGN) $(SIZING)
 
 PDK_ROOT ?= /opt/pdk
 KIT_NGSPICE = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
@@ -20,7 +23,7 @@ TABLE_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 TABLES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).npz))
 CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
 
-.PHONY: all tables charts netlist layout unit signoff test clean
+.PHONY: all tables charts netlist layout sizing-check unit signoff test clean
 
 all: tables charts netlist layout
 
@@ -51,6 +54,12 @@ layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds
 
+# Search the sizing again with the committed seed, trials and guard bands,
+# and fail when it differs from the committed sizing file or crossover table.
+# make itself renders from the committed file and never searches.
+sizing-check: tables
+	$(NITSIZE) size --specification $(SPECIFICATION) --output-dir build/sizing --compare
+
 # Run the unit tests; the lookup's tests read the tables
 unit: tables
 	$(PYTHON) -m pytest -v tests
@@ -60,7 +69,11 @@ signoff: all
 	signoff run signoff/ldo.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+# Run the unit tests and the sizing rerun side by side, one thread each,
+# then sign off
+test: tables
+	$(MAKE) -j2 --output-sync=target unit sizing-check
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

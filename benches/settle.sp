@@ -10,16 +10,20 @@
 * window, judged against their levels before the step, since PG settles at a
 * new level while the load is up.
 *
-* The crossover of each load is the lowest that the stb bench measured over
-* the five corners at 10 mOhm, rounded down. A lower crossover leaves fewer
-* periods in the window and reads as more left, never less. Renew the table
-* when the compensation changes.
+* The crossover of each load comes from settle_crossovers.inc, which
+* `python -m nitsize size` generates with the sizing: the loop model's lowest
+* crossover over the five corners at 10 mOhm, divided by the model's allowed
+* error (finding T3 of the design review). A lower crossover leaves fewer
+* periods in the window and reads as more left, never less.
 *
 * The step is 1 uA plus 10 % of the load. It moves VOUT by about 0.1 mV at no
-* load, so the tolerances below are set about a thousand times finer than the
-* smallest excursion.
+* load, so the tolerances below are set far finer than the smallest
+* excursion. With reltol at 1e-7 the operating point of the optimiser's
+* sizing at ff_cold and 10 uA did not converge (every node went to nan); at
+* 3e-7 it does, and the figures of two other runs moved by less than 1 % of
+* their value against 1e-7.
 
-.options reltol=1e-7 vntol=1e-8 abstol=1e-14 rshunt=1e13
+.options reltol=3e-7 vntol=1e-8 abstol=1e-14 rshunt=1e13
 
 * supply, reference and bias pin
 Vin vin 0 {vdd}
@@ -34,7 +38,7 @@ Cout vout nesr 1u
 Resr nesr 0 {esr}
 
 * crossover, window and step of this load
-.param crossover = {iload < 5u ? 840 : iload < 50u ? 6.3k : iload < 500u ? 13.5k : iload < 5m ? 28k : 71k}
+.include $ROOT/benches/settle_crossovers.inc
 .param period = {1 / crossover}
 .param step = {iload < 5u ? 1u : iload < 50u ? 5u : iload < 500u ? 21u : 1u + 0.1 * iload}
 .param edge = {period / 100}

@@ -227,10 +227,11 @@ figure, and the project's row ``settle`` in ``signoff/ldo.toml`` allows 10 %.
 
 Five choices shape the bench.
 
-* The crossover of each load comes from a table in the deck, the lowest
-  that the stb bench measured over the corners at 10 mOhm. A corner with a
-  higher crossover gets more periods in its window, which can only lower its
-  figure. Renew the table when the compensation changes.
+* The crossover of each load comes from ``benches/settle_crossovers.inc``,
+  which ``nitsize size`` generates with the sizing: the loop model's lowest
+  crossover over the corners at 10 mOhm, divided by 1.25 and rounded down
+  (``doc/sizing.rst``). A corner with a higher crossover gets more periods
+  in its window, which can only lower its figure.
 * The step back comes six periods after the step up, longer than the four
   that follow it. With a hold of three periods the ringing of the step back
   cancelled much of what was left of the first ringing, and a loop of
@@ -242,13 +243,17 @@ Five choices shape the bench.
   excursion of VOUT above the reader's floor of 20 uV at the corners with
   the highest crossover, where a step of 1 uA plus 10 % moved VOUT by only
   12 to 19 uV.
-* The excursions are tens of microvolts, so the deck sets ``reltol=1e-7``,
-  ``vntol=1e-9`` and ``abstol=1e-14``. The tolerance on VOUT is then about
-  0.2 uV. The lag pair's node Z has no DC path at no load but MZ's leakage,
+* The excursions are tens of microvolts, so the deck sets ``reltol=3e-7``,
+  ``vntol=1e-8`` and ``abstol=1e-14``. The tolerance on VOUT is then about
+  0.5 uV. The lag pair's node Z has no DC path at no load but MZ's leakage,
   and with these tolerances the operating point failed to converge at
   ff_cold and fell back to a transient start that was not at rest. The deck
   therefore also sets ``rshunt=1e13``, which moved VOUT by 2 uV at that
-  point. A smaller vntol of ``1e-10`` failed the same way.
+  point. A smaller vntol of ``1e-10`` failed the same way. The deck first
+  set ``reltol=1e-7``, at which the operating point of the optimiser's
+  sizing at ff_cold and 10 uA did not converge at all. At ``3e-7`` it does,
+  and two runs of that sizing (ss_cold at 10 uA and tt at no load) moved by
+  less than 1 % of their figure between the two.
 * The load is a transconductor driven by the node ``load``, whose voltage
   the reader uses to find the two edges.
 

@@ -289,9 +289,9 @@ Review of steps 5 to 8
 One reader checked the plan of the loop model, the optimiser, the error
 amplifier's layout and the whole block before that work began. It was given
 the margins of the hand sizing at the five corners, at one crossing outside
-them and under mismatch. Its five serious findings follow. The loop model
-and the agreement check answer T1 and T2 in part or in full, and the rest
-belong to the optimiser, the layout and the extracted block.
+them and under mismatch. Its five serious findings follow. The loop model,
+the agreement check and the optimiser answer T1, T2 and T3, and T4 in part.
+The rest belong to the layout and the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,12 @@ belong to the optimiser, the layout and the extracted block.
        mismatch samples before a sizing is committed.
      - ``tests/test_models.py``, run now. The model reads 45.9 degrees at
        that crossing against the study's 45.6, and solves all 90 crossings
-       at 1 mA. The optimiser's constraints and the mismatch run at the
-       worst crossing belong to step 6 and are not yet built.
+       at 1 mA. ``nitsize size`` takes every constraint at 41 crossings,
+       the five corners and every combination of the passive extremes and
+       rails, with a phase-margin guard band of 4.5 degrees
+       (``doc/sizing.rst``, ``tests/test_optimiser.py``). The stb bench at
+       the committed sizing's worst crossing read 47.2 to 52.4 degrees in
+       40 mismatch samples, run with ``signoff/worst_crossing.toml``.
    * - T2
      - MZ carries no DC current, so the lookup, which divides by the drain
        current, cannot give its conductance at zero drain voltage. ID/VDS at
@@ -336,8 +340,9 @@ belong to the optimiser, the layout and the extracted block.
      - The settle bench's crossover table follows the sizing, generated
        from the loop model's lowest predicted crossover over the corners
        divided by 1.25, or measured in the same deck.
-     - Step 6, with the optimiser. Not yet built. The loop model already
-       gives the crossover at every load and corner.
+     - ``benches/settle_crossovers.inc``, which ``nitsize size`` writes
+       with the sizing and ``make test`` compares with the committed copy.
+       The settle row of the committed sizing runs in ``signoff run``.
    * - T4
      - ML1, ML2, MT, MBD, MND and MNO are one finger each, so they cannot
        share a centroid, the layout check fails on the clean design, and the
@@ -345,7 +350,10 @@ belong to the optimiser, the layout and the extracted block.
      - The optimiser sizes every matched group as an even number of one unit
        finger, at least two, and the ratio-4 devices in multiples of it,
        and takes area and predictions after this rounding.
-     - Steps 6 and 7. Not yet built.
+     - ``nitsize size`` rounds every matched group to an even number of
+       one unit finger before it judges a trial (``doc/sizing.rst``), and
+       ``tests/test_optimiser.py`` holds the committed sizing file to it.
+       The common-centroid layout is step 7 and is not yet drawn.
    * - T5
      - The settle bench already takes most of the benches' CPU time on the
        schematic, and a transient on the extracted pass array costs about

@@ -7,13 +7,16 @@ import sys
 from nitsize import design as design_input
 from nitsize import study as study_driver
 from nitsize.layout.kit import LayoutError
+from nitsize.config import ConfigError
 from nitsize.models.devices import ModelError
+from nitsize.optimiser import SizeError
 from nitsize.predict import PredictError
 from nitsize.tables import TableError
 
 DEFAULT_DESIGN = "designs/ldo/design.toml"
 DEFAULT_STUDY = "designs/ldo/study.toml"
 DEFAULT_CONFIG = "signoff/ldo.toml"
+DEFAULT_SPECIFICATION = "designs/ldo/specification.toml"
 
 
 def _netlist(arguments):
@@ -47,6 +50,13 @@ def _model(arguments):
         predict.benchmark(tables=arguments.tables)
         return 0
     predict.run_model(arguments.study, arguments.candidate, arguments.corner, arguments.tables, arguments.output)
+    return 0
+
+
+def _size(arguments):
+    # Search the least-area sizing
+    from nitsize import optimiser
+    optimiser.size(arguments.specification, arguments.output_dir, arguments.compare)
     return 0
 
 
@@ -106,6 +116,14 @@ def main(argv=None):
                        help="time full evaluations of the design input instead (one core, three repeats)")
     model.set_defaults(run=_model)
 
+    size = commands.add_parser("size", help="search the error amplifier's sizing of least area")
+    size.add_argument("--specification", default=DEFAULT_SPECIFICATION, help="sizing specification")
+    size.add_argument("--output-dir", help="folder for the sizing file and crossover table "
+                                           "(default: where the specification names them)")
+    size.add_argument("--compare", action="store_true",
+                      help="fail when the files written differ from the specification's committed ones")
+    size.set_defaults(run=_size)
+
     tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V devices")
     tables.add_argument("--config", default=DEFAULT_CONFIG, help="sign-off configuration with the corners")
     tables.add_argument("--kit", help="kit under $PDK_ROOT (default: the configuration's)")
@@ -129,6 +147,6 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError, ModelError,
-            PredictError) as error:
+            PredictError, SizeError, ConfigError) as error:
         print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -53,6 +53,9 @@ STUDY_DEVICES = {
     "RA": ("rppd",),
 }
 
+# Devices that a sizing file holds: the error amplifier's
+SIZED_DEVICES = ("MB", "MF", "M1", "M2", "MT", "MBD", "ML1", "ML2", "MO1", "MO2", "MND", "MNO", "MZ", "RZ", "CZ")
+
 # Smallest drawn sizes of the kit's generators, in um
 MINIMUM_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40, "rhigh": 0.96, "rppd": 0.50}
 MINIMUM_WIDTH_UM = {"sg13_hv_nmos": 0.30, "sg13_hv_pmos": 0.30, "rhigh": 0.50, "rppd": 0.50}
@@ -178,8 +181,12 @@ def _same_finger(path, unit, copy, ratio):
 def _check_ratios(path, devices):
     # Keep the ratios that the architecture fixes
     _same_finger(path, devices["MS"], devices["MP"], SENSE_RATIO)
-    for unit, copy in (("ML1", "MO1"), ("ML2", "MO2"), ("ML1", "MF")):
+    for unit, copy in (("ML1", "MO1"), ("ML2", "MO2")):
         _same_finger(path, devices[unit], devices[copy], 4)
+
+    # Let the floor be any whole multiple of ML1
+    unit, floor = devices["ML1"], devices["MF"]
+    _same_finger(path, unit, floor, max(1, round(floor.fingers / unit.fingers)))
     for unit, copy in (("ML1", "ML2"), ("MBD", "MT"), ("MND", "MNO"), ("M1", "M2")):
         _same_finger(path, devices[unit], devices[copy], 1)
     r1, r2 = devices["R1"], devices["R2"]
@@ -189,16 +196,55 @@ def _check_ratios(path, devices):
         raise DesignError(f"{path}: MB is {devices['MB'].width_um} um wide, the architecture asks 20 um or more")
 
 
-def load(path):
-    """Read and check a design input; raise DesignError on any fault."""
+# Read one TOML file
+def _read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"{path}: no such design input")
+        raise DesignError(f"{path}: no such {what}")
     try:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
-    return check(data, path)
+    return data
+
+
+# Read a design input with its sizing file
+def read(path, sizing=None):
+    """Return the TOML data of a design input with the device tables of its sizing file added.
+
+    The sizing file is the one that design.sizing names, relative to the
+    design input's folder, or sizing if given. It may hold only the error
+    amplifier's devices, and none that the design input holds itself.
+    """
+    path = Path(path)
+    data = _read_toml(path, "design input")
+    header = data.get("design")
+    named = header.get("sizing") if isinstance(header, dict) else None
+    if sizing is None and named is None:
+        return data
+    if sizing is None and not isinstance(named, str):
+        raise DesignError(f"{path}: design.sizing = {named!r} is not a path")
+    sizing_path = Path(sizing) if sizing is not None else path.parent / named
+    sized = _read_toml(sizing_path, "sizing file")
+    tables = sized.get("device") if isinstance(sized, dict) else None
+    if not isinstance(tables, dict) or not tables:
+        raise DesignError(f"{sizing_path}: no [device.*] tables")
+    outside = sorted(set(tables) - set(SIZED_DEVICES))
+    if outside:
+        raise DesignError(f"{sizing_path}: sizes {', '.join(outside)}, which the design input keeps")
+    devices = data.setdefault("device", {})
+    if not isinstance(devices, dict):
+        raise DesignError(f"{path}: device is not a table")
+    twice = sorted(set(tables) & set(devices))
+    if twice:
+        raise DesignError(f"{path} and {sizing_path} both size {', '.join(twice)}")
+    devices.update(tables)
+    return data
+
+
+def load(path, sizing=None):
+    """Read and check a design input with its sizing file; raise DesignError on any fault."""
+    return check(read(path, sizing), path)
 
 
 def check(data, path):

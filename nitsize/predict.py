@@ -149,10 +149,10 @@ def run_model(study_path, candidates=None, corners=None, tables="build/tables", 
     if not candidates:
         chosen_candidates = [candidate for candidate in chosen_candidates
                              if candidate.model is not None or candidate.templates == "templates"]
-    data = study.read_design(plan_study.design)
     results = {}
     for candidate in chosen_candidates:
         started = time.monotonic()
+        data = study.candidate_data(plan_study, candidate)
         judged, figures = predict(plan_study, configuration, data, candidate, chosen_rows, chosen_corners,
                                   tables)
         folder = Path(output) / candidate.name

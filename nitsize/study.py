@@ -38,8 +38,8 @@ from nitsize.runner import value_text
 
 # Keys that a study file may hold
 TOP_KEYS = {"study", "candidate"}
-STUDY_KEYS = {"config", "design", "rows"}
-CANDIDATE_KEYS = {"name", "about", "templates", "set", "drop", "add", "model"}
+STUDY_KEYS = {"config", "design", "sizing", "rows"}
+CANDIDATE_KEYS = {"name", "about", "templates", "sizing", "set", "drop", "add", "model"}
 
 # Bench lines that take in a file of the project
 INCLUDE_LINE = re.compile(r"""^\s*\.include\s+(["']?)\$ROOT/(\S+?)\1\s*$""", re.IGNORECASE)
@@ -71,6 +71,7 @@ class Candidate:
     add: dict
     model: dict = None
     text: str = ""
+    sizing: Path = None
 
 
 @dataclass
@@ -80,6 +81,7 @@ class Study:
     design: Path
     rows: list
     candidates: list
+    sizing: Path = None
 
 
 @dataclass
@@ -158,6 +160,9 @@ def load_study(path):
     refuse_unknown(path, "study", header, STUDY_KEYS)
     config = ROOT / text_of(path, "study", header, "config")
     design = ROOT / text_of(path, "study", header, "design")
+    sizing = ROOT / header["sizing"] if "sizing" in header else None
+    if "sizing" in header:
+        text_of(path, "study", header, "sizing")
     rows = names_of(path, "study", header, "rows")
     if not rows:
         raise StudyError(f"{path}: study.rows names no row")
@@ -171,7 +176,7 @@ def load_study(path):
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise StudyError(f"{path}: candidate names used twice: {', '.join(twice)}")
-    return Study(path, config, design, rows, candidates)
+    return Study(path, config, design, rows, candidates, sizing)
 
 
 # Read one [[candidate]] table
@@ -215,7 +220,8 @@ def load_candidate(path, index, table):
     model = table.get("model")
     if model is not None and not isinstance(model, dict):
         raise StudyError(f"{path}: {where}.model must be a table of the loop model's variant keys")
-    return Candidate(name, about, templates, settings, drop, add, model)
+    sizing = ROOT / text_of(path, where, table, "sizing") if "sizing" in table else None
+    return Candidate(name, about, templates, settings, drop, add, model, sizing=sizing)
 
 
 # Pick what the command line names
@@ -240,8 +246,18 @@ def choose(study, config, candidates=None, corners=None, rows=None):
 
 
 # Read the design input as plain data
-def read_design(path):
-    return read_toml(path, "design input")
+def read_design(path, sizing=None):
+    """Return the design input's data with a sizing file's devices, the one it names unless given."""
+    try:
+        return design_input.read(path, sizing)
+    except design_input.DesignError as error:
+        raise StudyError(str(error)) from None
+
+
+# Read the design data of one candidate
+def candidate_data(study, candidate):
+    """Return the design data a candidate changes: with its own sizing file, else the study's."""
+    return read_design(study.design, candidate.sizing or study.sizing)
 
 
 # Change the design input as a candidate says
@@ -353,9 +369,8 @@ def plan(study_path, candidates=None, corners=None, rows=None, output="build/stu
     output = Path(output)
 
     # Render each chosen candidate
-    data = read_design(study.design)
     for candidate in chosen_candidates:
-        candidate.text = render(study, data, candidate)
+        candidate.text = render(study, candidate_data(study, candidate), candidate)
 
     # Read the benches in use
     kit_root = pdk_root()

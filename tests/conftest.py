@@ -7,14 +7,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ldo" / "design.toml"
+SIZING = ROOT / "designs" / "ldo" / "sizing.toml"
 CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
 def design_copy(tmp_path):
-    """Return a writable copy of the LDO's design input."""
+    """Return a writable copy of the LDO's design input, its sizing file copied beside it."""
     path = tmp_path / "design.toml"
     shutil.copy(DESIGN, path)
+    shutil.copy(SIZING, tmp_path / SIZING.name)
     return path
 
 

@@ -21,9 +21,10 @@ def test_sense_ratio_is_400_by_fingers():
 
 
 def test_missing_device_fails(design_copy):
-    text = design_copy.read_text()
+    sizing = design_copy.parent / "sizing.toml"
+    text = sizing.read_text()
     text = re.sub(r"\[device\.MB\]\n(.+\n)+?\n", "", text)
-    design_copy.write_text(text)
+    sizing.write_text(text)
     with pytest.raises(design_input.DesignError, match="missing devices MB"):
         design_input.load(design_copy)
 
@@ -59,8 +60,12 @@ def test_sense_ratio_just_off_fails(design_copy, fingers):
 
 
 def test_length_just_below_kit_minimum_fails(design_copy):
-    text = design_copy.read_text().replace("length_um = 4.0", "length_um = 0.449", 1)
-    design_copy.write_text(text)
+    sizing = design_copy.parent / "sizing.toml"
+    text = sizing.read_text()
+    unit = re.search(r"\[device\.MBD\]\n(?:.+\n)*?length_um = (\S+)\n", text)
+    assert unit, "MBD has no length in the sizing file"
+    text = text.replace(unit.group(0), unit.group(0).replace(f"length_um = {unit.group(1)}", "length_um = 0.449"))
+    sizing.write_text(text)
     with pytest.raises(design_input.DesignError, match="below the kit's 0.45 um"):
         design_input.load(design_copy)
 

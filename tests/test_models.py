@@ -33,6 +33,7 @@ FIGURES = ROOT / "tests" / "cases" / "study_loop"
 TABLES = ROOT / "build" / "tables"
 STUDY = ROOT / "designs" / "ldo" / "study.toml"
 CONFIG = ROOT / "signoff" / "ldo.toml"
+HAND_SIZING = ROOT / "designs" / "ldo" / "hand_sizing.toml"
 
 # Candidates of the chosen topology and its value variants
 CANDIDATES = ["chosen", "chosen_mb4", "chosen_mz2", "chosen_mz1", "recovery_cz16", "recovery_cz125", "no_floor",
@@ -63,13 +64,13 @@ def models():
     """Build each candidate's regulators at every corner once, as the cases ask."""
     plan_study = study.load_study(STUDY)
     configuration = config.load_config(CONFIG)
-    data = study.read_design(plan_study.design)
     known = {candidate.name: candidate for candidate in plan_study.candidates}
     built = {}
 
     def model(name, corner):
         if (name, corner) not in built:
             from nitsize import predict
+            data = study.candidate_data(plan_study, known[name])
             design, variant = predict.candidate_design(plan_study, data, known[name])
             built[name, corner] = ldo.regulator_at(design, configuration.corners[corner], TABLES, variant)
         return built[name, corner]
@@ -177,8 +178,8 @@ def test_least_margin_at_the_t1_crossing():
     stb = {(run["point"]["iload"], run["point"]["esr"]): run["figures"] for run in data["runs"]
            if run["bench"] == "stb"}
     psrr = [run["figures"]["psrr_100hz"] for run in data["runs"] if run["bench"] == "psrr"][0]
-    regulator = ldo.regulator_at(design_input.load(ROOT / "designs" / "ldo" / "design.toml"), corner, TABLES,
-                                 table_corner="ss_hot")
+    regulator = ldo.regulator_at(design_input.load(ROOT / "designs" / "ldo" / "design.toml", sizing=HAND_SIZING),
+                                 corner, TABLES, table_corner="ss_hot")
 
     # Compare the least margins, the crossover at the bench's worst point and the rejection
     bench_point = min(stb, key=lambda point: stb[point]["pm"])
@@ -195,7 +196,7 @@ def test_least_margin_at_the_t1_crossing():
 # Check that every crossing of the five corners solves
 def test_every_crossing_solves_at_1ma():
     configuration = config.load_config(CONFIG)
-    design = design_input.load(ROOT / "designs" / "ldo" / "design.toml")
+    design = design_input.load(ROOT / "designs" / "ldo" / "design.toml", sizing=HAND_SIZING)
     crossings = ldo.crossings(configuration.corners.values())
     assert len(crossings) == 5 * 3 * 3 * 2
     margins = {}
@@ -242,3 +243,21 @@ def test_unknown_variant_key_is_refused(tmp_path):
     study_file.write_text(STUDY.read_text().replace('model = {floor = false}', 'model = {floors = false}'))
     with pytest.raises(predict.PredictError, match="no_floor: model .*floors"):
         predict.run_model(study_file, ["no_floor"], ["tt"], TABLES, tmp_path / "out")
+
+
+# Check the zero-VSB slice against the full four-axis cubic
+@pytest.mark.parametrize("kind", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_zero_vsb_slice_reads_as_the_full_cubic(kind):
+    from nitsize.models import devices
+    table = devices.load_tables("ss_cold", TABLES)[kind]
+    biases = [(0.45, 0.3, 0.05), (1.3, 0.72, 1.1), (8.0, 1.9, 3.5), (2.5, 0.61, 0.2)]
+    for length, vgs, vds in biases:
+        sliced = table.at(length, vgs, vds, 0.0)
+        table._grounded = False
+        try:
+            full = table.at(length, vgs, vds, 0.0)
+        finally:
+            table._grounded = True
+        worst = max(abs(a / b - 1) for a, b in zip(sliced, full) if b != 0)
+        print(f"{kind} L {length} VGS {vgs} VDS {vds}: slice against full cubic {worst:.2e}")
+        assert worst < 1e-9

@@ -1,6 +1,7 @@
 """Netlist rendering"""
 
 import re
+import shutil
 import subprocess
 import sys
 
@@ -54,6 +55,7 @@ def test_divider_units_are_equal_segments():
 def test_command_fails_cleanly_on_bad_input(tmp_path):
     bad = tmp_path / "design.toml"
     bad.write_text(DESIGN.read_text().replace("fingers = 400", "fingers = -4", 1))
+    shutil.copy(DESIGN.parent / "sizing.toml", tmp_path / "sizing.toml")
     output = tmp_path / "out" / "ldo.spice"
     result = subprocess.run([sys.executable, "-m", "nitsize", "netlist", "--design", str(bad), "--output", str(output)],
                             cwd=ROOT, capture_output=True, text=True)

@@ -223,7 +223,9 @@ def test_deck_holds_every_passive():
     assert names >= {"RS", "R1", "RZ", "CZ"}
     for record in resistors:
         assert f"Xs{record.name.lower()} " in text
-    assert "Xsrx " in text and "Xccx " in text and "Xwrz_13 " in text and "Xwrz_14 " not in text
+    segments = design_input.load(DESIGN)["RZ"].segments
+    assert "Xsrx " in text and "Xccx " in text
+    assert f"Xwrz_{segments} " in text and f"Xwrz_{segments + 1} " not in text
 
 
 # Copy the kit's files that the reader uses

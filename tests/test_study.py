@@ -195,7 +195,7 @@ def test_dropped_device_gets_the_readers_error(tmp_path):
 
 
 def test_check_gives_the_messages_of_load():
-    data = tomllib.loads(DESIGN.read_text())
+    data = design_input.read(DESIGN)
     assert design_input.check(data, DESIGN) == design_input.load(DESIGN)
     del data["device"]["MB"]
     with pytest.raises(design_input.DesignError, match="missing devices MB"):

@@ -24,8 +24,10 @@ VGS_STEP_LIMIT = 0.15
 VGS_ITERATIONS = 60
 
 
-# Tables kept in memory at once, both devices at the five corners
+# Tables kept in memory at once, both devices at the five corners, and the
+# slices at VSB = 0 kept a table, one a length
 LOADED_TABLES = 10
+SLICES = 64
 _LOADED = {}
 
 
@@ -79,6 +81,8 @@ class FastTable:
                         for axis in lookup.AXES]
         self._signed = [index for index, name in enumerate(QUANTITIES) if lookup.SCALES[name] == "signed log"]
         self._logarithmic = [index for index, name in enumerate(QUANTITIES) if lookup.SCALES[name] == "log"]
+        self._grounded = float(grid["vsb_v"][0]) == 0.0
+        self._slices = {}
         self.last_vgs = {}
 
     # Interpolate every quantity at one bias
@@ -88,6 +92,8 @@ class FastTable:
         for (low, high), value, axis in zip(self._limits, coordinates, lookup.AXES):
             if not low <= value <= high:
                 self.table._within(axis, axis, value, "")
+        if vsb == 0.0 and self._grounded:
+            return self._at_grounded(length_um, vgs, vds)
         a, length_weights = self._axes[0].weights(math.log(length_um))
         b, source_weights = self._axes[1].weights(vsb)
         c, drain_weights = self._axes[2].weights(vds)
@@ -95,6 +101,30 @@ class FastTable:
         block = self._stack[:, a:a + len(length_weights), b:b + len(source_weights), c:c + len(drain_weights),
                             d:d + len(gate_weights)]
         values = block.astype(float) @ gate_weights @ drain_weights @ source_weights @ length_weights
+        values[self._signed] = np.sinh(values[self._signed]) * lookup.SIGNED_LOG_SCALE
+        values[self._logarithmic] = np.exp(values[self._logarithmic])
+        return values
+
+    # Interpolate at VSB = 0 from a slice kept for the length
+    def _at_grounded(self, length_um, vgs, vds):
+        """Return the quantities at VSB = 0, the grid's first VSB node, as at() does.
+
+        Most devices of the error amplifier sit at VSB = 0, where the cubic
+        along VSB weighs its first node alone. The slice at that node,
+        already weighed along the length, is kept for each length, which
+        leaves two axes to weigh at each point.
+        """
+        plane = self._slices.get(length_um)
+        if plane is None:
+            a, length_weights = self._axes[0].weights(math.log(length_um))
+            block = self._stack[:, a:a + len(length_weights), 0].astype(float)
+            plane = np.tensordot(block, length_weights, axes=([1], [0]))
+            if len(self._slices) >= SLICES:
+                self._slices.pop(next(iter(self._slices)))
+            self._slices[length_um] = plane
+        c, drain_weights = self._axes[2].weights(vds)
+        d, gate_weights = self._axes[3].weights(vgs)
+        values = plane[:, c:c + len(drain_weights), d:d + len(gate_weights)] @ gate_weights @ drain_weights
         values[self._signed] = np.sinh(values[self._signed]) * lookup.SIGNED_LOG_SCALE
         values[self._logarithmic] = np.exp(values[self._logarithmic])
         return values

@@ -48,8 +48,10 @@ PSRR_FREQUENCIES = (100.0, 1000.0)
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 RAILS = (3.0, 3.6)
 
-# Passes of the DC solve between the pass device and the error amplifier
+# Passes of the DC solve between the pass device and the error amplifier,
+# at most, stopping once the output moves less than DC_TOLERANCE
 DC_PASSES = 2
+DC_TOLERANCE = 1e-4
 
 
 @dataclass
@@ -80,15 +82,17 @@ class State:
 class Regulator:
     """The regulator at one corner: its DC states, loop gains and supply rejection."""
 
-    def __init__(self, design, corner, tables, passives, variant=symmetrical_ota.Variant(), vin=None):
+    def __init__(self, design, corner, tables, passives, variant=symmetrical_ota.Variant(), vin=None, shared=None):
+        """shared, if given, is a dict that keeps the DC states for Regulators that differ in capacitors only."""
         self.design = design
         self.corner = corner
         self.tables = tables
         self.passives = passives
         self.variant = variant
         self.vin = corner.vdd if vin is None else vin
-        self._states = {}
-        self._guess = {}
+        shared = {} if shared is None else shared
+        self._states = shared.setdefault("states", {})
+        self._guess = shared.setdefault("guess", {})
         self._loops = {}
 
     # Read a resistor: its whole resistance and its capacitance to the bulk
@@ -110,8 +114,8 @@ class Regulator:
         vin, design, tables = self.vin, self.design, self.tables
         upper, _ = self.resistor("R1")
         lower, _ = self.resistor("R2")
-        vout = REFERENCE_V * (upper + lower) / lower
         guess = self._guess
+        vout = guess.get("vout", REFERENCE_V * (upper + lower) / lower)
         for _ in range(DC_PASSES):
             # Pass device's gate drive for the load and the divider
             kind, width, length = symmetrical_ota.mos(design, "MP")
@@ -122,7 +126,11 @@ class Regulator:
             # Error amplifier, whose input sets the output
             amplifier = symmetrical_ota.operating_point(design, tables, vin, REFERENCE_V, design.ibias_a, pg,
                                                         sense, self.variant, guess)
-            vout = amplifier.nodes["VFB"] * (upper + lower) / lower
+            solved = amplifier.nodes["VFB"] * (upper + lower) / lower
+            moved, vout = abs(solved - vout), solved
+            guess["vout"] = vout
+            if moved < DC_TOLERANCE:
+                break
 
         # Evaluate the pass devices
         rs, _ = self.resistor("RS")

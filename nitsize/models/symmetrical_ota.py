@@ -52,11 +52,13 @@ SPLIT_STEP = 1e-3
 SPLIT_TOLERANCE = 1e-7
 SPLIT_ITERATIONS = 20
 
-# Fixed-point passes of the tail node and of the nMOS mirror, and of the
-# floor current against the OTA's split
+# Fixed-point passes of the tail node and of the nMOS mirror, and at most
+# as many of the floor current against the OTA's split, which stop once N1
+# moves less than FLOOR_TOLERANCE
 TAIL_PASSES = 2
 MIRROR_PASSES = 2
 FLOOR_PASSES = 2
+FLOOR_TOLERANCE = 1e-4
 
 
 @dataclass(frozen=True)
@@ -154,6 +156,8 @@ def balance(tables, design, vin, vref, bias_gate, eo, state):
     low, high = SPLIT_LIMITS
     previous = state.get("split", 0.5)
     previous_error = mismatch(previous)
+    if abs(previous_error) < SPLIT_TOLERANCE:
+        return state
     split = previous + SPLIT_STEP
     for _ in range(SPLIT_ITERATIONS):
         error = mismatch(split)
@@ -196,7 +200,9 @@ def operating_point(design, tables, vin, vref, ibias, pg, sense_current, variant
         buffer = floor + sense_current
         eo = pg - gate_voltage(tables, design, "MB", buffer, pg)
         balance(tables, design, vin, vref, bias_gate, eo, state)
-        n1 = state["n1"]
+        moved, n1 = abs(state["n1"] - n1), state["n1"]
+        if moved < FLOOR_TOLERANCE:
+            break
 
     # Input pair's gate
     vfb = state["tail_node"] + gate_voltage(tables, design, "M1", state["first"], state["n1"] - state["tail_node"],

@@ -12,8 +12,9 @@
 [study]
 config = "tests/cases/study_t1/ldo.toml"
 design = "designs/ldo/design.toml"
+sizing = "designs/ldo/hand_sizing.toml"
 rows = ["pm", "psrr_100hz"]
 
 [[candidate]]
 name = "chosen"
-about = "The design input unchanged"
+about = "The design input with the hand sizing unchanged"

@@ -1,0 +1,444 @@
+Sizing the error amplifier
+==========================
+
+``nitsize size`` returns the sizing of least area of the LDO's error
+amplifier that meets the specification on the loop model of
+``doc/models.rst``. It varies the current density and length of each matched
+group of the symmetrical OTA, the floor's ratio, the buffer's fingers and the
+lag pair, and asks every figure at its worst corner over the crossings of the
+tables' corners with both passive extremes and both rails. The winner is
+written to ``designs/ldo/sizing.toml``, which the design input names and the
+netlist renders from. ``signoff run`` then judges the winner in ngspice.
+
+You run the search when you change the specification, the design input, the
+templates or the tables. ``make`` never runs it. It renders the netlist from
+the committed sizing file, so a planted fault's build cannot crash on a
+search. ``make test`` runs the search again with the committed seed, trials
+and guard bands and fails when its result differs from the committed files.
+
+Running a search
+----------------
+
+Run it from the project's root, after ``make tables``::
+
+    .venv/bin/python -m nitsize size
+    .venv/bin/python -m nitsize size --specification designs/ldo/specification.toml \
+        --output-dir build/sizing --compare
+
+The first form writes the two files that the specification names. The second
+writes them into ``build/sizing`` and compares them with the committed ones,
+which is what ``make test`` does. The search prints a line every 25 trials
+with the count of trials judged, skipped, screened out, missed and met, the
+least area so far and the CPU time, and one line for each trial that meets
+every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Input
+     - Contents
+   * - ``designs/ldo/specification.toml``
+     - The variables and their ranges, the guard bands, the limits of the
+       sizing's own, the seed, the trial count and the first trial
+   * - ``designs/ldo/design.toml``
+     - Every size that the search does not choose: MP, MS, RS, the divider
+       and the bias
+   * - ``signoff/ldo.toml``
+     - The corners and the rows whose limits the constraints take
+   * - ``build/tables``
+     - The gm/ID tables of both devices at the five corners
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Output
+     - Contents
+   * - ``designs/ldo/sizing.toml``
+     - The error amplifier's device tables, the seed, trials and guard
+       bands, the winner's trial, its area in parts, its choice of the
+       variables and its predicted figures
+   * - ``benches/settle_crossovers.inc``
+     - The settle bench's crossover at each load, the loop model's lowest
+       over the five corners at 10 mOhm divided by 1.25
+
+Both files say that they are generated and by which command. The search
+writes them only after it has succeeded, each through a temporary file.
+
+The variables
+-------------
+
+A matched group has two variables, the current density of its unit device
+and its length. The unit's width is its current at balance over the density.
+The copies repeat the unit's finger in their ratio to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Group or device
+     - Devices
+     - Variables and their ranges in ``designs/ldo/specification.toml``
+   * - pair
+     - M1, M2
+     - Density of M1 at 100 nA, length, fingers 1 um to 10 um wide
+   * - loads
+     - ML1, ML2, MO1, MO2, MF
+     - Density of ML1 at 100 nA, length, MF's ratio to ML1 from 2 to 6,
+       fingers 2 um to 5 um wide. MO1 and MO2 are four times ML1
+   * - sink
+     - MND, MNO
+     - Density of MND at 400 nA, length, fingers 2 um to 5 um wide
+   * - tail
+     - MBD, MT
+     - Density of MBD at 200 nA, length, fingers 1 um to 5 um wide
+   * - MB
+     - MB
+     - Fingers of 10 um at L = 0.45 um, from 2 to 6
+   * - MZ
+     - MZ
+     - One finger, its width and its length from two lists
+   * - RZ
+     - RZ
+     - Segments of rhigh 0.5 um by 55 um, from 6 to 24
+   * - CZ
+     - CZ
+     - Side of a square cap_cmim plate, 20 um to 50 um on a 0.1 um grid
+
+The groups at EO, loads and sink, keep their fingers at 2 um or wider. The
+tables hold a 5 um finger, and the model reads the output conductance of
+narrower fingers low (see the attempts below).
+
+Every device of a matched group is drawn as an even number of one unit
+finger, at least two, so that the layout can place each group in common
+centroid (finding T4 of ``doc/design_review.rst``). The rounding takes the
+least even count whose finger fits the group's widest, then snaps the finger
+to a 0.05 um grid inside the group's limits. The area and every prediction
+are taken after this rounding.
+
+The constraints
+---------------
+
+Each figure is asked at every point of its row and at every crossing. The
+crossings are the five corners of ``signoff/ldo.toml`` and every combination
+of the tables' five process and temperature points with both resistor
+extremes, both capacitor extremes and both rails, 41 in all once the corners
+that are themselves such combinations are counted once. A sizing is judged
+at 1783 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - Figure
+     - Points at each crossing
+     - Limit
+   * - pm
+     - The pm row's loads and 3 uA, 30 uA, 300 uA, 2 mA and 5 mA, each at
+       10 mOhm, 0.1 Ohm and 0.5 Ohm
+     - The pm row's 45 degrees plus the guard band
+   * - psrr_100hz
+     - 1 mA
+     - The row's 50 dB plus the guard band
+   * - undershoot
+     - A large-signal estimate of the 50 uA to 10 mA step at 10 mOhm and
+       0.5 Ohm: the ESR's drop plus the charge lost over half the edge and
+       one time constant of the full-load crossover
+     - The row's 150 mV less the guard band
+   * - settle
+     - A linear transient of the closed loop at the settle row's loads,
+       10 mOhm, with the window of the generated crossover table, read by
+       the bench's own post script
+     - The row's 10 % less the guard band
+   * - vout_low, vout_high
+     - The output at the pm row's loads less and plus three sigma of input
+       offset, from the kit's mismatch coefficients, times the divider's
+       gain
+     - The dc rows' window, 1.764 V to 1.836 V, narrowed by the guard band
+   * - iq
+     - No load, the bias pin included
+     - The iq row's 5 uA less the guard band
+   * - saturation
+     - VDS - VDSAT of every device of the error amplifier at 3.6 V at the
+       pm row's loads. MF leaves saturation near no load on purpose and is
+       judged from 100 uA up
+     - 50 mV
+   * - saturation at dropout
+     - The same at 10 mA with VIN at the output plus the dropout row's
+       300 mV, every table corner and resistor extreme
+     - 50 mV
+
+The input offset sums in power the threshold and current-factor mismatch of
+M1 and M2, of ML1, ML2, MO1 and MO2 referred through the mirrors, and of MND
+and MNO, with the kit's ``delvto_mm`` and ``factuo_mm`` over the square root
+of each device's area.
+
+The guard bands
+---------------
+
+The model is not the simulator, so the figures that it predicts are asked
+with a margin above the row. The guard bands are set in the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Figure
+     - Guard band
+     - Reason
+   * - pm
+     - 4.5 deg
+     - The model's largest error against the stb bench on the study's
+       candidates, 1.8 degrees (``doc/models.rst``), plus the 2.6 degrees
+       that 40 mismatch samples fell below the nominal margin at the hand
+       sizing's worst crossing (finding T1)
+   * - psrr_100hz
+     - 1.0 dB
+     - The model reads the rejection up to 0.8 dB high
+   * - settle
+     - 1 point
+     - The model read 0.93 to 1.6 times the bench on the hand sizing
+   * - undershoot
+     - none
+     - The estimate read 1.9 to 3.3 times the bench on the hand sizing
+   * - vout
+     - 2 mV
+     - The offset takes the error amplifier's mismatch only
+   * - iq
+     - 0.2 uA
+     - Leakage that the tables leave out
+
+How the search runs
+-------------------
+
+The search is optuna's TPE sampler, multivariate, with the seed, the trial
+count and the count of random first trials of the specification, run with
+one thread. Its first trial is the hand sizing of
+``designs/ldo/hand_sizing.toml`` in the search's variables. The objective
+is the area, W x L summed over the transistors plus the resistor's segments
+and the capacitor's plate. The constraint is the sum of the shortfalls found,
+each over a scale of its figure.
+
+Most trials fail, so the search judges a trial at a few points first. These
+screening points are the three points of each figure nearest their limits on
+the hand sizing, 24 in all. A trial that misses any of them is refused with
+the shortfalls of all of them, so every trial is measured alike. A trial
+that passes the screen is judged at every other point until the first that
+fails, and that point joins the screen. A trial whose area is not below the
+least area met so far is not judged at all, since it cannot win. A trial
+that meets every point is the new winner. Judged at all 1783 points it costs
+about 10 s of CPU, and a screened trial about half a second.
+
+The attempts
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 14 42
+
+   * - Attempt
+     - Specification
+     - Area
+     - Result in ``signoff run signoff/ldo.toml``
+   * - 1
+     - Guard bands as above, the groups at EO with fingers from 1 um
+     - 1593.2 um2, trial 375
+     - Every binding row and the settle row met on the schematic at all
+       five corners, and the four faults caught. agreement_rout/schematic
+       missed with 22.2 % at ss_cold, 10 mA against its 15 %. The model read
+       the gds of MNO's 1 um fingers 25 % low.
+   * - 2
+     - The groups at EO with fingers from 2 um
+     - 1673.5 um2, trial 184
+     - Every binding row, the settle row and the four agreement rows met on
+       the schematic at all five corners, agreement_rout with 9.7 %. One
+       settle run, at ff_cold and 10 uA, found no operating point at the
+       bench's reltol of 1e-7, so the bench now runs at 3e-7
+       (``doc/benches.rst``). Then the four faults were caught. This is the
+       committed sizing.
+
+Both attempts ran the full 400 trials of the specification with seed 1.
+Neither raised a guard band: no row was missed in ngspice, and the one miss,
+of attempt 1, was the model's own agreement row, which a guard band on the
+figures cannot mend.
+
+The mismatch run at the worst crossing
+--------------------------------------
+
+The winner's least predicted margin sits at slow transistors, 125 C,
+best-case passives and 3.0 V, at 5 mA and 10 mOhm, where the model reads
+49.68 degrees. ``signoff/worst_crossing.toml`` adds that crossing as a corner
+to the sign-off configuration, and
+
+::
+
+    signoff sim signoff/worst_crossing.toml stb --corner ss_hot_bcs_3v0 \
+        --schematic --samples 40 --at iload=0.005,esr=0.01
+
+runs the stb bench there with 40 mismatch samples. On the committed sizing
+the nominal run read 49.55 degrees, and the 40 samples read 47.22 to 52.40
+degrees with a sigma of 1.25 degrees. No sample fell below the row's 45
+degrees, so the guard band of 4.5 degrees stands. The least sample lies 2.3
+degrees below the nominal, inside the 2.6 degrees that the guard band allows
+for mismatch, and the nominal lies 0.13 degrees below the model's
+prediction.
+
+The optimiser's sizing against the hand sizing
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 12 26 12
+
+   * - Device
+     - Hand sizing
+     - um2
+     - Optimiser
+     - um2
+   * - M1, M2
+     - 2 x 5 um, L = 2 um
+     - 20.0 each
+     - 2 x 1.25 um, L = 1.5 um
+     - 3.75 each
+   * - MT, MBD
+     - 1 x 2 um, L = 4 um
+     - 8.0 each
+     - 2 x 3.9 um, L = 0.5 um
+     - 3.9 each
+   * - ML1, ML2
+     - 1 x 2 um, L = 1 um
+     - 2.0 each
+     - 2 x 2.55 um, L = 1.2 um
+     - 6.12 each
+   * - MO1, MO2
+     - 4 x 2 um, L = 1 um
+     - 8.0 each
+     - 8 x 2.55 um, L = 1.2 um
+     - 24.48 each
+   * - MF
+     - 4 x 2 um, L = 1 um
+     - 8.0
+     - 10 x 2.55 um, L = 1.2 um
+     - 30.6
+   * - MND, MNO
+     - 1 x 2 um, L = 8 um
+     - 16.0 each
+     - 2 x 2 um, L = 8 um
+     - 32.0 each
+   * - MB
+     - 2 x 10 um, L = 0.45 um
+     - 9.0
+     - 2 x 10 um, L = 0.45 um
+     - 9.0
+   * - MZ
+     - 0.6 um, L = 1.5 um
+     - 0.9
+     - 0.3 um, L = 2 um
+     - 0.6
+   * - Transistors
+     -
+     - 125.9
+     -
+     - 180.7
+   * - RZ
+     - 13 segments
+     - 357.5
+     - 12 segments
+     - 330.0
+   * - CZ
+     - 40.8 um square
+     - 1664.6
+     - 34.1 um square
+     - 1162.8
+   * - Total
+     -
+     - 2148.0
+     -
+     - 1673.5
+
+Every row's worst figure over the five corners, on the schematic, comes from
+one run of both sizings side by side,
+``nitsize study --candidate chosen optimiser --jobs 8``, with the benches
+nominal. Both ran with the optimiser's crossover table in the settle bench,
+which gives the hand sizing fewer periods in its window than its own table
+did (it read 7.0 % there). The recovery row is the project's stretch row,
+missed by both and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 22 20
+
+   * - Row
+     - Limit
+     - Hand sizing
+     - Optimiser
+     - Optimiser predicted
+   * - pm (deg)
+     - 45 or more
+     - 51.05 at ff_hot
+     - 53.83 at ff_hot
+     - 52.72
+   * - psrr_100hz (dB)
+     - 50 or more
+     - 53.91 at ff_hot
+     - 53.58 at ff_hot
+     - 53.62
+   * - undershoot (mV)
+     - 150 or less
+     - 14.42 at ff_hot
+     - 12.32 at ss_hot
+     - 28.04
+   * - iq (uA)
+     - 5 or less
+     - 3.216 at ff_hot
+     - 3.459 at ff_hot
+     - 3.45
+   * - vout_min, vout_max (V)
+     - 1.764 to 1.836
+     - 1.8005 to 1.8051
+     - 1.8006 to 1.8051
+     - 1.7751 to 1.8301 with three sigma of offset
+   * - dropout (mV)
+     - 300 or less
+     - 153.2 at ss_cold
+     - 147.5 at ss_cold
+     - saturation held, 127 mV of margin
+   * - settle (%)
+     - 10 or less
+     - 6.63 at ff_cold
+     - 6.15 at ss_hot
+     - 7.95
+   * - recovery (V)
+     - 1.836 or less
+     - 1.868 at ff_hot, missed
+     - 1.869 at ff_hot, missed
+     - not predicted
+
+The predicted figures are the loop model's worst at the five corners, from
+``designs/ldo/sizing.toml``. The Monte Carlo rows of the same sizing in
+``signoff run signoff/ldo.toml`` read the output from 1.7739 V to 1.8310 V
+over 40 samples at each corner, against the model's 1.7751 V to 1.8301 V
+for the nominal output less and plus three sigma of offset.
+
+The optimiser's error amplifier takes 1673.5 um2 against the hand sizing's
+2148.0 um2, 22 % less. The capacitor gives up 502 um2 and the resistor 28
+um2. The transistors take 55 um2 more, because the even unit fingers double
+the single-finger devices and the groups at EO keep their fingers 2 um wide.
+The margin rose at the five corners from 51.05 to 53.83 degrees, because
+the search holds 49.5 degrees at every crossing, where the model reads the
+hand sizing as low as 45.08 degrees.
+
+Errors
+------
+
+``nitsize size`` exits with status 2 and a message on the error stream, and
+writes nothing, when the specification is missing or garbled, when a table
+is missing, and when no trial meets every point. The last message names the
+figures that failed and in how many trials.
+
+Run time
+--------
+
+The search's wall and CPU time and its trials per CPU second are in the
+README's table of run times.

@@ -46,7 +46,7 @@ second runner for a check that signoff makes.
 |---|---|---|
 | gm/ID tables | `nitsize tables` | `build/tables/DEVICE_CORNER.npz`, both 3.3 V devices at the five corners |
 | gm/ID charts | `nitsize chart` | `build/tables/charts/DEVICE_tt.png` |
-| Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider |
+| Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider, from the design input and its committed sizing file |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
 
 The tables are swept again only when the sweep code (`nitsize/tables.py`,
@@ -70,12 +70,28 @@ prints the same table a candidate as the study, into `build/model/`.
 one core (the five corners, the pm row's loads and the loads 3 uA, 30 uA,
 300 uA, 2 mA and 5 mA, each at the three ESRs, and the supply rejection). At
 commit 18122fe on the session machine, pinned to one core with `taskset`,
-three evaluations took 2.80 s, 2.77 s and 2.68 s of CPU. The model and its
-agreement with ngspice are described in `doc/models.rst`.
+three evaluations of the hand sizing took 2.80 s, 2.77 s and 2.68 s of CPU.
+With the table reads at zero VSB taken from a slice a length, and the DC
+passes stopped once the output settles, three evaluations of the committed
+sizing took 1.91 s, 2.20 s and 1.70 s on the same machine and core, on the
+tree of the sizing's commit. The model and its agreement with ngspice are
+described in `doc/models.rst`.
 
-The design input is `designs/ldo/design.toml`. The templates are in
-`templates/`, the benches in `benches/`, the sign-off configuration and its
-locked specification in `signoff/`.
+The error amplifier's sizes come from `designs/ldo/sizing.toml`, which
+`.venv/bin/python -m nitsize size` writes from the sizing specification
+`designs/ldo/specification.toml` with the settle bench's crossover table
+`benches/settle_crossovers.inc`. `make` renders from the committed files and
+never searches. `make test` searches again with the committed seed, trials
+and guard bands (`nitsize size --output-dir build/sizing --compare`) and fails
+when either file differs from the committed one. The search, its variables,
+constraints and guard bands, and its sizing against the study's hand sizing
+are described in `doc/sizing.rst`.
+
+The design input is `designs/ldo/design.toml`, which keeps every size that
+the search does not choose and names the sizing file. The study's hand
+sizing of the error amplifier is `designs/ldo/hand_sizing.toml`. The
+templates are in `templates/`, the benches in `benches/`, the sign-off
+configuration and its locked specification in `signoff/`.
 
 ## Sign-off run times
 
@@ -117,6 +133,14 @@ stages above. The wall time on 8 cores is the sweep's own report in the
 clean-clone run of `.ci/run` at commit 014da88. The run on 2 cores was
 `nitsize tables --jobs 2` pinned to two cores with `taskset`, timed by
 `/usr/bin/time`, at the same commit.
+
+The sizing rerun of `make test` repeats the search that wrote the committed
+sizing file, 400 trials on one thread. The run that wrote it took the times
+below on the session machine, with nothing else running.
+
+| Search | Trials | Wall time | CPU time | Trials a CPU second |
+|---|---|---|---|---|
+| `nitsize size`, one thread | 400 | 208 s | 208 s | 1.92 |
 
 | Table sweep | Runs | Wall time | CPU time |
 |---|---|---|---|
