@@ -57,8 +57,10 @@ marked as not yet run. The last column says what the current sign-off run
      - Serious
      - The pending list names every item. ``nitsize size`` exits non-zero
        and writes nothing on an infeasible or garbled specification.
-     - ``signoff lock`` in every CI run, which is run now. The sizing test is
-       not yet run, step 5.
+     - ``signoff lock`` in every CI run, which is run now, and
+       ``tests/test_optimiser.py``, run now, where a garbled specification, a
+       missing table and an infeasible specification each end ``nitsize
+       size`` with status 2 and an empty output folder.
    * - R5
      - Moving one input-pair finger by one slot shifts its centroid by about
        0.17 um, below the router grid that the check once used as tolerance.

@@ -258,7 +258,9 @@ The attempts
        (``doc/benches.rst``). Then the four faults were caught. This is the
        committed sizing.
 
-Both attempts ran the full 400 trials of the specification with seed 1.
+Both attempts ran the full 400 trials of the specification with seed 1, on
+the session machine. Attempt 2 and every run of this guide below were made
+on the tree of commit 02fda36.
 Neither raised a guard band: no row was missed in ngspice, and the one miss,
 of attempt 1, was the model's own agreement row, which a guard band on the
 figures cannot mend.

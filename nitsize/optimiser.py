@@ -10,18 +10,19 @@ sampler, a fixed seed, a fixed number of trials and one thread:
 Each constraint is taken at every crossing of the tables' five corners with
 both passive extremes and both rails, and at the five corners of the
 sign-off configuration themselves (finding T1 of the design review). A trial
-is judged point by point and stops at its first failing point, which moves
-to the front of the points that later trials are judged at first, so most
-infeasible trials cost a few points. A trial whose area is not below the
-best feasible one is not judged at all. The winner is judged at every point
-again for its predicted figures, then written to the sizing file with the
-settle bench's crossover table, both only once the search has succeeded.
+is judged first at the screening points, the points nearest their limits on
+the specification's first trial, and only a trial that passes them all is
+judged at every other point, up to the first that fails, which joins the
+screen. Most infeasible trials therefore cost a few dozen points. A trial
+whose area is not below the least met so far is not judged at all. The
+winner is judged at every point again for its predicted figures, then
+written to the sizing file with the settle bench's crossover table, both
+only once the search has succeeded.
 """
 
 import difflib
 import math
 import os
-import sys
 import time
 import warnings
 from dataclasses import dataclass
@@ -238,54 +239,69 @@ class Judge:
     # Judge one point
     def findings(self, point):
         """Return the Findings of one point, each a figure against its limit."""
-        context, guard, limit = self.context, self.context.specification.guard, self.context.specification.limit
-        rows = context.rows
-        crossing = context.crossings[point.crossing]
-        where = f"{crossing.name}, {point.iload:g} A"
-        if point.check == "dc":
-            regulator = self.regulator(point.crossing)
-            state = regulator.state(point.iload)
-            found = []
-            divider = (regulator.resistor("R1")[0] + regulator.resistor("R2")[0]) / regulator.resistor("R2")[0]
-            spread = limit["offset_sigmas"] * self.offset_sigma(point.crossing) * divider
-            found.append(Finding(point, "vout_low", 1e3 * (state.vout - spread), 1e3 * rows["vout_min"].minimum
-                                 + guard["vout_mv"], "min", where))
-            found.append(Finding(point, "vout_high", 1e3 * (state.vout + spread), 1e3 * rows["vout_max"].maximum
-                                 - guard["vout_mv"], "max", where))
-            if point.iload == 0:
-                iq = 1e6 * figures.quiescent_current(state, self.design.ibias_a)
-                found.append(Finding(point, "iq", iq, rows["iq"].maximum - guard["iq_ua"], "max", where))
-            if crossing.vdd == max(ldo.RAILS):
-                margin, device = figures.saturation_margin(state, near_no_load=point.iload < 1e-4)
-                found.append(Finding(point, "saturation", margin, limit["saturation_v"], "min",
-                                     f"{where}, {device}"))
-            return found
-        if point.check == "dropout":
-            nominal = self.regulator(point.crossing).state(point.iload).vout
-            regulator = self.regulator(point.crossing, vin=round(nominal + 1e-3 * rows["dropout"].maximum, 3))
-            state = regulator.state(point.iload)
-            margin, device = figures.saturation_margin(state)
-            return [Finding(point, "saturation", margin, limit["saturation_v"], "min",
-                            f"{crossing.name.split()[0]} res_{crossing.res}, VIN {regulator.vin:g} V, 10 mA, "
-                            f"{device}")]
+        judge_check = CHECKS.get(point.check)
+        if judge_check is None:
+            raise SizeError(f"unknown check {point.check}")
+        crossing = self.context.crossings[point.crossing]
+        return judge_check(self, point, crossing, f"{crossing.name}, {point.iload:g} A")
+
+    # Judge the output window, iq and saturation at one load
+    def _dc(self, point, crossing, where):
+        guard, limit, rows = self.context.specification.guard, self.context.specification.limit, self.context.rows
         regulator = self.regulator(point.crossing)
-        if point.check == "pm":
-            loop = regulator.loop(point.iload, point.esr)
-            return [Finding(point, "pm", loop.pm, rows["pm"].minimum + guard["pm_deg"], "min",
-                            f"{where}, {point.esr:g} Ohm")]
-        if point.check == "psrr":
-            rejection = regulator.psrr(point.iload)[100.0]
-            return [Finding(point, "psrr", rejection, rows["psrr_100hz"].minimum + guard["psrr_100hz_db"], "min",
-                            where)]
-        if point.check == "undershoot":
-            value = 1e3 * figures.undershoot_estimate(regulator, point.esr, ldo.OUTPUT_CAPACITANCE)
-            return [Finding(point, "undershoot", value, rows["undershoot"].maximum - guard["undershoot_mv"], "max",
-                            f"{crossing.name}, {point.esr:g} Ohm")]
-        if point.check == "settle":
-            crossover = self.crossovers()[point.iload]
-            value = figures.settle_share(regulator, point.iload, point.esr, crossover, 1e-6)
-            return [Finding(point, "settle", value, rows["settle"].maximum - guard["settle_pct"], "max", where)]
-        raise SizeError(f"unknown check {point.check}")
+        state = regulator.state(point.iload)
+        divider = (regulator.resistor("R1")[0] + regulator.resistor("R2")[0]) / regulator.resistor("R2")[0]
+        spread = limit["offset_sigmas"] * self.offset_sigma(point.crossing) * divider
+        found = [Finding(point, "vout_low", 1e3 * (state.vout - spread), 1e3 * rows["vout_min"].minimum
+                         + guard["vout_mv"], "min", where),
+                 Finding(point, "vout_high", 1e3 * (state.vout + spread), 1e3 * rows["vout_max"].maximum
+                         - guard["vout_mv"], "max", where)]
+        if point.iload == 0:
+            iq = 1e6 * figures.quiescent_current(state, self.design.ibias_a)
+            found.append(Finding(point, "iq", iq, rows["iq"].maximum - guard["iq_ua"], "max", where))
+        if crossing.vdd == max(ldo.RAILS):
+            margin, device = figures.saturation_margin(state, near_no_load=point.iload < 1e-4)
+            found.append(Finding(point, "saturation", margin, limit["saturation_v"], "min", f"{where}, {device}"))
+        return found
+
+    # Judge saturation at the dropout point
+    def _dropout(self, point, crossing, where):
+        nominal = self.regulator(point.crossing).state(point.iload).vout
+        supply = round(nominal + 1e-3 * self.context.rows["dropout"].maximum, 3)
+        state = self.regulator(point.crossing, vin=supply).state(point.iload)
+        margin, device = figures.saturation_margin(state)
+        return [Finding(point, "saturation", margin, self.context.specification.limit["saturation_v"], "min",
+                        f"{crossing.name.split()[0]} res_{crossing.res}, VIN {supply:g} V, 10 mA, {device}")]
+
+    # Judge the phase margin
+    def _pm(self, point, crossing, where):
+        loop = self.regulator(point.crossing).loop(point.iload, point.esr)
+        limit = self.context.rows["pm"].minimum + self.context.specification.guard["pm_deg"]
+        return [Finding(point, "pm", loop.pm, limit, "min", f"{where}, {point.esr:g} Ohm")]
+
+    # Judge the supply rejection
+    def _psrr(self, point, crossing, where):
+        rejection = self.regulator(point.crossing).psrr(point.iload)[100.0]
+        limit = self.context.rows["psrr_100hz"].minimum + self.context.specification.guard["psrr_100hz_db"]
+        return [Finding(point, "psrr", rejection, limit, "min", where)]
+
+    # Judge the undershoot estimate
+    def _undershoot(self, point, crossing, where):
+        value = 1e3 * figures.undershoot_estimate(self.regulator(point.crossing), point.esr, ldo.OUTPUT_CAPACITANCE)
+        limit = self.context.rows["undershoot"].maximum - self.context.specification.guard["undershoot_mv"]
+        return [Finding(point, "undershoot", value, limit, "max", f"{crossing.name}, {point.esr:g} Ohm")]
+
+    # Judge the settling tail
+    def _settle(self, point, crossing, where):
+        crossover = self.crossovers()[point.iload]
+        value = figures.settle_share(self.regulator(point.crossing), point.iload, point.esr, crossover, 1e-6)
+        limit = self.context.rows["settle"].maximum - self.context.specification.guard["settle_pct"]
+        return [Finding(point, "settle", value, limit, "max", where)]
+
+
+# Judge each check of a point
+CHECKS = {"dc": Judge._dc, "dropout": Judge._dropout, "pm": Judge._pm, "psrr": Judge._psrr,
+          "undershoot": Judge._undershoot, "settle": Judge._settle}
 
 
 # Judge a sizing at its screening points, then at the rest

@@ -11,7 +11,7 @@ prints, so that the two read side by side:
 The rows are the study's rows that the model predicts (pm, psrr_100hz and
 psrr_1khz), at the grid points and corners of the sign-off configuration.
 The model also reads the loads between the pm row's points, which the
-optimiser will hold, and writes every figure with its point to
+optimiser holds (nitsize.optimiser), and writes every figure with its point to
 OUTPUT/CANDIDATE/figures.json beside table.txt.
 """
 

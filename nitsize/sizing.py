@@ -5,8 +5,8 @@ what `nitsize size` varies, the guard bands and limits of its own that it
 asks of the loop model, its seed and its trial count. Turns one choice of
 the variables into device tables, rounded so that every device of a
 matched group is an even number of one unit finger (finding T4 of the
-design review), and writes and reads the sizing file
-(designs/ldo/sizing.toml) that the design input names.
+design review), and writes the sizing file (designs/ldo/sizing.toml) that
+the design input names and nitsize.design reads.
 
 A group's variables are the current density of its unit device, in A per
 um of width, and its length. The unit's width follows from its current at
@@ -401,20 +401,3 @@ def sizing_text(specification, tables, record):
     for name, table in tables.items():
         lines += ["", f"[device.{name}]"] + [f"{key} = {toml_value(value)}" for key, value in table.items()]
     return "\n".join(lines) + "\n"
-
-
-# Read a sizing file's device tables
-def read_sizing(path, allowed):
-    """Return {device: TOML table} of a sizing file, checked to hold only allowed devices."""
-    path = Path(path)
-    try:
-        data = config.read_toml(path, "sizing file")
-    except config.ConfigError as error:
-        raise SizingError(str(error)) from None
-    devices = data.get("device")
-    if not isinstance(devices, dict) or not devices:
-        raise SizingError(f"{path}: no [device.*] tables")
-    unknown = sorted(set(devices) - set(allowed))
-    if unknown:
-        raise SizingError(f"{path}: sizes devices that a sizing file may not: {', '.join(unknown)}")
-    return devices

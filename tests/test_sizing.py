@@ -239,7 +239,6 @@ def test_sizing_text_reads_back_through_the_design_input(specification, tmp_path
         for key, value in table.items():
             found = getattr(design[device], key)
             assert found == (pytest.approx(value) if isinstance(value, float) else value)
-    assert sizing.read_sizing(path, design_input.SIZED_DEVICES) == tables
 
 
 @pytest.mark.parametrize("value, text", [(2, "2"), (2.0, "2.0"), (1e-7, "1e-07"), (40.8, "40.8"), (True, "true"),

@@ -9,7 +9,6 @@ not here: it takes minutes.
 
 import json
 import re
-import tomllib
 
 import pytest
 

@@ -74,7 +74,7 @@ three evaluations of the hand sizing took 2.80 s, 2.77 s and 2.68 s of CPU.
 With the table reads at zero VSB taken from a slice a length, and the DC
 passes stopped once the output settles, three evaluations of the committed
 sizing took 1.91 s, 2.20 s and 1.70 s on the same machine and core, on the
-tree of the sizing's commit. The model and its agreement with ngspice are
+tree of commit 02fda36. The model and its agreement with ngspice are
 described in `doc/models.rst`.
 
 The error amplifier's sizes come from `designs/ldo/sizing.toml`, which
@@ -135,12 +135,13 @@ clean-clone run of `.ci/run` at commit 014da88. The run on 2 cores was
 `/usr/bin/time`, at the same commit.
 
 The sizing rerun of `make test` repeats the search that wrote the committed
-sizing file, 400 trials on one thread. The run that wrote it took the times
-below on the session machine, with nothing else running.
+sizing file, 400 trials on one thread. The run that wrote it, on the tree of
+commit 02fda36, took the times below on the session machine, with nothing
+else running.
 
 | Search | Trials | Wall time | CPU time | Trials a CPU second |
 |---|---|---|---|---|
-| `nitsize size`, one thread | 400 | 208 s | 208 s | 1.92 |
+| `nitsize size`, one thread | 400 | 227 s | 227 s | 1.76 |
 
 | Table sweep | Runs | Wall time | CPU time |
 |---|---|---|---|
