@@ -42,8 +42,8 @@ every point.
      - The variables and their ranges, the guard bands, the limits of the
        sizing's own, the seed, the trial count and the first trial
    * - ``designs/ldo/design.toml``
-     - Every size that the search does not choose: MP, MS, RS, the divider
-       and the bias
+     - Every size that the search does not choose, which are MP, MS, RS,
+       the divider and the bias
    * - ``signoff/ldo.toml``
      - The corners and the rows whose limits the constraints take
    * - ``build/tables``
@@ -143,8 +143,8 @@ at 1783 points.
      - The row's 50 dB plus the guard band
    * - undershoot
      - A large-signal estimate of the 50 uA to 10 mA step at 10 mOhm and
-       0.5 Ohm: the ESR's drop plus the charge lost over half the edge and
-       one time constant of the full-load crossover
+       0.5 Ohm. It adds the ESR's drop to the charge lost over half the edge
+       and one time constant of the full-load crossover
      - The row's 150 mV less the guard band
    * - settle
      - A linear transient of the closed loop at the settle row's loads,
@@ -168,6 +168,29 @@ at 1783 points.
      - The same at 10 mA with VIN at the output plus the dropout row's
        300 mV, every table corner and resistor extreme
      - 50 mV
+
+Signoff runs no bench for the saturation margin, so the margin was compared
+once with an ngspice operating point of the committed sizing's schematic at
+its least point, slow transistors at -40 C with best-case resistors, 10 mA
+and VIN at 2.101 V (``tests/cases/crosscheck_saturation.sp``, on the tree
+of commit 862e271).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Device
+     - Quantity
+     - Loop model
+     - ngspice
+   * - MNO
+     - VDS, VDSAT, margin (V)
+     - 0.2590, 0.1369, 0.1221
+     - 0.2549, 0.1387, 0.1162
+   * - MT
+     - margin (V)
+     - 0.3336
+     - 0.3386
 
 The input offset sums in power the threshold and current-factor mismatch of
 M1 and M2, of ML1, ML2, MO1 and MO2 referred through the mirrors, and of MND
@@ -261,7 +284,7 @@ The attempts
 Both attempts ran the full 400 trials of the specification with seed 1, on
 the session machine. Attempt 2 and every run of this guide below were made
 on the tree of commit 02fda36.
-Neither raised a guard band: no row was missed in ngspice, and the one miss,
+Neither raised a guard band. No row was missed in ngspice, and the one miss,
 of attempt 1, was the model's own agreement row, which a guard band on the
 figures cannot mend.
 

@@ -96,7 +96,7 @@ configuration and its locked specification in `signoff/`.
 ## Sign-off run times
 
 The stage times come from the `signoff run signoff/ldo.toml` of the
-clean-clone run of `.ci/run` at commit 014da88 on 2026-12-23 on the session
+clean-clone run of `.ci/run` at commit 02fda36 on 2026-12-23 on the session
 machine, with 8 cores. The bench times come from `signoff sim
 signoff/ldo.toml BENCH --schematic` of each bench alone on the same machine,
 at all five corners, at commit ae903e5 unless the row names another. The ldo
@@ -104,16 +104,17 @@ and ldo_ea cells are not drawn yet, so every bench ran on the schematic. The
 benches are described in `doc/benches.rst`, the compensation study that
 chose the schematic's lag pair in `doc/compensation.rst`, and the agreement
 check in `doc/models.rst`. The line_step row comes from commit e41d21f,
-which gave that bench a window of 4 ms below 1 mA, and the agreement row
-from commit 014da88.
+which gave that bench a window of 4 ms below 1 mA, the agreement row from
+commit 014da88, and the settle row from commit 862e271, which runs the
+optimiser's sizing with its generated crossover table at reltol 3e-7.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
-| DRC | 8 s | ldo_pass and ldo_divider, the kit's KLayout deck |
-| LVS | 2 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
-| Extraction | 5 s | both cells, parasitics "rc" |
-| Spec | 211 s | the ten benches below |
-| Faults | 36 s | pass_quarter, open_divider, no_floor and swapped_tables, each built with `make` |
+| DRC | 13 s | ldo_pass and ldo_divider, the kit's KLayout deck |
+| LVS | 3 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
+| Extraction | 8 s | both cells, parasitics "rc" |
+| Spec | 146 s | the ten benches below |
+| Faults | 41 s | pass_quarter, open_divider, no_floor and swapped_tables, each built with `make` |
 
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
@@ -124,7 +125,7 @@ from commit 014da88.
 | psrr | 5 | 1.6 s | 4.2 s |
 | load_step | 10 | 3.3 s | 14.3 s |
 | line_step | 10, 4 ms windows below 1 mA | 2.8 s | 12.8 s |
-| settle | 25 | 170 s | 449 s |
+| settle | 25 | 105 s | 281 s |
 | recovery | 10 | 11.3 s | 54.8 s |
 | agreement | 15, one operating point and one model solve each | 6.0 s | 36.7 s |
 
@@ -153,7 +154,14 @@ The settle bench dominates. Its runs at no load and 10 uA are the longest,
 because their windows of ten crossover periods last milliseconds at
 tolerances far below the excursion, and the longest settle run sets the spec
 stage's wall time. The plan's CI budget assumes two cores.
-The whole clean-clone run of `.ci/run` at commit 014da88 took 8 min 15 s
-on 8 cores and 28 min 32 s of CPU, timed by `/usr/bin/time`. Spread evenly
-over two cores, that CPU time comes to about a quarter of an hour, inside
-the budget of 60 minutes. The extracted block is not in these figures yet.
+The whole clean-clone run of `.ci/run` at commit 02fda36 took 10 min 41 s
+on 8 cores and 32 min 26 s of CPU, timed by `/usr/bin/time`. Spread evenly
+over two cores, that CPU time comes to about 16 minutes, inside the budget
+of 60 minutes. The extracted block is not in these figures yet.
+
+`make test` runs the unit tests and the sizing rerun side by side, one
+thread each. In that run the rerun took 255 s of wall time and 253 s of CPU
+beside the unit tests' 105 s. On two cores the table sweep's 6 min 5 s and
+the rerun come to about 10 minutes, 2 minutes over the plan's line of 8
+minutes for the tables, sizing, netlists, layouts and views, while the unit
+tests' line of 3 minutes is spent beside the rerun.
