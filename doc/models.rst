@@ -273,7 +273,8 @@ Sign-off runs the check as the command of the bench ``agreement``,
 ``.venv/bin/python -m nitsize.agreement``, once for each corner and load.
 For each run the command does three things.
 
-1. It reads the design input ``designs/ldo/design.toml`` and the corner of
+1. It reads the design input ``designs/ldo/design.toml`` with the sizing
+   file that it names and the corner of
    ``signoff/ldo.toml``, and solves the model's DC state at the run's load
    with ``nitsize.models.ldo``.
 2. It writes the deck ``op/op.sp`` in the run folder. The deck includes the
@@ -432,6 +433,15 @@ rather than in the model's solution of the circuit. The tables are swept at
 a width of 5 um and scaled to each device's width, and at the schematic's
 own bias they already read 6.99 nS for MO1 and 5.42 nS for MNO. The other
 figures stay below 5 %.
+
+The table above is the hand sizing's. The optimiser's sizing of
+``doc/sizing.rst`` reads 7.48 %, 9.70 %, 4.35 % and 0.88 % at its worst
+corner and load in the clean-clone run of ``.ci/run`` at commit 02fda36.
+Its first attempt, with MNO drawn in fingers of 1 um, missed the rout row
+with 22.2 % at ss_cold and 10 mA, where the model read MNO's gds 25 % low.
+The narrower the finger, the lower the tables read its output conductance,
+so the sizing specification keeps the fingers of the groups at EO at 2 um
+or wider.
 
 The swapped_tables fault
 ~~~~~~~~~~~~~~~~~~~~~~~~
