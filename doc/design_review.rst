@@ -282,8 +282,13 @@ failing case and what was done.
        schematic leaves out, which costs about 4 degrees at tt, 10 uA and at
        ss_cold, 10 mA. The port VSENSE of ldo_ea no longer reaches a device.
      - The bottom plate stays on Z and nothing but a VIN or VSS shield goes
-       under CZ. VSENSE is settled when ldo_ea is drawn.
-     - The layout of ldo_ea, step 6. Not yet run.
+       under CZ. VSENSE leaves the port list of ldo_ea, since no device of
+       the chosen error amplifier senses it.
+     - ``templates/ldo_ea.spice.j2`` and ``signoff/ldo.toml`` drop VSENSE
+       from ldo_ea, run now in the signoff run. The study's candidates whose
+       error amplifier senses VSENSE keep it through an ``ldo.spice.j2`` of
+       their own. The plate and its shield belong to the layout of ldo_ea,
+       step 7, not yet drawn.
 
 Review of steps 5 to 8
 ----------------------

@@ -589,9 +589,9 @@ def size(specification_path, output_dir=None, compare=False, report=print):
     # Compare with the committed files
     if compare:
         for path, target in zip(texts, written):
-            committed = path.read_text() if path.is_file() else ""
-            if committed != target.read_text():
-                difference = "".join(difflib.unified_diff(committed.splitlines(True), target.read_text().splitlines(True),
+            committed, fresh = (path.read_text() if path.is_file() else ""), target.read_text()
+            if committed != fresh:
+                difference = "".join(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True),
                                                           str(path), str(target)))
                 raise SizeError(f"{target} differs from the committed {path}:\n{difference}")
             report(f"size: {target} equals the committed {path}")

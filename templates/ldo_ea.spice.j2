@@ -1,7 +1,7 @@
 {%- import "macros.j2" as m with context -%}
 * Error amplifier: symmetrical OTA, buffer MB, floor MF and the lag pair
 * n1 and n2 are the diode nodes, EO the OTA output, ND the nMOS mirror diode.
-.subckt ldo_ea VIN VSENSE VFB VREF IBIAS PG VSS
+.subckt ldo_ea VIN VFB VREF IBIAS PG VSS
 * bias diode and tail
 {{ m.mos("MBD", "IBIAS", "IBIAS", "VSS", "VSS", d.MBD) }}
 {{ m.mos("MT", "TAIL", "IBIAS", "VSS", "VSS", d.MT) }}

@@ -3,7 +3,7 @@
 * n1 and n2 are the diode nodes, EO the OTA output, ND the nMOS mirror diode.
 * MZ, RZ and CZ stay in the input, which the reader asks for, but are left out here.
 * MA copies MS and adds its current to the bias diode, so the tail follows the load.
-.subckt ldo_ea VIN VSENSE VFB VREF IBIAS PG VSS
+.subckt ldo_ea VIN VFB VREF IBIAS PG VSS
 * bias diode and tail
 {{ m.mos("MBD", "IBIAS", "IBIAS", "VSS", "VSS", d.MBD) }}
 {{ m.mos("MT", "TAIL", "IBIAS", "VSS", "VSS", d.MT) }}

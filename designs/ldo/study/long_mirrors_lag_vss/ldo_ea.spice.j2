@@ -2,7 +2,7 @@
 * Error amplifier: symmetrical OTA, buffer MB, floor MF and a lag pair to VSS
 * n1 and n2 are the diode nodes, EO the OTA output, ND the nMOS mirror diode.
 * MZ stays in the input, which the reader asks for, but is left out here.
-.subckt ldo_ea VIN VSENSE VFB VREF IBIAS PG VSS
+.subckt ldo_ea VIN VFB VREF IBIAS PG VSS
 * bias diode and tail
 {{ m.mos("MBD", "IBIAS", "IBIAS", "VSS", "VSS", d.MBD) }}
 {{ m.mos("MT", "TAIL", "IBIAS", "VSS", "VSS", d.MT) }}

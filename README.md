@@ -87,6 +87,11 @@ when either file differs from the committed one. The search, its variables,
 constraints and guard bands, and its sizing against the study's hand sizing
 are described in `doc/sizing.rst`.
 
+The placement patterns of the matched groups, the grid router and the layout
+check of centroids, dummies and guard rings, which the error amplifier's
+layout will use, are described in `doc/layout.rst`. The error amplifier
+`ldo_ea` is not drawn yet.
+
 The design input is `designs/ldo/design.toml`, which keeps every size that
 the search does not choose and names the sizing file. The study's hand
 sizing of the error amplifier is `designs/ldo/hand_sizing.toml`. The
