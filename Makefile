@@ -49,7 +49,7 @@ build/netlist/ldo.spice: $(SOURCES)
 	$(NITSIZE) netlist --design $(DESIGN) --output $@
 
 # Draw the cells
-layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds
+layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds build/gds/ldo_ea.gds
 
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds

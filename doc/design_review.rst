@@ -287,8 +287,10 @@ failing case and what was done.
      - ``templates/ldo_ea.spice.j2`` and ``signoff/ldo.toml`` drop VSENSE
        from ldo_ea, run now in the signoff run. The study's candidates whose
        error amplifier senses VSENSE keep it through an ``ldo.spice.j2`` of
-       their own. The plate and its shield belong to the layout of ldo_ea,
-       step 7, not yet drawn.
+       their own. In the layout CZ's bottom plate on Metal5 is Z, which
+       signoff's LVS confirms with the top plate first, and
+       ``tests/test_error_amplifier.py`` finds no metal of Metal1 to Metal4
+       under CZ.
 
 Review of steps 5 to 8
 ----------------------
@@ -360,7 +362,9 @@ The rest belong to the layout and the extracted block.
      - ``nitsize size`` rounds every matched group to an even number of
        one unit finger before it judges a trial (``doc/sizing.rst``), and
        ``tests/test_optimiser.py`` holds the committed sizing file to it.
-       The common-centroid layout is step 7 and is not yet drawn.
+       ldo_ea is drawn with every group in common centroid, and the layout
+       check's rows ``centroid_offset``, ``group_dummies`` and
+       ``group_rings`` run on it in the signoff run (``doc/layout.rst``).
    * - T5
      - The settle bench already takes most of the benches' CPU time on the
        schematic, and a transient on the extracted pass array costs about

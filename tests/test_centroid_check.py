@@ -7,6 +7,8 @@ tap rings as frames of Activ with pSD or nSD. Lengths are in database units
 of 1 nm.
 """
 
+from types import SimpleNamespace
+
 import klayout.db as db
 import pytest
 
@@ -432,3 +434,50 @@ def test_main_fails_on_a_broken_amplifier(tmp_path, capsys):
     error = capsys.readouterr().err
     print("amplifier without its loads:", error.strip())
     assert "group loads" in error
+
+
+# Netlists whose fingers the drawing must hold
+SCHEMATIC = """* cell
+.subckt ldo_ea VIN VSS
+XM1 a b c VSS sg13_hv_nmos w=2u l=1u ng=2
+XMB a b c VIN sg13_hv_pmos w=20u l=0.45u ng=2 m=2
+.ends ldo_ea
+"""
+
+
+def test_netlist_fingers_count_ng_and_m(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC)
+    counts = centroid_check.netlist_fingers(path, "ldo_ea")
+    print(f"schematic fingers: {counts}")
+    assert counts == {"nmos": 2, "pmos": 4}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SCHEMATIC.replace("ldo_ea", "other"), "no subcircuit ldo_ea"),
+    (SCHEMATIC.replace("ng=2\n", "ng=two\n", 1), "unreadable ng or m"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(centroid_check.CentroidError, match=message) as caught:
+        centroid_check.netlist_fingers(path, "ldo_ea")
+    print(caught.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(centroid_check.CentroidError, match="cannot be read"):
+        centroid_check.netlist_fingers(tmp_path / "absent.spice", "ldo_ea")
+
+
+@pytest.mark.parametrize("nmos, pmos, holds", [(12, 33, True), (20, 37, True), (13, 33, False), (20, 36, False)])
+def test_drawing_must_hold_the_netlists_fingers(nmos, pmos, holds):
+    # Twenty nMOS fingers with eight dummies and 37 pMOS with four, as the error amplifier's drawing has
+    drawn = [SimpleNamespace(kind="nmos")] * 20 + [SimpleNamespace(kind="pmos")] * 37
+    results = [SimpleNamespace(kind="nmos", dummies=[None] * 8), SimpleNamespace(kind="pmos", dummies=[None] * 4)]
+    print(f"netlist {nmos} nmos, {pmos} pmos against 20 and 37 drawn: holds {holds}")
+    if holds:
+        centroid_check.match_netlist(results, drawn, {"nmos": nmos, "pmos": pmos}, "cells.spice")
+    else:
+        with pytest.raises(centroid_check.CentroidError, match="is not the circuit of this netlist"):
+            centroid_check.match_netlist(results, drawn, {"nmos": nmos, "pmos": pmos}, "cells.spice")

@@ -14,6 +14,7 @@ or the reason on stderr and exits 1.
 
 import argparse
 import itertools
+import os
 import math
 import sys
 from dataclasses import dataclass, field
@@ -396,15 +397,76 @@ def report(results, values):
     return lines
 
 
+# Count the transistor fingers of a cell in a SPICE netlist
+def netlist_fingers(path, cell=DEFAULT_TOP):
+    """Return {kind: fingers} of the 3.3 V transistors of CELL's subcircuit in a netlist.
+
+    A device line counts its ng fingers times its m, so the schematic's
+    grouped devices and an extraction's single fingers count alike.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CentroidError(f"{path}: cannot be read ({type(error).__name__})") from None
+    counts, inside, found = {"nmos": 0, "pmos": 0}, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            kind = next((word for word in words if word in ("sg13_hv_nmos", "sg13_hv_pmos")), None)
+            if kind is not None:
+                settings = dict(word.split("=", 1) for word in words if "=" in word)
+                try:
+                    fingers = int(settings.get("ng", "1")) * int(settings.get("m", "1"))
+                except ValueError:
+                    raise CentroidError(f"{path}: unreadable ng or m in {line.strip()!r}") from None
+                counts[kind.removeprefix("sg13_hv_")] += fingers
+    if not found:
+        raise CentroidError(f"{path}: no subcircuit {cell}")
+    return counts
+
+
+# Hold the drawn fingers to the netlist that signoff hands the check
+def match_netlist(results, extraction_fingers, counts, path):
+    """Raise CentroidError unless the netlist's fingers equal the drawn ones, with or without dummies.
+
+    The schematic leaves the dummies out and an extraction keeps them, so
+    either count of each type is the same circuit.
+    """
+    for kind in ("nmos", "pmos"):
+        drawn = [finger for finger in extraction_fingers if finger.kind == kind]
+        dummies = sum(len(result.dummies) for result in results if result.kind == kind)
+        if counts[kind] not in (len(drawn), len(drawn) - dummies):
+            raise CentroidError(f"{path}: {counts[kind]} {kind} fingers, but the GDS holds {len(drawn)} with "
+                                f"{dummies} dummies; the GDS is not the circuit of this netlist")
+
+
 def main(argv=None):
     """Print the group lines and the figures, or the reason on stderr and exit 1."""
     parser = argparse.ArgumentParser(prog="python -m nitsize.layout.centroid_check",
                                      description=__doc__.splitlines()[0])
     parser.add_argument("gds", nargs="?", default=str(DEFAULT_GDS), help=f"GDS file (default {DEFAULT_GDS})")
     parser.add_argument("--top", default=DEFAULT_TOP, help=f"top cell (default {DEFAULT_TOP})")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose fingers the GDS must hold (default $SIGNOFF_NETLIST, as signoff sets it)")
     arguments = parser.parse_args(argv)
     try:
-        results, values = check(arguments.gds, arguments.top)
+        layout, cell = read(arguments.gds, arguments.top)
+        extraction = extract(layout, cell)
+        results = judge(extraction, GROUPS)
+        values = figures(results)
+        if arguments.netlist:
+            counts = netlist_fingers(arguments.netlist, arguments.top)
+            match_netlist(results, extraction.fingers, counts, arguments.netlist)
+            print(f"netlist {arguments.netlist}: {counts['nmos']} nmos and {counts['pmos']} pmos fingers, "
+                  f"as drawn")
     except CentroidError as error:
         print(f"centroid_check: {error}", file=sys.stderr)
         return 1

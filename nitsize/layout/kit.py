@@ -34,6 +34,10 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
 # Label layers of the metals, as the kit's map and Magic read them

@@ -47,7 +47,7 @@ second runner for a check that signoff makes.
 | gm/ID tables | `nitsize tables` | `build/tables/DEVICE_CORNER.npz`, both 3.3 V devices at the five corners |
 | gm/ID charts | `nitsize chart` | `build/tables/charts/DEVICE_tt.png` |
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider, from the design input and its committed sizing file |
-| Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds` |
+| Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds` |
 
 The tables are swept again only when the sweep code (`nitsize/tables.py`,
 `nitsize/runner.py` and `nitsize/config.py`), a kit model file or the locked
@@ -87,10 +87,9 @@ when either file differs from the committed one. The search, its variables,
 constraints and guard bands, and its sizing against the study's hand sizing
 are described in `doc/sizing.rst`.
 
-The placement patterns of the matched groups, the grid router and the layout
-check of centroids, dummies and guard rings, which the error amplifier's
-layout will use, are described in `doc/layout.rst`. The error amplifier
-`ldo_ea` is not drawn yet.
+The layout of the error amplifier `ldo_ea`, its placement patterns, the
+grid router and the layout check of centroids, dummies and guard rings are
+described in `doc/layout.rst`.
 
 The design input is `designs/ldo/design.toml`, which keeps every size that
 the search does not choose and names the sizing file. The study's hand
@@ -144,6 +143,14 @@ The sizing rerun of `make test` repeats the search that wrote the committed
 sizing file, 400 trials on one thread. The run that wrote it, on the tree of
 commit 02fda36, took the times below on the session machine, with nothing
 else running.
+
+Drawing ldo_ea and its layout check, each alone on the session machine at
+commit 5f7c3fc's successor that added the cell, took the times below.
+
+| Step | Command | Wall time | CPU time |
+|---|---|---|---|
+| Layout of ldo_ea | `nitsize layout ldo_ea` | 4.1 s | 4.8 s |
+| Layout check | `python -m nitsize.layout.centroid_check` | 0.9 s | 1.5 s |
 
 | Search | Trials | Wall time | CPU time | Trials a CPU second |
 |---|---|---|---|---|
