@@ -145,7 +145,7 @@ commit 02fda36, took the times below on the session machine, with nothing
 else running.
 
 Drawing ldo_ea and its layout check, each alone on the session machine at
-commit 5f7c3fc's successor that added the cell, took the times below.
+commit 42f306c, took the times below.
 
 | Step | Command | Wall time | CPU time |
 |---|---|---|---|
