@@ -12,8 +12,7 @@ CZ's bottom plate, on Metal5, is Z, and its top plate, on TopMetal1, is EO
 (finding K6 of the design review). Nothing is routed under CZ.
 """
 
-from nitsize.layout import centroid_check, groups, kit, router
-from nitsize.layout.kit import LayoutError
+from nitsize.layout import centroid_check, divider, groups, kit, router
 
 PORTS = ("VIN", "VFB", "VREF", "IBIAS", "PG", "VSS")
 
@@ -89,7 +88,7 @@ def _resistor(top, design, x):
     heads = []
     for index in range(device.segments):
         kit.place(top, strip, x + index * pitch, 0.0)
-        bottom, upper = (box.moved(x + index * pitch, 0.0) for box in _heads(strip))
+        bottom, upper = (box.moved(x + index * pitch, 0.0) for box in divider.heads(strip))
         heads.append((bottom, upper))
 
     # Link the strips in series, top and bottom in turn
@@ -113,16 +112,6 @@ def _landing(top, head, side):
     box = (min(head.left, x - half), min(head.bottom, y - half), max(head.right, x + half), max(head.top, y + half))
     kit.box(top, "Metal1", *box)
     return box
-
-
-# Read a strip's Metal1 heads
-def _heads(strip):
-    layout = strip.layout()
-    boxes = sorted((shape.bbox() for shape in strip.each_shape(kit.layer(layout, "Metal1"))),
-                   key=lambda item: item.bottom)
-    if len(boxes) != 2:
-        raise LayoutError(f"rhigh strip has {len(boxes)} Metal1 heads, not two")
-    return [box.to_dtype(layout.dbu) for box in boxes]
 
 
 def _box(box):
