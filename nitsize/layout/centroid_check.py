@@ -370,9 +370,16 @@ def past_limits(values):
 
 def check(path, top=DEFAULT_TOP, groups=GROUPS):
     """Read, extract and judge one GDS; return (results, figures)."""
+    _, results, values = _judged(path, top, groups)
+    return results, values
+
+
+# Read, extract and judge, keeping the extraction
+def _judged(path, top, groups):
     layout, cell = read(path, top)
-    results = judge(extract(layout, cell), groups)
-    return results, figures(results)
+    extraction = extract(layout, cell)
+    results = judge(extraction, groups)
+    return extraction, results, figures(results)
 
 
 # Format a figure in database units
@@ -458,10 +465,7 @@ def main(argv=None):
                         help="netlist whose fingers the GDS must hold (default $SIGNOFF_NETLIST, as signoff sets it)")
     arguments = parser.parse_args(argv)
     try:
-        layout, cell = read(arguments.gds, arguments.top)
-        extraction = extract(layout, cell)
-        results = judge(extraction, GROUPS)
-        values = figures(results)
+        extraction, results, values = _judged(arguments.gds, arguments.top, GROUPS)
         if arguments.netlist:
             counts = netlist_fingers(arguments.netlist, arguments.top)
             match_netlist(results, extraction.fingers, counts, arguments.netlist)

@@ -16,7 +16,7 @@ The tracks' left ends, outside the ring, are the group's pins for the router.
 
 from dataclasses import dataclass, field
 
-from nitsize.layout import kit, patterns
+from nitsize.layout import kit, patterns, router
 from nitsize.layout.kit import LayoutError
 
 # Geometry of the kit's nmosHV and pmosHV of one finger, in um
@@ -34,8 +34,8 @@ HEAD = CONTACT_OVER_ACTIVE + kit.CONTACT + POLY_OVER_CONTACT
 
 # Rows and tracks, in um
 FINGER_SPACE = 0.21          # Act.b between the fingers' own actives
-PAD = kit.VIA + 2 * kit.VIA_IN_METAL   # Metal1 and Metal2 around one Via1
-TRACK_PITCH = 1.00           # two of the router's pitches, which keeps its wide-line space between tracks
+PAD = router.PAD             # Metal1 and Metal2 around one Via1
+TRACK_PITCH = 2 * router.PITCH   # two of the router's pitches, which keeps its wide-line space between tracks
 TRACK_GAP = 0.45             # the first track's centre beyond the active or head
 
 # Ring and well, in um
