@@ -24,8 +24,12 @@ def drawn(tmp_path_factory):
 def test_ports_are_labelled_on_metal(drawn):
     top, _ = drawn
     found = kit.check_ports(top, error_amplifier.PORTS)
-    print(f"ports: {found}")
-    assert set(found) == set(error_amplifier.PORTS)
+    print(f"labels: {found}")
+
+    # Expect the resistor string's links labelled with their schematic nets besides the ports
+    links = {f"RZ_{index}" for index in range(1, design_input.load(DESIGN)["RZ"].segments)}
+    assert set(found) == set(error_amplifier.PORTS) | links
+    assert {found[link] for link in links} == {"Metal1"}
 
 
 def test_groups_pass_the_layout_check(drawn):

@@ -6,7 +6,8 @@ buffer MB in an n-well of its own on PG and MZ in one on VIN in a column
 beside them, then the rhigh string RZ and the capacitor CZ. Each group is a
 cell of nitsize.layout.groups. The router joins every net of the netlist
 from the groups' track ends, the resistor's heads, the capacitor's landings
-and the ports, which are labelled on Metal3 at the cell's left edge.
+and the ports, which are labelled on Metal3 at the cell's left edge. The
+resistor's links are labelled on Metal1 with their schematic nets.
 
 CZ's bottom plate, on Metal5, is Z, and its top plate, on TopMetal1, is EO
 (finding K6 of the design review). Nothing is routed under CZ.
@@ -92,10 +93,15 @@ def _resistor(top, design, x):
         heads.append((bottom, upper))
 
     # Link the strips in series, top and bottom in turn
+    # Each link carries its schematic net's label (link k is RZ_{k+1}, as
+    # templates/macros.j2 names it), or Magic names it net_... and the
+    # extracted netlist cannot be matched to the schematic.
     for index in range(device.segments - 1):
         side = 1 if index % 2 == 0 else 0
         first, second = heads[index][side], heads[index + 1][side]
         kit.box(top, "Metal1", first.left, first.bottom, second.right, first.top)
+        kit.label(top, "Metal1", f"{device.name}_{index + 1}", (first.left + second.right) / 2,
+                  (first.bottom + first.top) / 2)
     # The last link sits on top for an even count of strips, so the string
     # leaves the last strip at its bottom head
     last = heads[-1][0 if device.segments % 2 == 0 else 1]
