@@ -10,6 +10,7 @@ from nitsize.layout.kit import LayoutError
 from nitsize.config import ConfigError
 from nitsize.models.devices import ModelError
 from nitsize.optimiser import SizeError
+from nitsize.parasitics import ParasiticsError
 from nitsize.predict import PredictError
 from nitsize.tables import TableError
 
@@ -73,6 +74,13 @@ def _chart(arguments):
     from nitsize import chart
     for path in chart.draw_all(arguments.folder, arguments.corner, arguments.output):
         print(f"nitsize chart: wrote {path}")
+    return 0
+
+
+def _parasitics(arguments):
+    # Write the drawn cell's parasitic table
+    from nitsize import parasitics
+    parasitics.make_table(arguments.netlist, arguments.schematic, arguments.output, arguments.cell)
     return 0
 
 
@@ -143,10 +151,19 @@ def main(argv=None):
     chart.add_argument("--output", default="build/tables/charts")
     chart.set_defaults(run=_chart)
 
+    parasitics = commands.add_parser("parasitics", help="tabulate the drawn cell's capacitances and junctions "
+                                                        "from its extracted netlist")
+    parasitics.add_argument("--cell", default="ldo_ea")
+    parasitics.add_argument("--netlist", default="build/extracted/ldo_ea.spice",
+                            help="netlist that `signoff extract` writes")
+    parasitics.add_argument("--schematic", default="build/netlist/ldo.spice")
+    parasitics.add_argument("--output", default="designs/ldo/parasitics_drawn.toml")
+    parasitics.set_defaults(run=_parasitics)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError, ModelError,
-            PredictError, SizeError, ConfigError) as error:
+            PredictError, SizeError, ConfigError, ParasiticsError) as error:
         print(f"nitsize {arguments.command}: {error}", file=sys.stderr)
         return 2
