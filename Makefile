@@ -54,6 +54,15 @@ layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds build/gds/ldo_ea.gds
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds
 
+# Extract the drawn error amplifier with parasitics "rc"
+build/extracted/ldo_ea.spice: build/gds/ldo_ea.gds build/netlist/ldo.spice signoff/ldo.toml
+	PDK_ROOT=$(PDK_ROOT) signoff extract signoff/ldo.toml ldo_ea
+
+# Tabulate the extraction's parasitics. The committed table,
+# designs/ldo/parasitics_drawn.toml, is written by the same command.
+build/parasitics/parasitics_drawn.toml: build/extracted/ldo_ea.spice build/netlist/ldo.spice nitsize/parasitics.py
+	$(NITSIZE) parasitics --netlist build/extracted/ldo_ea.spice --schematic build/netlist/ldo.spice --output $@
+
 # Search the sizing again with the committed seed, trials and guard bands,
 # and fail when it differs from the committed sizing file or crossover table.
 # make itself renders from the committed file and never searches.
