@@ -62,6 +62,16 @@ def test_floating_piece_is_reduced_in_series(tmp_path):
     assert "BODY" not in {net for pair in table.capacitances for net in pair}
 
 
+def test_floating_pair_that_touches_no_net_adds_nothing(tmp_path):
+    netlist = changed_copy(HAND, tmp_path / "island.spice", "C8 VIN a 0.00049f\n",
+                           "C8 VIN a 0.00049f\nC9 north south 1f\n")
+    table = table_of(tmp_path, netlist)
+    print(f"floating: {table.floating_farads / FEMTO:.3f} fF on {table.counts['floating_nets']} nets")
+    assert table.counts["floating_nets"] == 3
+    assert table.floating_farads == pytest.approx(5.0 * FEMTO)
+    assert table.capacitance("A", "B") == pytest.approx(2.5 * FEMTO)
+
+
 def test_swapped_finger_adds_to_its_drain(tmp_path):
     table = table_of(tmp_path)
     first = table.devices["M1"]
