@@ -1,24 +1,4 @@
-"""Area optimiser of the error amplifier
-
-Searches the sizing of least error-amplifier area that meets every
-constraint of the sizing specification on the loop model, with optuna's TPE
-sampler, a fixed seed, a fixed number of trials and one thread:
-
-    python -m nitsize size [--specification designs/ldo/specification.toml]
-        [--output-dir DIR] [--compare]
-
-Each constraint is taken at every crossing of the tables' five corners with
-both passive extremes and both rails, and at the five corners of the
-sign-off configuration themselves (finding T1 of the design review). A trial
-is judged first at the screening points, the points nearest their limits on
-the specification's first trial, and only a trial that passes them all is
-judged at every other point, up to the first that fails, which joins the
-screen. Most infeasible trials therefore cost a few dozen points. A trial
-whose area is not below the least met so far is not judged at all. The
-winner is judged at every point again for its predicted figures, then
-written to the sizing file with the settle bench's crossover table, both
-only once the search has succeeded.
-"""
+"""Area optimiser of the error amplifier"""
 
 import difflib
 import math
@@ -205,6 +185,7 @@ class Judge:
         self._shared = {}
         self._regulators = {}
         self._sigmas = {}
+        self._spreads = {}
         self._crossovers = None
 
     # Build the regulator of a crossing, at its rail or at a given supply
@@ -225,6 +206,29 @@ class Judge:
             state = self.regulator(index).state(1e-3)
             self._sigmas[index] = figures.offset_sigma(state.points, self.context.mismatch)
         return self._sigmas[index]
+
+    # Find the margin's spread under the threshold shifts at one point
+    def spread(self, point):
+        """Return (spread in deg, {device: largest change in deg}) of the margin at a pm point, kept."""
+        key = (point.crossing, point.iload, point.esr)
+        if key not in self._spreads:
+            mismatch = self.context.specification.mismatch
+            self._spreads[key] = figures.margin_spread(self.regulator(point.crossing), point.iload, point.esr,
+                                                       mismatch["devices"], mismatch["sigmas"], self.context.mismatch)
+        return self._spreads[key]
+
+    # Solve the shifted states of a crossing's loads in one batch
+    def prepare_shifts(self, crossing, iloads):
+        mismatch = self.context.specification.mismatch
+        volts = figures.shift_volts(self.design, mismatch["devices"], mismatch["sigmas"], self.context.mismatch)
+        self.regulator(crossing).solve_shifted(iloads, figures.shift_variants(volts))
+
+    # Judge the margin under the threshold shifts
+    def shifted(self, finding):
+        """Return the pm Finding of a nominal one with the spread at its point taken off."""
+        spread, _ = self.spread(finding.point)
+        return Finding(finding.point, "pm", finding.value - spread, finding.limit, "min",
+                       f"{finding.where}, {spread:.2f} deg under shifts")
 
     # Find the settle bench's crossover at each load
     def crossovers(self):
@@ -305,14 +309,15 @@ CHECKS = {"dc": Judge._dc, "dropout": Judge._dropout, "pm": Judge._pm, "psrr": J
 
 
 # Judge a sizing at its screening points, then at the rest
-def judge(context, tables, screen=(), stop=True):
+def judge(context, tables, screen=(), stop=True, shift_screen=None):
     """Return the Verdict of device tables, judged at the screening points, then at every other point.
 
     Every screening point is judged, and a sizing that misses any of them
     is refused there with the shortfalls of all of them, which gives the
     sampler the same measure of violation for every trial. The other points
     follow in the context's order, and with stop the judgement ends at the
-    first of them that fails.
+    first of them that fails. A sizing that meets every point is then
+    judged under the threshold shifts (judge_shifts).
     """
     try:
         judging = Judge(context, tables)
@@ -349,7 +354,52 @@ def judge(context, tables, screen=(), stop=True):
     missed = [finding for finding in findings if not finding.met]
     if missed:
         return Verdict(False, violation(findings), findings, missed[0], reason_text(missed[0]), "full")
-    return Verdict(True, 0.0, findings, stage="full")
+    return judge_shifts(context, judging, findings, stop, shift_screen)
+
+
+# Judge the margin under the threshold shifts
+def judge_shifts(context, judging, findings, stop=True, shift_screen=None):
+    """Return the Verdict of a sizing that meets every point nominally, with the shifts' spread taken off.
+
+    The shifts cost a DC solve each, so they are taken only at the margin's
+    points that lie within reach of their bound: first the points of
+    shift_screen, where earlier sizings failed, then the others from the
+    least margin up, until a margin lies further above its bound than the
+    greater of the specification's reach and the largest spread found.
+    Without stop, every margin point is judged. A point that fails joins
+    shift_screen.
+    """
+    reach = context.specification.mismatch["reach_deg"]
+    margins = {finding.point: index for index, finding in enumerate(findings) if finding.name == "pm"}
+    screened = [point for point in (shift_screen or ()) if point in margins]
+    rest = sorted((point for point in margins if point not in screened),
+                  key=lambda point: (findings[margins[point]].shortfall * -1, margins[point]))
+    prepared = set()
+    for number, point in enumerate(screened + rest):
+        nominal = findings[margins[point]]
+        if stop and number >= len(screened) and -nominal.shortfall >= reach:
+            break
+        try:
+            if point.crossing not in prepared:
+                prepared.add(point.crossing)
+                judging.prepare_shifts(point.crossing, sorted({other.iload for other in margins
+                                                               if other.crossing == point.crossing
+                                                               and -findings[margins[other]].shortfall < reach}))
+            shifted = judging.shifted(nominal)
+        except ModelError as error:
+            failed = Finding(point, "solve", 0.0, 1.0, "min", f"under shifts: {error}")
+            return Verdict(False, UNSOLVED, findings, failed, str(error), "shift")
+        reach = max(reach, judging.spread(point)[0])
+        findings[margins[point]] = shifted
+        if not shifted.met:
+            if shift_screen is not None and point not in shift_screen:
+                shift_screen.append(point)
+            if stop:
+                return Verdict(False, violation([shifted]), findings, shifted, reason_text(shifted), "shift")
+    missed = [finding for finding in findings if not finding.met]
+    if missed:
+        return Verdict(False, violation(missed), findings, missed[0], reason_text(missed[0]), "shift")
+    return Verdict(True, 0.0, findings, stage="shift")
 
 
 # Describe a failing finding
@@ -431,11 +481,12 @@ def search(context, report=print):
                                              multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
     best, failures = None, {}
-    counts = {"judged": 0, "skipped": 0, "refused": 0, "screened out": 0, "missed": 0, "met": 0}
+    counts = {"judged": 0, "skipped": 0, "refused": 0, "screened out": 0, "missed": 0, "missed under shifts": 0,
+              "met": 0}
     started = time.process_time()
 
     # Screen at the start's points nearest their limits
-    screen = []
+    screen, shift_screen = [], []
     if specification.start:
         screen = first_screen(context, sizing.device_tables(specification, specification.start))
         report(f"size: {len(screen)} screening points from the start's nearest to their limits")
@@ -450,14 +501,15 @@ def search(context, report=print):
             counts["skipped"] += 1
             raise optuna.TrialPruned()
         counts["judged"] += 1
-        verdict = judge(context, tables, screen)
+        verdict = judge(context, tables, screen, shift_screen=shift_screen)
         trial.set_constraint("violation", verdict.violation)
         if verdict.met:
             counts["met"] += 1
             best = least(best, (area, (trial.number, tables, choice)))
             report(f"size: trial {trial.number}: {area:.1f} um2 meets every point, the least so far")
             return area
-        counts[{"screen": "screened out", "design": "refused"}.get(verdict.stage, "missed")] += 1
+        counts[{"screen": "screened out", "design": "refused", "shift": "missed under shifts"}.get(verdict.stage,
+                                                                                                  "missed")] += 1
         failures[verdict.failed.name] = failures.get(verdict.failed.name, 0) + 1
         if verdict.stage == "full" and len(screen) < SCREEN_POINTS:
             screen.append(verdict.failed.point)
@@ -489,13 +541,20 @@ def predicted(context, tables):
 
     Each figure is the worst over every point, and again over the five
     corners of the sign-off configuration alone, which signoff judges, with
-    where it sits and its limit with the guard band.
+    where it sits and its limit with the guard band. The margin is taken
+    under the threshold shifts at every point, and a winner that then
+    misses a point beyond the search's reach is refused.
     """
     judging = Judge(context, tables)
     worst = {}
     five = len(context.corners)
     for point in context.points:
         for finding in judging.findings(point):
+            if finding.name == "pm":
+                finding = judging.shifted(finding)
+                if not finding.met:
+                    raise SizeError(f"the winner misses {reason_text(finding)}, a point that the search left "
+                                    f"beyond its reach; raise mismatch.reach_deg of {context.specification.path}")
             name = FIGURE_NAMES.get(finding.name, finding.name)
             keys = [f"{name}_{point.check}" if finding.name == "saturation" else name]
             if point.crossing < five:
@@ -514,6 +573,15 @@ def predicted(context, tables):
         found[f"{key}_limit"] = round(finding.limit, 4)
     found["offset_sigma_mv"] = round(1e3 * max(judging.offset_sigma(index) for index in range(len(context.crossings))),
                                      3)
+
+    # Record the largest spread under the shifts and its parts
+    largest = max((point for point in context.points if point.check == "pm"), key=lambda point: judging.spread(point)[0])
+    spread, changes = judging.spread(largest)
+    crossing = context.crossings[largest.crossing]
+    found["pm_spread_deg"] = round(spread, 2)
+    found["pm_spread_at"] = f"{crossing.name}, {largest.iload:g} A, {largest.esr:g} Ohm"
+    for name, change in changes.items():
+        found[f"pm_spread_{name}_deg"] = round(change, 2)
     return found, judging.crossovers()
 
 

@@ -1,19 +1,4 @@
-"""Loop model's candidate table
-
-Evaluates the loop model (nitsize.models.ldo) on the candidates of the
-compensation study and prints the same table a candidate that the study
-prints, so that the two read side by side:
-
-    python -m nitsize model [--study designs/ldo/study.toml] [--candidate NAME ...]
-        [--corner NAME ...] [--tables build/tables] [--output build/model]
-    python -m nitsize model --benchmark [--tables build/tables]
-
-The rows are the study's rows that the model predicts (pm, psrr_100hz and
-psrr_1khz), at the grid points and corners of the sign-off configuration.
-The model also reads the loads between the pm row's points, which the
-optimiser holds (nitsize.optimiser), and writes every figure with its point to
-OUTPUT/CANDIDATE/figures.json beside table.txt.
-"""
+"""Loop model's candidate table"""
 
 import itertools
 import json
@@ -22,6 +7,7 @@ from pathlib import Path
 
 from nitsize import config, study
 from nitsize import design as design_input
+from nitsize.models import figures as model_figures
 from nitsize.models import ldo, symmetrical_ota
 from nitsize.models.devices import ModelError
 
@@ -76,6 +62,7 @@ def row_values(regulator, row):
 def corner_figures(regulator, pm_row):
     """Return the loop figures at every load and ESR of the pm row and the loads between."""
     loads = sorted(set(dict(pm_row.at)["iload"]) | set(BETWEEN_LOADS))
+    regulator.prepare(loads)
     points = []
     for iload in loads:
         for esr in dict(pm_row.at)["esr"]:
@@ -169,27 +156,62 @@ def run_model(study_path, candidates=None, corners=None, tables="build/tables", 
     return results
 
 
+# Take the shifts at the points within reach of the margin's bound
+def shifted_figures(regulator, figures, mismatch, bound, coefficients):
+    """Return [(iload, esr, spread)] of the margin points within reach, as the optimiser takes them.
+
+    The points are taken from the least margin up, until a margin lies
+    further above bound than the greater of the reach and the largest
+    spread found.
+    """
+    reach = mismatch["reach_deg"]
+    spreads = []
+    near = {point["iload"] for point in figures["points"] if point["pm"] - bound < reach}
+    volts = model_figures.shift_volts(regulator.design, mismatch["devices"], mismatch["sigmas"], coefficients)
+    regulator.solve_shifted(sorted(near), model_figures.shift_variants(volts))
+    for point in sorted(figures["points"], key=lambda point: point["pm"]):
+        if point["pm"] - bound >= reach:
+            break
+        spread, _ = model_figures.margin_spread(regulator, point["iload"], point["esr"], mismatch["devices"],
+                                                mismatch["sigmas"], coefficients)
+        reach = max(reach, spread)
+        spreads.append((point["iload"], point["esr"], spread))
+    return spreads
+
+
 # Time one full evaluation
 def benchmark(design_path="designs/ldo/design.toml", config_path="signoff/ldo.toml", tables="build/tables",
-              repeats=3):
+              repeats=3, specification_path="designs/ldo/specification.toml"):
     """Return the CPU seconds of each of repeats full evaluations of a design, printing each.
 
     A full evaluation solves every corner at every load and ESR of the pm
-    row and the loads between, and the supply rejection at each corner. The
+    row and the loads between, and the supply rejection at each corner.
+    Each is timed twice, alone and with the threshold shifts of the sizing
+    specification's [mismatch] table at the points within its reach. The
     tables are loaded once before the first, so only the model is timed.
     """
+    from nitsize import sizing
     configuration = config.load_config(config_path)
     design = design_input.load(design_path)
     pm_row = config.load_row(configuration, "pm")
+    specification = sizing.load_specification(specification_path)
+    bound = pm_row.minimum + specification.guard["pm_deg"]
+    coefficients = model_figures.mismatch_coefficients()
     for corner in configuration.corners.values():
         ldo.regulator_at(design, corner, tables)
 
     # Evaluate from scratch each time
     seconds = []
     for repeat in range(1, repeats + 1):
-        started = time.process_time()
-        for corner in configuration.corners.values():
-            corner_figures(ldo.regulator_at(design, corner, tables), pm_row)
-        seconds.append(time.process_time() - started)
-        print(f"model: full evaluation {repeat} of {repeats}: {seconds[-1]:.2f} s of CPU", flush=True)
+        for shifted in (False, True):
+            started = time.process_time()
+            count = 0
+            for corner in configuration.corners.values():
+                regulator = ldo.regulator_at(design, corner, tables)
+                figures = corner_figures(regulator, pm_row)
+                if shifted:
+                    count += len(shifted_figures(regulator, figures, specification.mismatch, bound, coefficients))
+            seconds.append(time.process_time() - started)
+            shown = f", with the shifts at {count} points" if shifted else ""
+            print(f"model: full evaluation {repeat} of {repeats}{shown}: {seconds[-1]:.2f} s of CPU", flush=True)
     return seconds

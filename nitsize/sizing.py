@@ -1,17 +1,4 @@
-"""Sizing specification and sizing file
-
-Reads the sizing specification of a design (designs/ldo/specification.toml):
-what `nitsize size` varies, the guard bands and limits of its own that it
-asks of the loop model, its seed and its trial count. Turns one choice of
-the variables into device tables, rounded so that every device of a
-matched group is an even number of one unit finger (finding T4 of the
-design review), and writes the sizing file (designs/ldo/sizing.toml) that
-the design input names and nitsize.design reads.
-
-A group's variables are the current density of its unit device, in A per
-um of width, and its length. The unit's width follows from its current at
-balance; the copies repeat its finger in their ratios.
-"""
+"""Sizing specification and sizing file"""
 
 import dataclasses
 import math
@@ -22,10 +9,11 @@ from pathlib import Path
 from nitsize import config
 from nitsize import design as design_input
 
-SPECIFICATION_KEYS = {"sizing", "guard", "limit", "group", "device", "start"}
+SPECIFICATION_KEYS = {"sizing", "guard", "limit", "mismatch", "group", "device", "start"}
 SIZING_KEYS = {"design", "config", "output", "settle_crossovers", "seed", "trials", "startup_trials", "tables"}
 GUARD_KEYS = {"pm_deg", "psrr_100hz_db", "settle_pct", "undershoot_mv", "vout_mv", "iq_ua"}
 LIMIT_KEYS = {"saturation_v", "offset_sigmas"}
+MISMATCH_KEYS = {"devices", "sigmas", "reach_deg"}
 GROUP_KEYS = {"unit", "copies", "ratio", "unit_current_a", "density_a_per_um", "lengths_um", "finger_width_um"}
 
 # Devices that the search sizes alone, and the keys each takes
@@ -78,6 +66,7 @@ class Specification:
     startup_trials: int
     guard: dict
     limit: dict
+    mismatch: dict
     groups: dict
     singles: dict = field(default_factory=dict)
     start: dict = field(default_factory=dict)
@@ -180,6 +169,24 @@ def _single(path, name, table):
     return entry
 
 
+# Read the threshold shifts of the margin
+def _mismatch(path, table):
+    """Return {devices, sigmas, reach_deg} of the [mismatch] table: whose gates shift, by how many sigmas."""
+    if table is None:
+        raise SizingError(f"{path}: no [mismatch] table")
+    _refuse_unknown(path, "mismatch", table, MISMATCH_KEYS)
+    names = table.get("devices")
+    transistors = [name for name, kinds in design_input.LDO_DEVICES.items() if set(kinds) <= set(design_input.MOS_KINDS)]
+    if (not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names)
+            or len(set(names)) != len(names)):
+        raise SizingError(f"{path}: mismatch.devices = {names!r} is not a list of distinct device names")
+    unknown = [name for name in names if name not in transistors]
+    if unknown:
+        raise SizingError(f"{path}: mismatch.devices names {', '.join(unknown)}, which are not the LDO's transistors")
+    return {"devices": tuple(names), "sigmas": float(_number(path, "mismatch", table, "sigmas", positive=True)),
+            "reach_deg": float(_number(path, "mismatch", table, "reach_deg", positive=True))}
+
+
 # Read the sizing specification
 def load_specification(path):
     """Return the Specification of a sizing specification file; raise SizingError on any fault."""
@@ -211,6 +218,7 @@ def load_specification(path):
     _refuse_unknown(path, "limit", limit, LIMIT_KEYS)
     guard = {key: float(_number(path, "guard", guard, key)) for key in sorted(GUARD_KEYS)}
     limit = {key: float(_number(path, "limit", limit, key)) for key in sorted(LIMIT_KEYS)}
+    mismatch = _mismatch(path, data.get("mismatch"))
 
     # Read the groups and the single devices
     groups = data.get("group")
@@ -223,7 +231,7 @@ def load_specification(path):
     singles = {name: _single(path, name, singles[name]) for name in SINGLE_DEVICES}
     specification = Specification(path, paths["design"], paths["config"], paths["output"],
                                   paths["settle_crossovers"], paths["tables"], seed, trials, startup, guard, limit,
-                                  groups, singles)
+                                  mismatch, groups, singles)
     names = specification.sized_devices
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -356,6 +364,8 @@ def toml_value(value):
         return text if any(mark in text for mark in ".en") else text + ".0"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise SizingError(f"cannot write {value!r} to TOML")
 
 
@@ -388,6 +398,7 @@ def sizing_text(specification, tables, record):
         f"startup_trials = {specification.startup_trials}",
         f"winner = {record['trial']}",
         f"guard = {inline(specification.guard)}",
+        f"mismatch = {inline(specification.mismatch)}",
         f"area_um2 = {inline(record['area'])}",
         "",
         "[sizing.choice]",

@@ -242,13 +242,13 @@ def test_sizing_text_reads_back_through_the_design_input(specification, tmp_path
 
 
 @pytest.mark.parametrize("value, text", [(2, "2"), (2.0, "2.0"), (1e-7, "1e-07"), (40.8, "40.8"), (True, "true"),
-                                         ("a\"b", '"a\\"b"')])
+                                         ("a\"b", '"a\\"b"'), (("MZ", "MT"), '["MZ", "MT"]'), ([1, 2.5], "[1, 2.5]")])
 def test_toml_value(value, text):
     print(f"{value!r} -> {sizing.toml_value(value)!r}, expected {text!r}")
     assert sizing.toml_value(value) == text
 
 
-def test_toml_value_refuses_a_list():
+def test_toml_value_refuses_a_table():
     with pytest.raises(sizing.SizingError, match="cannot write"):
-        sizing.toml_value([1, 2])
+        sizing.toml_value({"a": 1})
     assert math.isclose(float(sizing.toml_value(1 / 3)), 1 / 3, rel_tol=1e-5)

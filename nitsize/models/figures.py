@@ -1,12 +1,4 @@
-"""Figures of the regulator beyond its loop gain
-
-The optimiser's constraints that the loop model's Regulator does not give
-directly: the input offset from the kit's mismatch coefficients, the
-quiescent current, the saturation margins, a large-signal estimate of the
-load-step undershoot and the settling tail of a small load step, computed
-by a linear transient of the closed loop and read as the settle bench's post
-script reads the bench.
-"""
+"""Figures of the regulator beyond its loop gain"""
 
 import math
 import re
@@ -82,6 +74,41 @@ def mismatch_coefficients(pdk_root=None):
             raise ModelError(f"{path}: no delvto_mm and factuo_mm of {kind}")
         coefficients[kind] = Mismatch(values["delvto"], values["factuo"])
     return coefficients
+
+
+# Find one sigma of a device's threshold
+def threshold_sigma(device, coefficients):
+    """Return the kit's Pelgrom deviation of a transistor's threshold in V, delvto_mm / sqrt(W L)."""
+    return coefficients[device.kind].threshold / math.sqrt(device.width_um * device.length_um)
+
+
+# Find the gate shifts of the named devices
+def shift_volts(design, names, sigmas, coefficients):
+    """Return {device: sigmas of its threshold in V}."""
+    return {name: sigmas * threshold_sigma(design[name], coefficients) for name in names}
+
+
+# List the shifts, each device alone both ways
+def shift_variants(volts):
+    return [{name: sign * value} for name, value in volts.items() for sign in (1, -1)]
+
+
+# Find the margin's spread under the threshold shifts
+def margin_spread(regulator, iload, esr, names, sigmas, coefficients):
+    """Return (spread in deg, {device: largest change in deg}) of a regulator's margin at a load and ESR.
+
+    Each named device has its gate shifted by sigmas of its threshold both
+    ways, alone. The larger change of the two is its part, and the root of
+    the sum of the squares of the parts is the spread.
+    """
+    nominal = regulator.loop(iload, esr).pm
+    volts = shift_volts(regulator.design, names, sigmas, coefficients)
+    regulator.solve_shifted([iload], shift_variants(volts))
+    changes = {}
+    for name in names:
+        changes[name] = max(abs(regulator.shifted({name: sign * volts[name]}).loop(iload, esr).pm - nominal)
+                            for sign in (1, -1))
+    return math.sqrt(sum(change ** 2 for change in changes.values())), changes
 
 
 # Find one device's share of the input offset

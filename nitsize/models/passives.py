@@ -1,32 +1,4 @@
-"""Kit passives at a corner
-
-Gives the resistance of one segment of the kit's rhigh and rppd resistors,
-its capacitance to the bulk at each end, and the capacitance of cap_cmim, at a
-resistor corner, a capacitor corner and a temperature, without running
-ngspice:
-
-    passives = Passives("wcs", "wcs", 125.0)
-    ohms, end_farads = passives.resistor("rhigh", 0.5, 55.0)
-    farads = passives.capacitor(40.8, 40.8)
-    ohms = series_resistance(passives, design["RZ"])
-
-Every value comes from the kit's ngspice model files under
-$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models, read and parsed at run time:
-the corner's section of cornerRES.lib or cornerCAP.lib, the sub-circuit that
-the section's include defines, its instance of the model, and the model card.
-Parameters that a card leaves out take the defaults of the kit's own
-R3_CMC source, libs.tech/verilog-a/r3_cmc/r3_cmc.va, which is what the
-kit's r3_cmc.osdi is compiled from.
-
-A resistor segment is evaluated in the low-field limit of R3_CMC with its
-body at the bulk's potential. Its resistance is the body's rsh * leff / weff
-times the temperature factor tcr, plus the two end resistances rc times tcrc.
-The depletion factor cancels at zero bias, and at the 3.3 V of the LDO it
-moves the resistance by about 1e-5. The end capacitances are ca * a + cp * p
-of each end, which the model places between the bulk and the two ends of the
-body. Parsed files are kept for the life of the process, and each Passives
-keeps the segments and plates it has evaluated.
-"""
+"""Kit passives at a corner"""
 
 import ast
 import math
@@ -463,13 +435,20 @@ class Passives:
         return f"Passives({self.corner_res!r}, {self.corner_cap!r}, {self.temperature_c!r}, kit={str(self.kit)!r})"
 
     # One resistor segment
-    def resistor(self, kind, width_um, length_um):
-        """Return the Segment (ohms, end_farads) of one segment of rhigh or rppd, drawn width_um by length_um."""
-        key = (kind, width_um, length_um)
+    def resistor(self, kind, width_um, length_um, postsim=False):
+        """Return the Segment (ohms, end_farads) of one segment of rhigh or rppd, drawn width_um by length_um.
+
+        With postsim, the segment is the one of an extracted netlist, whose
+        kit model leaves to the extraction the capacitance and contact
+        resistance that it would otherwise estimate.
+        """
+        key = (kind, width_um, length_um, postsim)
         if key not in self._segments:
             if kind not in RESISTOR_KINDS:
                 raise PassiveError(f"resistor kind {kind!r} is not one of {', '.join(RESISTOR_KINDS)}")
             instance = {"w": size("width", width_um) * 1e-6, "l": size("length", length_um) * 1e-6, "b": 0.0}
+            if postsim:
+                instance["postsim"] = 1.0
             self._segments[key] = self._segment(kind, instance)
         return self._segments[key]
 
