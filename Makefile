@@ -23,9 +23,9 @@ TABLE_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 TABLES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).npz))
 CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
 
-.PHONY: all tables charts netlist layout sizing-check unit signoff test clean
+.PHONY: all tables charts netlist layout parasitics extracted-ea sizing-check unit signoff test clean
 
-all: tables charts netlist layout
+all: tables charts netlist layout parasitics
 
 # Sweep the gm/ID tables. They depend on the sweep code (the sweep, its
 # runner and the configuration readers), the kit's model files and the
@@ -59,9 +59,22 @@ build/extracted/ldo_ea.spice: build/gds/ldo_ea.gds build/netlist/ldo.spice signo
 	PDK_ROOT=$(PDK_ROOT) signoff extract signoff/ldo.toml ldo_ea
 
 # Tabulate the extraction's parasitics. The committed table,
-# designs/ldo/parasitics_drawn.toml, is written by the same command.
+# designs/ldo/parasitics_drawn.toml, is written by the same command, and
+# signoff's rebuilt check compares the two.
+parasitics: build/parasitics/parasitics_drawn.toml
+
 build/parasitics/parasitics_drawn.toml: build/extracted/ldo_ea.spice build/netlist/ldo.spice nitsize/parasitics.py
 	$(NITSIZE) parasitics --netlist build/extracted/ldo_ea.spice --schematic build/netlist/ldo.spice --output $@
+
+# Put the extracted error amplifier in place of its schematic in the block's
+# schematic, for runs outside CI with -D schematic=build/extracted_ea/ldo.spice
+extracted-ea: build/extracted_ea/ldo.spice
+
+build/extracted_ea/ldo.spice: build/netlist/ldo.spice build/extracted/ldo_ea.spice
+	mkdir -p $(@D)
+	awk '/^\.subckt ldo_ea /{skip=1} !skip{print} /^\.ends ldo_ea/{skip=0}' build/netlist/ldo.spice > $@.partial
+	cat build/extracted/ldo_ea.spice >> $@.partial
+	mv $@.partial $@
 
 # Search the sizing again with the committed seed, trials and guard bands,
 # and fail when it differs from the committed sizing file or crossover table.

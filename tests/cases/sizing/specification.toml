@@ -34,6 +34,18 @@ undershoot_mv = 0.0
 vout_mv = 2.0
 iq_ua = 0.2
 
+# Threshold shifts of the margin. Each device listed moved the stb bench's
+# margin by more than a degree when its gate alone was shifted by three
+# sigmas of its threshold (python -m nitsize.shifts, doc/models.rst). The
+# model shifts each both ways and takes the root of the sum of the squares
+# of the larger changes off the nominal margin. The shifts are taken at the
+# margin points within reach_deg of the bound, or within the largest
+# spread found, whichever is greater.
+[mismatch]
+devices = ["MZ", "MBD", "MT", "ML1"]
+sigmas = 3.0
+reach_deg = 15.0
+
 # Limits of the sizing's own: the least VDS - VDSAT of every device of the
 # error amplifier at the dropout point and at 3.6 V, and the sigmas of input
 # offset that the output window must hold beside the systematic error
