@@ -14,9 +14,13 @@ Its main deck holds one DC sweep of VGS for each VSB and VDS. Its second
 deck, in the run folder's zero_vds/, holds one finger of each zero-VDS
 width with the drain tied to the source, and one DC sweep of VGS for each
 VSB; it gives the channel conductance at VDS = 0 over finger width, outside
-the main grid. Voltages and currents are magnitudes, so a pMOS table reads
-like an nMOS one, and the header names the polarity. The grid is
-DEFAULT_GRID unless a grid file replaces it.
+the main grid. Its third deck, in layout/, sweeps the same finger at
+pre_layout=0, as Magic extracts it, on a coarser grid of its own and keeps
+only the gate capacitances. The run of each device and corner's least
+length has a fourth deck, in junction/, that sweeps the drain junction of two
+off instances of drawn geometry in reverse bias. Voltages and currents are
+magnitudes, so a pMOS table reads like an nMOS one, and the header names the
+polarity. The grid is DEFAULT_GRID unless a grid file replaces it.
 """
 
 import hashlib
@@ -36,7 +40,7 @@ from nitsize.config import DEFAULT_PDK_ROOT, KIT, MODELS, NAME, ConfigError, Cor
 from nitsize.runner import value_text
 
 # Format of a table file, checked by the lookup
-FORMAT = "nitsize gm/ID table 3"
+FORMAT = "nitsize gm/ID table 4"
 
 # Every kit file that a sweep reads. The Makefile's TABLE_MODELS names the
 # same files, so that a table is swept again when one of them changes.
@@ -74,21 +78,41 @@ QUANTITIES = {
 ZERO_VDS_QUANTITIES = {"gds0_w": "S/um"}
 ZERO_VDS_AXES = ["width_um", "length_um", "vsb_v", "vgs_v"]
 
-# Files that the sweeps write, the zero-VDS deck's in a subfolder of the
-# run folder, since each deck's run empties its own folder
+# Gate capacitances at pre_layout=0, over length, VSB, VDS and VGS on the
+# layout grid. The kit's default pre_layout=1 adds an estimate of the layout's
+# fringe and overlap capacitance (dlq, lov and cfrw of
+# sg13g2_moshv_parm.lib), which an extracted device, at pre_layout=0, gets
+# from the extraction instead. Currents and conductances do not depend on
+# pre_layout, so only the capacitances are swept again.
+LAYOUT_QUANTITIES = {"layout_cgg_w": "F/um", "layout_cgs_w": "F/um", "layout_cgd_w": "F/um"}
+LAYOUT_AXES = ["length_um", "layout_vsb_v", "layout_vds_v", "layout_vgs_v"]
+
+# Drain junction capacitance per unit of drawn geometry, over reverse voltage
+JUNCTION_QUANTITIES = {"junction_bottom": "F/um2", "junction_sti": "F/um", "junction_gate": "F/um"}
+JUNCTION_AXES = ["junction_v"]
+
+# Files that the sweeps write, each later deck's in a subfolder of the run
+# folder, since each deck's run empties its own folder
 SWEEP_FILE = "sweep.txt"
 ZERO_VDS_FOLDER = "zero_vds"
 ZERO_VDS_FILE = "zero_vds.txt"
+LAYOUT_FOLDER = "layout"
+LAYOUT_FILE = "layout.txt"
+JUNCTION_FOLDER = "junction"
+JUNCTION_FILE = "junction.txt"
 
 # Operating-point values that a sweep writes, after its drain current
 OPERATING_POINT = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth", "vdss")
+LAYOUT_OPERATING_POINT = ("cgg", "cgs", "cgd", "cgsol", "cgdol")
+JUNCTION_OPERATING_POINT = ("cjdbot", "cjdsti", "cjdgat")
 
 # Tolerances of the sweep, tighter than ngspice's defaults so that a
 # leakage current of 10 pA is still resolved
 SOLVER_OPTIONS = "reltol=1e-5 abstol=1e-16 vntol=1e-9"
 
 # Lines of a grid file
-GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um", "zero_vds_widths_um"}
+GRID_KEYS = {"width_um", "vgs_step", "vgs_stop", "vds", "vsb", "lengths_um", "zero_vds_widths_um",
+             "layout_vds", "layout_vsb", "layout_vgs_step", "junction_step", "junction_stop"}
 
 
 class TableError(Exception):
@@ -101,6 +125,7 @@ class Device:
     polarity: str
     minimum_length_um: float
     minimum_width_um: float
+    gate_edge_trim_um: float
 
     @property
     def sign(self):
@@ -109,11 +134,40 @@ class Device:
 
 # Devices of the kit that the tables cover, with the least length and
 # finger width that the kit's generators draw (nmosHV_minW and pmosHV_minW
-# of sg13g2_tech.json)
+# of sg13g2_tech.json), and the gate-edge trim of the junction rule below
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45, 0.30),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40, 0.30),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45, 0.30, 0.06),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40, 0.30, 0.0),
 }
+
+# Junction geometry rule. With the kit's swjuncap = 3 and swjunexp = 0, PSP
+# turns an instance's drain (or source) geometry of ng fingers into
+#
+#     bottom area      AB = ad
+#     gate-edge length LG = w - ng * trim, with trim = 2 * wot
+#     STI-edge length  LS = max(pd - LG, 0)
+#
+# and its junction capacitance into cjbot(V) AB + cjsti(V) LS + cjgat(V) LG.
+# The trim is 2 * wot of sg13g2_moshv_parm.lib, 0.06 um for the nMOS
+# (wot = 3e-08) and 0 for the pMOS. Probes at tt of fingers of w = 0.3,
+# 2.55, 5 and 10 um, of pd at and below w and of ng = 2 gave each component
+# per unit of this geometry equal to five digits. The simpler LS = pd - w and
+# LG = w gave the nMOS's STI and gate edges of a 0.3 um finger 7 % more and
+# 18 % less capacitance per micrometre than those of a 2.55 um finger.
+#
+# Drawn geometry of the junction deck's two instances, w and pd in um and ad
+# in um2. The first gives the curves, and the second checks the rule.
+JUNCTION_INSTANCES = (
+    {"w": 5.0, "ad": 1.7, "pd": 10.68},
+    {"w": 1.0, "ad": 0.6, "pd": 4.2},
+)
+
+# Agreement of the second junction instance with the rule
+RULE_TOLERANCE = 1e-3
+
+# Least reverse voltage that the lookup reads at 0 V, a slightly
+# forward-biased junction
+FORWARD_LIMIT = -0.1
 
 # Widest finger of a grid, in micrometres
 MAXIMUM_WIDTH_UM = 100.0
@@ -130,16 +184,37 @@ class Grid:
     vsb: tuple
     lengths_um: dict
     zero_vds_widths_um: tuple
+    layout_vds: tuple
+    layout_vsb: tuple
+    layout_vgs_step: float
+    junction_step: float
+    junction_stop: float
 
     @property
     def vgs(self):
-        count = round(self.vgs_stop / self.vgs_step) + 1
-        return np.round(np.arange(count) * self.vgs_step, 9)
+        return steps(self.vgs_stop, self.vgs_step)
+
+    @property
+    def layout_vgs(self):
+        return steps(self.vgs_stop, self.layout_vgs_step)
+
+    @property
+    def junction_v(self):
+        return steps(self.junction_stop, self.junction_step)
 
     def as_header(self, device):
         return {"length_um": list(self.lengths_um[device]), "vsb_v": list(self.vsb),
                 "vds_v": list(self.vds), "vgs_v": {"start": 0.0, "stop": self.vgs_stop, "step": self.vgs_step},
-                "width_um": list(self.zero_vds_widths_um)}
+                "width_um": list(self.zero_vds_widths_um),
+                "layout_vsb_v": list(self.layout_vsb), "layout_vds_v": list(self.layout_vds),
+                "layout_vgs_v": {"start": 0.0, "stop": self.vgs_stop, "step": self.layout_vgs_step},
+                "junction_v": {"start": 0.0, "stop": self.junction_stop, "step": self.junction_step}}
+
+
+# Lay out an axis from 0 V in whole steps
+def steps(stop, step):
+    count = round(stop / step) + 1
+    return np.round(np.arange(count) * step, 9)
 
 
 # Default grid. It is denser than the eight lengths and four VSB values first
@@ -149,6 +224,17 @@ class Grid:
 # gds in weak inversion by 10 %, where it falls as exp(-VDS/UT). The
 # zero-VDS widths run from the kit's least finger of 0.3 um to the main
 # grid's 5 um.
+#
+# The layout grid's VSB nodes are the main grid's with one more at 62.5 mV,
+# where the body effect moves the threshold fastest. Near threshold, a cubic
+# through VSB nodes 0.25 V apart missed cgg by up to 11 % (pMOS at ss_cold),
+# one through the main grid's nodes by 2.1 %, and one through these by
+# 1.3 %. The VDS nodes are 50 mV apart or closer up to 0.3 V, where cgd of a
+# device in weak inversion falls as exp(-VDS/UT) onto its overlap, and spread
+# out above. Through ten VDS nodes the cubic missed cgg by up to 8.4 % at
+# 3 V, through these by 1.2 %. cgd of a long device still misses 2 % near
+# its saturation knee, where it falls by up to two decades within 0.5 V.
+# doc/tables.rst gives the figures.
 DEFAULT_GRID = Grid(
     width_um=5.0,
     vgs_step=0.01,
@@ -161,6 +247,12 @@ DEFAULT_GRID = Grid(
         "sg13_hv_pmos": (0.40, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.3, 2.0, 3.0, 5.0, 10.0),
     },
     zero_vds_widths_um=(0.3, 0.45, 0.6, 1.0, 2.0, 5.0),
+    layout_vds=(0.0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.65, 0.8, 1.0, 1.25, 1.5, 1.9, 2.4,
+                3.0, 3.6),
+    layout_vsb=(0.0, 0.0625) + tuple(0.125 * step for step in range(1, 13)),
+    layout_vgs_step=0.02,
+    junction_step=0.05,
+    junction_stop=3.6,
 )
 
 # Largest magnitude of any terminal voltage. It is the highest rail of the
@@ -177,6 +269,7 @@ class Run:
     corner: Corner
     length_um: float
     folder: Path
+    junction: bool = False
     seconds: float = 0.0
     data: dict = None
     failure: str = None
@@ -218,15 +311,17 @@ def load_grid(path):
         raise TableError(f"{path}: missing grid keys {', '.join(missing)}")
 
     # Check the scalars
-    for key in ("width_um", "vgs_step", "vgs_stop"):
+    for key in ("width_um", "vgs_step", "vgs_stop", "layout_vgs_step", "junction_step", "junction_stop"):
         value = data[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise TableError(f"{path}: {key} = {value!r} must be a positive number")
-    if data["vgs_stop"] > MAXIMUM_VOLTAGE:
-        raise TableError(f"{path}: vgs_stop must be {MAXIMUM_VOLTAGE} V or less")
-    steps = data["vgs_stop"] / data["vgs_step"]
-    if abs(steps - round(steps)) > 1e-6 or round(steps) < 3:
-        raise TableError(f"{path}: vgs_stop must be three or more whole vgs_step from 0 V")
+    for key in ("vgs_stop", "junction_stop"):
+        if data[key] > MAXIMUM_VOLTAGE:
+            raise TableError(f"{path}: {key} must be {MAXIMUM_VOLTAGE} V or less")
+    for stop, step in (("vgs_stop", "vgs_step"), ("vgs_stop", "layout_vgs_step"), ("junction_stop", "junction_step")):
+        count = data[stop] / data[step]
+        if abs(count - round(count)) > 1e-6 or round(count) < 3:
+            raise TableError(f"{path}: {stop} must be three or more whole {step} from 0 V")
 
     # Check the lists
     lengths = data["lengths_um"]
@@ -245,6 +340,11 @@ def load_grid(path):
         lengths_um={name: increasing(path, f"lengths_um.{name}", lengths[name],
                                      DEVICES[name].minimum_length_um, 100.0) for name in DEVICES},
         zero_vds_widths_um=widths,
+        layout_vds=increasing(path, "layout_vds", data["layout_vds"], 0.0, MAXIMUM_VOLTAGE),
+        layout_vsb=increasing(path, "layout_vsb", data["layout_vsb"], 0.0, MAXIMUM_VOLTAGE),
+        layout_vgs_step=float(data["layout_vgs_step"]),
+        junction_step=float(data["junction_step"]),
+        junction_stop=float(data["junction_stop"]),
     )
 
 
@@ -367,6 +467,74 @@ def zero_vds_deck_text(run, root, grid):
     return "\n".join(lines) + "\n"
 
 
+# Write one run's layout deck
+def layout_deck_text(run, root, grid):
+    """Return layout.sp: the main deck's finger at pre_layout=0, one DC sweep of VGS a layout VSB and VDS."""
+    device = run.device
+    sign = device.sign
+    vectors = " ".join(vector("xm", device, name) for name in LAYOUT_OPERATING_POINT)
+    lines = deck_lines(run, root, f"W = {grid.width_um:g} um, one finger, pre_layout=0") + [
+        "VG g 0 0",
+        "VD d 0 0",
+        "VB b 0 0",
+        f"XM d g 0 b {device.name} w={grid.width_um:g}u l={run.length_um:g}u ng=1 pre_layout=0",
+    ] + control_lines(vectors)
+
+    # Sweep VGS at each layout VSB and VDS, in the device's own sense
+    stop = value_text(sign * grid.vgs_stop)
+    step = value_text(sign * grid.layout_vgs_step)
+    for vsb in grid.layout_vsb:
+        for vds in grid.layout_vds:
+            lines += [
+                f"* VSB = {vsb:g} V, VDS = {vds:g} V",
+                f"alter vb dc = {value_text(-sign * vsb)}",
+                f"alter vd dc = {value_text(sign * vds)}",
+                f"dc vg 0 {stop} {step}",
+                f"wrdata {LAYOUT_FILE} {vectors}",
+                "destroy all",
+            ]
+    lines += ["echo sweep done", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Name the instances of the junction deck
+def junction_instances():
+    return [f"xj{index}" for index in range(1, len(JUNCTION_INSTANCES) + 1)]
+
+
+# Apply the junction rule to one side of a device
+def junction_lengths(width_um, perimeter_um, trim_um, fingers=1):
+    """Return (LS, LG) in um, the STI-edge and gate-edge lengths of one side, by the rule above."""
+    gate = width_um - fingers * trim_um
+    return max(perimeter_um - gate, 0.0), gate
+
+
+# Write one run's junction deck
+def junction_deck_text(run, root, grid):
+    """Return junction.sp: two off instances of drawn geometry at pre_layout=0, one DC sweep of the drain.
+
+    Gate, source and bulk sit at 0 V, so only the drain junctions are
+    biased, in reverse: the nMOS's drain above the bulk, the pMOS's below.
+    The source geometry is given too, because the kit's subcircuit takes the
+    drawn geometry only when as is given and computes its own otherwise.
+    """
+    device = run.device
+    sign = device.sign
+    instances = junction_instances()
+    vectors = " ".join(vector(instance, device, name) for instance in instances for name in JUNCTION_OPERATING_POINT)
+    lines = deck_lines(run, root, "drain junctions at pre_layout=0, gate, source and bulk at 0 V") + ["VD d 0 0"]
+    for instance, geometry in zip(instances, JUNCTION_INSTANCES):
+        sides = f"ad={geometry['ad']:g}p pd={geometry['pd']:g}u as={geometry['ad']:g}p ps={geometry['pd']:g}u"
+        lines.append(f"{instance.upper()} d 0 0 0 {device.name} w={geometry['w']:g}u l={run.length_um:g}u ng=1 "
+                     f"{sides} pre_layout=0")
+    lines += control_lines(vectors) + [
+        f"dc vd 0 {value_text(sign * grid.junction_stop)} {value_text(sign * grid.junction_step)}",
+        f"wrdata {JUNCTION_FILE} {vectors}",
+        "echo sweep done", "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # Read one file that wrdata wrote
 def read_wrdata(path, names, count):
     """Return the rows of a wrdata file with the columns names, count of them, or raise TableError.
@@ -457,26 +625,106 @@ def read_zero_vds(run, grid):
     return {"gds0_w": conductance / widths[:, None, None]}
 
 
+# Read one run's sweeps at pre_layout=0
+def read_layout(run, grid):
+    """Return {quantity: array (VSB, VDS, VGS)} of LAYOUT_QUANTITIES from layout/layout.txt, or raise TableError."""
+    path = run.folder / LAYOUT_FOLDER / LAYOUT_FILE
+    vsb, vds, vgs = np.array(grid.layout_vsb), np.array(grid.layout_vds), grid.layout_vgs
+    names = ["v-sweep"] + [vector("xm", run.device, name) for name in LAYOUT_OPERATING_POINT]
+    rows = read_wrdata(path, names, len(vsb) * len(vds) * len(vgs))
+
+    # Shape the sweeps and check their VGS column
+    data = rows.reshape(len(vsb), len(vds), len(vgs), len(names))
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: holds a value that is not finite")
+    if np.max(np.abs(run.device.sign * data[..., 0] - vgs)) > 1e-6:
+        raise TableError(f"{path}: the VGS column does not follow the grid")
+    columns = {name: data[..., index + 1] for index, name in enumerate(LAYOUT_OPERATING_POINT)}
+
+    # Add the overlaps, as the main deck does
+    width = grid.width_um
+    values = {
+        "layout_cgg_w": (columns["cgg"] + columns["cgsol"] + columns["cgdol"]) / width,
+        "layout_cgs_w": (columns["cgs"] + columns["cgsol"]) / width,
+        "layout_cgd_w": (columns["cgd"] + columns["cgdol"]) / width,
+    }
+
+    # Check each sum, whose intrinsic part can be negative
+    for name, value in values.items():
+        if not np.all(value > 0):
+            least = np.unravel_index(np.argmin(value), value.shape)
+            raise TableError(f"{path}: {name} is not positive throughout (least {value[least]:.3g} F/um, at "
+                             f"VSB = {vsb[least[0]]:g} V, VDS = {vds[least[1]]:g} V, VGS = {vgs[least[2]]:g} V)")
+    return values
+
+
+# Read one run's drain junctions
+def read_junction(run, grid):
+    """Return {quantity: curve over reverse voltage} of JUNCTION_QUANTITIES from junction/junction.txt.
+
+    The first instance gives the curves per unit of its geometry by the rule
+    above, and the second, of other geometry, must follow them within
+    RULE_TOLERANCE, or TableError is raised.
+    """
+    path = run.folder / JUNCTION_FOLDER / JUNCTION_FILE
+    voltages = grid.junction_v
+    instances = junction_instances()
+    names = ["v-sweep"] + [vector(instance, run.device, name)
+                           for instance in instances for name in JUNCTION_OPERATING_POINT]
+    data = read_wrdata(path, names, len(voltages))
+
+    # Check the values and the voltage column
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: holds a value that is not finite")
+    if np.max(np.abs(run.device.sign * data[:, 0] - voltages)) > 1e-6:
+        raise TableError(f"{path}: the drain voltage column does not follow the grid")
+    components = data[:, 1:].reshape(len(voltages), len(instances), len(JUNCTION_OPERATING_POINT))
+    if not np.all(components > 0):
+        raise TableError(f"{path}: a junction capacitance is not positive throughout")
+
+    # Divide by the first instance's geometry
+    geometry = []
+    for drawn in JUNCTION_INSTANCES:
+        sti, gate = junction_lengths(drawn["w"], drawn["pd"], run.device.gate_edge_trim_um)
+        geometry.append(np.array([drawn["ad"], sti, gate]))
+    per_unit = components[:, 0, :] / geometry[0]
+
+    # Check the rule on the second instance
+    error = components[:, 1, :] / (per_unit * geometry[1]) - 1
+    worst = np.unravel_index(np.argmax(np.abs(error)), error.shape)
+    if abs(error[worst]) > RULE_TOLERANCE:
+        raise TableError(f"{path}: {JUNCTION_OPERATING_POINT[worst[1]]} of {instances[1]} is "
+                         f"{100 * error[worst]:+.3g} % off the junction rule at {voltages[worst[0]]:g} V; "
+                         f"has the kit's wot or swjuncap changed?")
+    return {name: per_unit[:, index] for index, name in enumerate(JUNCTION_QUANTITIES)}
+
+
 # Sweep one device at one corner and one length
 def sweep(run, root, grid):
-    """Run both decks, the main one in the run's folder and the zero-VDS one in its subfolder.
+    """Run the run's decks, the main one in the run's folder and each other one in its subfolder.
 
     Store their quantities on the run, or raise TableError. The main deck
-    runs first, since its run empties the run's folder with the subfolder.
+    runs first, since its run empties the run's folder with the subfolders.
+    The junction deck runs only in a run whose junction flag is set.
     """
     started = time.monotonic()
-    zero_vds_folder = run.folder / ZERO_VDS_FOLDER
-    decks = ((run.folder, "sweep.sp", deck_text(run, root, grid)),
-             (zero_vds_folder, "zero_vds.sp", zero_vds_deck_text(run, root, grid)))
-    for folder, name, text in decks:
+    decks = [(run.folder, "sweep.sp", deck_text(run, root, grid), SWEEP_FILE, read_sweeps),
+             (run.folder / ZERO_VDS_FOLDER, "zero_vds.sp", zero_vds_deck_text(run, root, grid), ZERO_VDS_FILE,
+              read_zero_vds),
+             (run.folder / LAYOUT_FOLDER, "layout.sp", layout_deck_text(run, root, grid), LAYOUT_FILE, read_layout)]
+    if run.junction:
+        decks.append((run.folder / JUNCTION_FOLDER, "junction.sp", junction_deck_text(run, root, grid),
+                      JUNCTION_FILE, read_junction))
+    for folder, name, text, _, _ in decks:
         log = runner.run_deck(folder, name, text, root, "tables", error=TableError)
         if "sweep done" not in log:
             raise TableError(f"{folder}: ngspice stopped before the last sweep: {runner.last_words(log)}")
 
     # Read the sweeps, then drop their text, which is large
-    data = read_sweeps(run, grid) | read_zero_vds(run, grid)
-    for path in (run.folder / SWEEP_FILE, zero_vds_folder / ZERO_VDS_FILE):
-        path.unlink()
+    data = {}
+    for folder, _, _, output, reader in decks:
+        data |= reader(run, grid)
+        (folder / output).unlink()
     run.seconds = time.monotonic() - started
     run.data = data
 
@@ -510,7 +758,15 @@ def write_table(path, device, corner, runs, root, grid, version):
         "units": QUANTITIES,
         "zero_vds_axes": ZERO_VDS_AXES,
         "zero_vds_units": ZERO_VDS_QUANTITIES,
-        "sense": "voltages and currents are magnitudes; vth and vdsat as the model reports them",
+        "layout_axes": LAYOUT_AXES,
+        "layout_units": LAYOUT_QUANTITIES,
+        "junction_axes": JUNCTION_AXES,
+        "junction_units": JUNCTION_QUANTITIES,
+        "junction_rule": {"gate_edge_trim_um": device.gate_edge_trim_um,
+                          "text": "AB = ad, LG = w - fingers * gate_edge_trim_um, LS = max(pd - LG, 0)",
+                          "length_um": grid.lengths_um[device.name][0]},
+        "sense": "voltages and currents are magnitudes; vth and vdsat as the model reports them; "
+                 "layout_ quantities at pre_layout=0; junction_v is the reverse voltage",
     }
     arrays = {
         "length_um": np.array(grid.lengths_um[device.name]),
@@ -526,6 +782,21 @@ def write_table(path, device, corner, runs, root, grid, version):
     for name in ZERO_VDS_QUANTITIES:
         arrays[name] = np.stack([run.data[name] for run in runs], axis=1).astype(np.float32)
 
+    # Stack the capacitances at pre_layout=0 by length
+    arrays["layout_vsb_v"] = np.array(grid.layout_vsb)
+    arrays["layout_vds_v"] = np.array(grid.layout_vds)
+    arrays["layout_vgs_v"] = grid.layout_vgs
+    for name in LAYOUT_QUANTITIES:
+        arrays[name] = np.stack([run.data[name] for run in runs]).astype(np.float32)
+
+    # Take the junction curves from the one run that swept them
+    junction_runs = [run for run in runs if run.junction]
+    if len(junction_runs) != 1:
+        raise TableError(f"{path}: {len(junction_runs)} runs swept the junction; one is expected")
+    arrays["junction_v"] = grid.junction_v
+    for name in JUNCTION_QUANTITIES:
+        arrays[name] = junction_runs[0].data[name].astype(np.float32)
+
     # Write beside the target, then rename, so that no reader sees half a file
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as stream:
@@ -538,9 +809,10 @@ def plan(devices, corners, grid, output):
     runs = []
     for device in devices:
         for corner in corners:
-            for length in grid.lengths_um[device.name]:
+            lengths = grid.lengths_um[device.name]
+            for length in lengths:
                 folder = output / "runs" / f"{device.name}_{corner.name}" / f"l{length:g}"
-                runs.append(Run(device, corner, length, folder))
+                runs.append(Run(device, corner, length, folder, junction=length == lengths[0]))
     return runs
 
 
@@ -578,6 +850,9 @@ def make_tables(config="signoff/ldo.toml", kit=None, devices=None, corners=None,
           flush=True)
     print(f"tables: each run also sweeps VGS at VDS = 0 for each of its {len(grid.vsb)} VSB values, "
           f"at {len(grid.zero_vds_widths_um)} finger widths in a deck of its own", flush=True)
+    print(f"tables: each run also sweeps the capacitances at pre_layout=0 for each of its {len(grid.layout_vsb)} "
+          f"VSB and {len(grid.layout_vds)} VDS values, and the least length's run the drain junction at "
+          f"{len(grid.junction_v)} reverse voltages", flush=True)
     runner.run_pool(runs, lambda run: sweep(run, root, grid), jobs, "tables", lambda run: f"{run.seconds:.1f} s",
                     error=TableError)
 
