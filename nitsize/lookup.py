@@ -9,11 +9,21 @@ gate-source voltage or at a wanted gm/ID:
     table.look_up("ID_W", length_um=1.0, vds=1.0, vsb=0.0, gm_id=12.0)
     table.vgs(12.0, length_um=1.0, vds=1.0, vsb=0.0)
     table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.7, finger_width_um=0.6)
+    table.layout_capacitances(length_um=1.5, vds=1.0, vsb=0.0, vgs=0.7)
+    table.junction_capacitance(1.2)
+    lookup.junction(table, area_um2=0.867, perimeter_um=5.78, width_um=2.55, voltage=1.2)
 
 The channel conductance at VDS = 0 (gds0_w) is stored beside the main grid,
 over finger width, length, VSB and VGS, and answered only by
 channel_conductance, since the drain current there is leakage and no gm/ID
 form applies.
+
+The gate capacitances at pre_layout=0, which a device drawn and extracted
+has, are stored on a grid of their own over the main grid's lengths and are
+answered by layout_capacitances. The drain junction's capacitance per unit
+of bottom area, STI edge and gate edge is stored over reverse voltage and
+answered by junction_capacitance, and junction turns a side's drawn area,
+perimeter and width into farads by the kit's geometry rule.
 
 Voltages and currents are magnitudes, as in the table. Between grid nodes the
 lookup interpolates with cubics through the four nearest nodes of each axis,
@@ -21,8 +31,10 @@ in log(L) across lengths and in log(W) across finger widths, and with a
 cubic spline along VGS. Currents and conductances are interpolated on asinh(x / SIGNED_LOG_SCALE), which is
 their logarithm where they are positive and still defined where a pMOS's gm
 turns negative at VGS = 0 under gate-induced leakage. Capacitances are
-interpolated on their logarithm and the voltages as they are. A query
-outside the swept grid raises TableError and is never extrapolated.
+interpolated on their logarithm and the voltages as they are. The
+capacitances at pre_layout=0 and the junction curves take four-node cubics
+on every axis, VGS included, on their logarithm. A query outside the swept
+grid raises TableError and is never extrapolated.
 """
 
 import json
@@ -34,16 +46,22 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from nitsize.tables import DEVICES, FORMAT, QUANTITIES, ZERO_VDS_AXES, ZERO_VDS_QUANTITIES, TableError
+from nitsize.tables import (DEVICES, FORMAT, FORWARD_LIMIT, JUNCTION_AXES, JUNCTION_QUANTITIES, LAYOUT_AXES,
+                            LAYOUT_QUANTITIES, QUANTITIES, ZERO_VDS_AXES, ZERO_VDS_QUANTITIES, TableError,
+                            junction_lengths)
 
 DEFAULT_FOLDER = "build/tables"
 
 # Header keys that a table must hold
-HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units", "zero_vds_axes"}
+HEADER_KEYS = {"format", "device", "polarity", "corner", "width_um", "axes", "grid", "units", "zero_vds_axes",
+               "layout_axes", "junction_axes", "junction_rule"}
 AXES = ["length_um", "vsb_v", "vds_v", "vgs_v"]
 
-# Axes of the main grid and the zero-VDS grid, each read once
-ALL_AXES = list(dict.fromkeys(AXES + ZERO_VDS_AXES))
+# Axes of every grid, each read once
+ALL_AXES = list(dict.fromkeys(AXES + ZERO_VDS_AXES + LAYOUT_AXES + JUNCTION_AXES))
+
+# Names of the layout grid's axes in layout_grid, as in grid
+LAYOUT_GRID = dict(zip(LAYOUT_AXES, AXES))
 
 # Axes interpolated in their logarithm
 LOG_AXES = ("length_um", "width_um")
@@ -57,7 +75,7 @@ EDGE = 1e-9
 SIGNED_LOG_SCALE = 1e-15
 SCALES = {"id_w": "signed log", "gm_w": "signed log", "gds_w": "signed log", "gmb_w": "signed log",
           "cgg_w": "log", "cgs_w": "log", "cgd_w": "log", "vth": "linear", "vdsat": "linear",
-          "gds0_w": "signed log"}
+          "gds0_w": "signed log", "junction_bottom": "log", "junction_sti": "log", "junction_gate": "log"}
 
 # Ratios that look_up answers, from the interpolated quantities
 RATIOS = {
@@ -164,22 +182,38 @@ class Table:
             raise TableError(f"{path}: axes {header['axes']} are not {AXES}")
         if header["zero_vds_axes"] != ZERO_VDS_AXES:
             raise TableError(f"{path}: zero_vds_axes {header['zero_vds_axes']} are not {ZERO_VDS_AXES}")
+        if header["layout_axes"] != LAYOUT_AXES:
+            raise TableError(f"{path}: layout_axes {header['layout_axes']} are not {LAYOUT_AXES}")
+        if header["junction_axes"] != JUNCTION_AXES:
+            raise TableError(f"{path}: junction_axes {header['junction_axes']} are not {JUNCTION_AXES}")
+        rule = header["junction_rule"]
+        trim = rule.get("gate_edge_trim_um") if isinstance(rule, dict) else None
+        if (isinstance(trim, bool) or not isinstance(trim, (int, float)) or not math.isfinite(trim)
+                or not 0 <= trim < self.device.minimum_width_um):
+            raise TableError(f"{path}: junction_rule gives no gate_edge_trim_um of 0 um or more, "
+                             f"below the least finger of {self.device.minimum_width_um:g} um")
+        self.junction_trim_um = float(trim)
         self.header = header
         self.corner = header["corner"]
 
         # Check the grid and the quantities
-        wanted = ALL_AXES + list(QUANTITIES) + list(ZERO_VDS_QUANTITIES)
+        wanted = (ALL_AXES + list(QUANTITIES) + list(ZERO_VDS_QUANTITIES) + list(LAYOUT_QUANTITIES)
+                  + list(JUNCTION_QUANTITIES))
         missing = [name for name in wanted if name not in contents]
         if missing:
             raise TableError(f"{path}: lacks {', '.join(missing)}")
-        self.grid = {}
+        axes = {}
         for name in ALL_AXES:
             nodes = np.asarray(contents[name], dtype=float)
             if nodes.ndim != 1 or not len(nodes) or not np.all(np.diff(nodes) > 0):
                 raise TableError(f"{path}: axis {name} does not increase strictly")
             if name in LOG_AXES and not nodes[0] > 0:
                 raise TableError(f"{path}: axis {name} is not positive throughout")
-            self.grid[name] = nodes
+            axes[name] = nodes
+        if axes["junction_v"][0] != 0:
+            raise TableError(f"{path}: axis junction_v starts at {axes['junction_v'][0]:g} V, not at 0 V")
+        self.grid = {name: axes[name] for name in AXES + ZERO_VDS_AXES + JUNCTION_AXES}
+        self.layout_grid = {LAYOUT_GRID[name]: axes[name] for name in LAYOUT_AXES}
         shape = tuple(len(self.grid[name]) for name in AXES)
         self.data = {}
         for name in QUANTITIES:
@@ -189,8 +223,8 @@ class Table:
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{path}: {name} holds a value that is not finite")
             self.data[name] = values
-        for name, scale in SCALES.items():
-            if scale == "log" and not np.all(self.data[name] > 0):
+        for name in QUANTITIES:
+            if SCALES[name] == "log" and not np.all(self.data[name] > 0):
                 raise TableError(f"{path}: {name} is not positive throughout")
         if not np.all(self.data["id_w"] > 0):
             raise TableError(f"{path}: id_w is not positive throughout")
@@ -208,10 +242,31 @@ class Table:
                 raise TableError(f"{path}: {name} is not positive throughout")
             zero_vds[name] = values
 
+        # Check the capacitances at pre_layout=0 and the junction curves, all positive
+        layout_shape = tuple(len(self.layout_grid[name]) for name in AXES)
+        junction_shape = (len(self.grid["junction_v"]),)
+        layout, junction = {}, {}
+        for name, shape, kept in ([(name, layout_shape, layout) for name in LAYOUT_QUANTITIES]
+                                  + [(name, junction_shape, junction) for name in JUNCTION_QUANTITIES]):
+            values = np.asarray(contents[name], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, its grid {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} holds a value that is not finite")
+            if not np.all(values > 0):
+                raise TableError(f"{path}: {name} is not positive throughout")
+            kept[name.removeprefix("layout_")] = values
+
         # Transform each quantity for interpolation, kept in single precision
         self._knots = {name: self.forward(name, values).astype(np.float32) for name, values in self.data.items()}
         self._zero_vds_knots = {name: self.forward(name, values).astype(np.float32)
                                 for name, values in zero_vds.items()}
+        # Keep the capacitances after layout as their logarithm, keyed cgg_w,
+        # cgs_w and cgd_w and shaped as layout_grid's axes length_um, vsb_v,
+        # vds_v and vgs_v, which the circuit model reads for its fast path
+        self._layout_knots = {name: self.forward(name, values).astype(np.float32) for name, values in layout.items()}
+        self._junction_knots = {name: self.forward(name, values).astype(np.float32)
+                                for name, values in junction.items()}
         self._log_lengths = np.log(self.grid["length_um"])
         self._log_widths = np.log(self.grid["width_um"])
         del self.data
@@ -232,8 +287,8 @@ class Table:
         return np.exp(values) if scale == "log" else values
 
     # Check one coordinate against its axis
-    def _within(self, axis, name, value, unit):
-        nodes = self.grid[axis]
+    def _within(self, axis, name, value, unit, grid=None):
+        nodes = (self.grid if grid is None else grid)[axis]
         value = number(name, value)
         if value < nodes[0] - EDGE or value > nodes[-1] + EDGE:
             raise TableError(f"{name} = {value:g} {unit} is outside the table's {nodes[0]:g} to "
@@ -292,6 +347,48 @@ class Table:
                           self._zero_vds_knots["gds0_w"][block].astype(float))
         return float(self.backward("gds0_w", CubicSpline(self.grid["vgs_v"], curve)(vgs)))
 
+    # Interpolate the gate capacitances at pre_layout=0
+    def layout_capacitances(self, length_um, vds, vsb, vgs):
+        """Return {"cgg_w", "cgs_w", "cgd_w"} in F per um of width at pre_layout=0.
+
+        These are a drawn and extracted device's gate capacitances, each with
+        its overlap as CGG_W, CGS_W and CGD_W of look_up, but without the
+        layout estimate that the kit's default pre_layout=1 adds. They are
+        interpolated on their logarithm with cubics through the four nearest
+        nodes of each axis of layout_grid, in log(L) across lengths.
+        """
+        grid = self.layout_grid
+        length_um = self._within("length_um", "L", length_um, "um", grid)
+        vds = self._within("vds_v", "VDS", vds, "V", grid)
+        vsb = self._within("vsb_v", "VSB", vsb, "V", grid)
+        vgs = self._within("vgs_v", "VGS", vgs, "V", grid)
+        lengths, length_weights = weights(self._log_lengths, math.log(length_um))
+        sources, source_weights = weights(grid["vsb_v"], vsb)
+        drains, drain_weights = weights(grid["vds_v"], vds)
+        gates, gate_weights = weights(grid["vgs_v"], vgs)
+        block = np.ix_(lengths, sources, drains, gates)
+        return {name: float(np.exp(np.einsum("a,b,c,d,abcd->", length_weights, source_weights, drain_weights,
+                                             gate_weights, knots[block].astype(float))))
+                for name, knots in self._layout_knots.items()}
+
+    # Interpolate the junction curves
+    def junction_capacitance(self, voltage):
+        """Return (bottom F/um2, STI edge F/um, gate edge F/um) of the drain junction at a reverse voltage.
+
+        The curves are interpolated on their logarithm with the cubic through
+        the four nearest voltages. A reverse voltage down to FORWARD_LIMIT
+        (-0.1 V) is read at 0 V, since the table holds no forward bias. At
+        -0.1 V the kit's junction is about 4 % above its value at 0 V (an
+        nMOS side of 2.55 um at tt), which the reading at 0 V misses.
+        """
+        voltage = number("reverse voltage", voltage)
+        if FORWARD_LIMIT <= voltage < 0:
+            voltage = 0.0
+        voltage = self._within("junction_v", "reverse voltage", voltage, "V")
+        nodes, factors = weights(self.grid["junction_v"], voltage)
+        return tuple(float(np.exp(factors @ self._junction_knots[name][nodes].astype(float)))
+                     for name in JUNCTION_QUANTITIES)
+
     # Find the VGS of a wanted gm/ID
     def vgs(self, gm_id, length_um, vds, vsb=0.0):
         """Return the VGS at which gm/ID equals gm_id, above the peak of gm/ID.
@@ -335,3 +432,31 @@ class Table:
         if name == "VGS":
             return self._within("vgs_v", "VGS", vgs, "V")
         return RATIOS[name][1](self.quantities(length_um, vds, vsb, vgs))
+
+
+# Junction capacitance of one side of a device
+def junction(table, area_um2, perimeter_um, width_um, voltage, fingers=1):
+    """Return the junction capacitance in F of one drain or source side at a reverse voltage.
+
+    area_um2 and perimeter_um are the side's drawn ad and pd (or as and ps),
+    as Magic extracts them, and width_um is the gate width along the side.
+    For several fingers of ng = 1 on one net, give the sums and the finger
+    count. The kit's rule (nitsize.tables) makes the bottom area ad, the
+    gate edge w - fingers * trim and the STI edge pd less the gate edge, not
+    below 0, where trim is the table's gate_edge_trim_um.
+    """
+    area_um2 = number("area", area_um2)
+    perimeter_um = number("perimeter", perimeter_um)
+    width_um = number("W", width_um)
+    if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
+        raise TableError(f"fingers = {fingers!r} is not a whole number of 1 or more")
+    if area_um2 < 0 or perimeter_um < 0:
+        raise TableError(f"area = {area_um2:g} um2 and perimeter = {perimeter_um:g} um must not be negative")
+    trim = fingers * table.junction_trim_um
+    if not width_um > trim:
+        raise TableError(f"W = {width_um:g} um must exceed its fingers' gate-edge trim of {trim:g} um ({table.path})")
+
+    # Weigh each part of the junction by its geometry
+    sti, gate = junction_lengths(width_um, perimeter_um, table.junction_trim_um, fingers)
+    bottom_per_area, sti_per_length, gate_per_length = table.junction_capacitance(voltage)
+    return bottom_per_area * area_um2 + sti_per_length * sti + gate_per_length * gate
