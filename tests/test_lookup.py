@@ -18,6 +18,13 @@ the drain current at VDS = 0 is leakage. It is compared on one finger of
 MZ's own width of 0.6 um, a node of the zero-VDS widths, and of 0.8 um,
 between nodes.
 
+The gate capacitances at pre_layout=0, as a drawn and extracted device has
+them, are compared at a few biases of both devices whose every coordinate
+lies between the nodes of the layout grid: in weak and strong inversion, near
+the saturation voltage and at MZ's VDS = 0. Only cgg and cgd are compared.
+The junction rule is compared on two drawn geometries of each device, at
+reverse voltages on and between the nodes of the junction axis.
+
 Two harder cases sit where the grid is known to be too coarse for 2 %: gds
 at the edge of saturation in strong inversion, and a short nMOS at -40 C,
 whose threshold bends with length. They fail, and stay in as listed misses
@@ -35,6 +42,7 @@ import numpy as np
 import pytest
 
 from nitsize import lookup, runner
+from nitsize.tables import TableError
 from tests.conftest import ROOT
 
 TABLES = ROOT / "build" / "tables"
@@ -82,6 +90,39 @@ MZ_VSB = (0.0, 0.35)
 MZ_VGS = (0.555, 0.705, 0.905)
 MZ_CASES = [(corner, width, vsb, vgs) for corner in CORNERS for width in (MZ_WIDTH_UM, BETWEEN_WIDTH_UM)
             for vsb in MZ_VSB for vgs in MZ_VGS]
+
+
+# Agreement of the gate capacitances at pre_layout=0 and of the junction
+LAYOUT_TOLERANCE = 0.02
+JUNCTION_TOLERANCE = 0.01
+
+# Biases of the capacitances at pre_layout=0: corner, device, L, VDS, VSB and
+# VGS, each off the layout grid's nodes but for a VDS or VSB of 0. Weak and
+# strong inversion at the bias of the other cases, strong inversion just
+# above the saturation voltage, weak inversion at VDS below 0.2 V, a long
+# nMOS in weak inversion like the sink's, and MZ at VDS = 0. cgd of a device
+# longer than about 1.6 um misses 2 % near its saturation knee, which
+# doc/tables.rst describes, and no case sits there.
+LAYOUT_CASES = [
+    ("tt", "sg13_hv_nmos", 1.6, 1.15, 0.35, 0.61),
+    ("tt", "sg13_hv_nmos", 1.6, 1.15, 0.35, 1.23),
+    ("tt", "sg13_hv_nmos", 0.65, 0.45, 0.0, 1.23),
+    ("tt", "sg13_hv_nmos", 1.6, 0.175, 0.0, 0.57),
+    ("tt", "sg13_hv_nmos", 8.0, 1.15, 0.0, 0.61),
+    ("tt", "sg13_hv_pmos", 1.6, 1.15, 0.35, 0.63),
+    ("tt", "sg13_hv_pmos", 1.6, 1.15, 0.35, 1.23),
+    ("tt", "sg13_hv_pmos", 0.47, 0.45, 0.0, 1.23),
+    ("tt", "sg13_hv_pmos", 1.5, 0.0, 0.35, 0.705),
+    ("ss_cold", "sg13_hv_nmos", 1.6, 1.15, 0.35, 0.79),
+    ("ss_cold", "sg13_hv_pmos", 1.5, 0.0, 0.0, 0.905),
+]
+
+# Drawn geometries of one side, w, ad and pd, and the reverse voltages of
+# the junction rule's cases: two nodes and one voltage between nodes
+JUNCTION_GEOMETRIES = [(2.55, 0.867, 5.78), (10.0, 3.4, 20.68)]
+JUNCTION_VOLTAGES = (0.5, 2.5, 1.234)
+JUNCTION_CASES = [(device, geometry, voltage) for device in ("sg13_hv_nmos", "sg13_hv_pmos")
+                  for geometry in JUNCTION_GEOMETRIES for voltage in JUNCTION_VOLTAGES]
 
 
 # Run one operating point
@@ -132,6 +173,59 @@ def fresh_channel_conductance(folder, device, length_um, width_um, vgs, vsb, cor
         "VD d 0 0",
         f"VB b 0 {-sign * vsb:.12g}",
         f"XM d g 0 b {device} w={width_um:g}u l={length_um:g}u ng=1",
+        ".control",
+        "op",
+        f"print {name}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = runner.run_deck(folder, "op.sp", deck, KIT.parent, "test_lookup")
+    values = dict(re.findall(r"^\s*(\S+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+    assert name in values, f"ngspice printed no {name}: {log[-400:]}"
+    return float(values[name])
+
+
+# Run one operating point at pre_layout=0
+def fresh_capacitances(folder, device, length_um, width_um, vgs, vds, vsb, corner):
+    """Return {"cgg_w", "cgd_w"} of one finger at pre_layout=0, each with its overlap, per um of width."""
+    process, temperature = CORNERS[corner]
+    sign = 1 if device.endswith("nmos") else -1
+    names = {name: f"@n.xm.n{device}[{name}]" for name in ("cgg", "cgd", "cgsol", "cgdol")}
+    deck = "\n".join([
+        f"* fresh capacitances of {device} at pre_layout=0",
+        f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
+        f".temp {temperature}",
+        f"VG g 0 {sign * vgs:.12g}",
+        f"VD d 0 {sign * vds:.12g}",
+        f"VB b 0 {-sign * vsb:.12g}",
+        f"XM d g 0 b {device} w={width_um:g}u l={length_um:g}u ng=1 pre_layout=0",
+        ".control",
+        "op",
+        "print " + " ".join(names.values()),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = runner.run_deck(folder, "op.sp", deck, KIT.parent, "test_lookup")
+    values = dict(re.findall(r"^\s*(\S+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+    assert all(name in values for name in names.values()), f"ngspice printed no {list(names.values())}: {log[-400:]}"
+    value = {name: float(values[vector]) for name, vector in names.items()}
+    return {"cgg_w": (value["cgg"] + value["cgsol"] + value["cgdol"]) / width_um,
+            "cgd_w": (value["cgd"] + value["cgdol"]) / width_um}
+
+
+# Run one drain junction in reverse bias
+def fresh_junction(folder, device, width_um, area_um2, perimeter_um, voltage, corner="tt"):
+    """Return the drain junction capacitance cjd of one off instance of drawn geometry, in F."""
+    process, temperature = CORNERS[corner]
+    sign = 1 if device.endswith("nmos") else -1
+    name = f"@n.xm.n{device}[cjd]"
+    deck = "\n".join([
+        f"* fresh drain junction of {device}",
+        f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
+        f".temp {temperature}",
+        f"VD d 0 {sign * voltage:.12g}",
+        f"XM d 0 0 0 {device} w={width_um:g}u l=1u ng=1 ad={area_um2:g}p pd={perimeter_um:g}u "
+        f"as={area_um2:g}p ps={perimeter_um:g}u pre_layout=0",
         ".control",
         "op",
         f"print {name}",
@@ -224,3 +318,50 @@ def test_hard_cases_are_listed():
     rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
     assert MISS_ROW in rows, f"signoff/pending lacks {MISS_ROW}, which the failing hard cases need"
+
+
+@pytest.mark.parametrize("corner, device, length_um, vds, vsb, vgs", LAYOUT_CASES)
+def test_layout_capacitances_match_fresh_point_at_pre_layout_0(tables, tmp_path, corner, device, length_um, vds, vsb,
+                                                                vgs):
+    table = tables(device, corner)
+
+    # Check that each coordinate lies off its nodes, but for a VDS or VSB of 0
+    for axis, value in (("length_um", length_um), ("vsb_v", vsb), ("vds_v", vds), ("vgs_v", vgs)):
+        on_node = np.min(np.abs(table.layout_grid[axis] - value)) < 1e-9
+        assert on_node == (axis in ("vds_v", "vsb_v") and value == 0.0), (axis, value)
+
+    # Run ngspice on one finger of the table's width and compare
+    width = table.header["width_um"]
+    predicted = table.layout_capacitances(length_um, vds, vsb, vgs)
+    fresh = fresh_capacitances(tmp_path, device, length_um, width, vgs, vds, vsb, corner)
+    errors = {name: predicted[name] / fresh[name] - 1 for name in fresh}
+    print(f"{device} at {corner}, pre_layout=0, L = {length_um} um, VDS = {vds} V, VSB = {vsb} V, VGS = {vgs} V: "
+          + ", ".join(f"{name} {fresh[name]:.4g} F/um, {100 * error:+.3f} %" for name, error in errors.items()))
+    for name, error in errors.items():
+        assert abs(error) <= LAYOUT_TOLERANCE, f"{name} off by {100 * error:.2f} %"
+
+
+@pytest.mark.parametrize("device, geometry, voltage", JUNCTION_CASES)
+def test_junction_rule_matches_fresh_point(tables, tmp_path, device, geometry, voltage):
+    table = tables(device, "tt")
+    width, area, perimeter = geometry
+    on_node = np.min(np.abs(table.grid["junction_v"] - voltage)) < 1e-9
+    assert on_node == (voltage != 1.234), f"{voltage} V is {'' if on_node else 'not '}a node"
+
+    # Run ngspice on one off instance of that geometry and compare
+    predicted = lookup.junction(table, area, perimeter, width, voltage)
+    fresh = fresh_junction(tmp_path, device, width, area, perimeter, voltage)
+    error = predicted / fresh - 1
+    print(f"{device} at tt, W = {width} um, ad = {area} um2, pd = {perimeter} um, {voltage} V reverse: "
+          f"cjd {fresh:.4g} F, {100 * error:+.4f} %")
+    assert abs(error) <= JUNCTION_TOLERANCE, f"cjd off by {100 * error:.3f} %"
+
+
+def test_junction_voltage_outside_the_axis_is_refused(tables):
+    table = tables("sg13_hv_nmos", "tt")
+    top = float(table.grid["junction_v"][-1])
+    with pytest.raises(TableError) as caught:
+        lookup.junction(table, 0.867, 5.78, 2.55, top + 0.01)
+    print(caught.value)
+    assert str(caught.value).startswith(f"reverse voltage = {top + 0.01:g} V is outside the table's 0 to {top:g} V")
+    assert lookup.junction(table, 0.867, 5.78, 2.55, top) > 0
