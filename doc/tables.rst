@@ -13,7 +13,9 @@ width. The channel conductance at zero drain voltage is the exception. It is
 swept on fingers of six widths, because a narrow finger conducts a
 different current per micrometre than a wide one. Voltages and currents are magnitudes, so a pMOS
 table reads exactly like an nMOS one, with VGS, VDS and VSB all positive.
-The header of the file names the polarity.
+The header of the file names the polarity. Each table also holds the gate
+capacitances and the junction capacitances of a device after layout, as
+described under `Capacitances after layout`_.
 
 Building the tables
 -------------------
@@ -29,9 +31,11 @@ the sweep by hand::
 The corners and the kit come from the sign-off configuration and its locked
 limits file. One run sweeps one device at one corner and one length in batch
 ngspice, with one thread, in a folder of its own under
-``build/tables/runs/``. It runs two decks one after the other, the main
-sweep in the run's folder and the sweep at zero drain voltage in its
-subfolder ``zero_vds/``. The runs are spread over the cores, one a core
+``build/tables/runs/``. It runs its decks one after the other, the main
+sweep in the run's folder, the sweep at zero drain voltage in its subfolder
+``zero_vds/`` and the sweep after layout in ``layout/``. The run of each
+device and corner's least length adds the junction sweep in ``junction/``.
+The runs are spread over the cores, one a core
 unless you give ``--jobs``, and each prints a line as it ends. A table is
 written only when every run of its device and corner has passed. The run
 folders keep each deck and log, and the sweep's text output is deleted once
@@ -139,7 +143,13 @@ The grid's axes are the arrays ``length_um``, ``vsb_v``, ``vds_v`` and
 ``vgs_v``. Each quantity above is a single-precision array of shape (L, VSB,
 VDS, VGS). The channel conductance at zero drain voltage, ``gds0_w``, is a
 single-precision array of shape (W, L, VSB, VGS). Its finger widths are the
-array ``width_um``, and its other axes are those of the main grid. The array
+array ``width_um``, and its other axes are those of the main grid. The
+capacitances after layout, ``layout_cgg_w``, ``layout_cgs_w`` and
+``layout_cgd_w``, are single-precision arrays of shape (L, VSB, VDS, VGS)
+over the main grid's lengths and the axes ``layout_vsb_v``,
+``layout_vds_v`` and ``layout_vgs_v``. The junction curves
+``junction_bottom``, ``junction_sti`` and ``junction_gate`` are
+single-precision arrays over the reverse voltage ``junction_v``. The array
 ``header`` holds one JSON text with these keys.
 
 .. list-table::
@@ -149,7 +159,7 @@ array ``width_um``, and its other axes are those of the main grid. The array
    * - Key
      - Meaning
    * - ``format``
-     - ``nitsize gm/ID table 3``, which the lookup checks. A table of an
+     - ``nitsize gm/ID table 4``, which the lookup checks. A table of an
        older format fails to load and must be swept again.
    * - ``device``, ``polarity``
      - The device's name and ``n`` or ``p``
@@ -168,6 +178,14 @@ array ``width_um``, and its other axes are those of the main grid. The array
    * - ``zero_vds_axes``, ``zero_vds_units``
      - The axes of ``gds0_w`` (``width_um``, ``length_um``, ``vsb_v``,
        ``vgs_v``) and its unit
+   * - ``layout_axes``, ``layout_units``
+     - The axes of the capacitances after layout (``length_um``,
+       ``layout_vsb_v``, ``layout_vds_v``, ``layout_vgs_v``) and their unit.
+       The ``grid`` lists their nodes under the same names.
+   * - ``junction_axes``, ``junction_units``, ``junction_rule``
+     - The junction curves' axis ``junction_v``, their units, and the
+       geometry rule with the device's gate-edge trim and the length of the
+       run that swept them
    * - ``generator``
      - The command that wrote the file
 
@@ -227,9 +245,9 @@ The lookup raises ``TableError`` with the reason when
 
 - the table file is missing, truncated or of another format,
 - the file holds the other device's polarity or another corner,
-- L, VDS, VSB, VGS or a finger width lies outside the swept grid (for
-  example L below the device's minimum), since the lookup never
-  extrapolates, or
+- L, VDS, VSB, VGS, a finger width or a junction's reverse voltage lies
+  outside the swept grid (for example L below the device's minimum), since
+  the lookup never extrapolates, or
 - the wanted gm/ID is above the peak of gm/ID or below its value at
   VGS = 3.6 V.
 
@@ -419,6 +437,303 @@ short nMOS near threshold at -40 C (L of 0.65 um, gm/ID of 24, VDS of
 2.35 V, VSB of 1.35 V, at ss_cold) reads 2.02 % low. Give a device near its
 saturation edge or near the minimum length at the cold corners some margin
 when you size it from the tables.
+
+Capacitances after layout
+-------------------------
+
+The kit's device models take a parameter ``pre_layout``. At its default of
+1, which the schematic uses, the model adds an estimate of the overlap and
+fringe capacitance that the layout will bring, through ``dlq``, ``lov`` and
+``cfrw`` of ``sg13g2_moshv_parm.lib``. A device that Magic extracts from the
+layout carries ``pre_layout=0`` and its own drawn junction geometry, and the
+extraction supplies the wiring's capacitance. The loop model of the
+extracted block therefore needs the gate capacitances at ``pre_layout=0``
+and the junction capacitance of each drawn source and drain. Currents and
+conductances do not depend on ``pre_layout``, so only the capacitances are
+swept again.
+
+Each run has a third deck for the gate capacitances, in the run folder's
+``layout/``. It holds the main deck's 5 um finger at ``pre_layout=0`` and
+runs one DC sweep of VGS for each VSB and VDS of its own grid below. It
+saves cgg, cgs, cgd, cgsol and cgdol, and the table stores the sums with the
+overlaps, as for the main quantities. The run of each device and corner's
+least length has a fourth deck, in ``junction/``. It holds two off instances
+of drawn geometry at ``pre_layout=0``, with gate, source and bulk at 0 V,
+and sweeps their common drain in reverse bias, the nMOS's drain above its
+bulk and the pMOS's below. It saves the junction capacitance's three parts
+from the operating point, ``cjdbot``, ``cjdsti`` and ``cjdgat``. The
+junction does not depend on length, so one curve a table is enough.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Key
+     - Unit
+     - What it is
+   * - ``layout_cgg_w``
+     - F/um
+     - Gate capacitance per width at ``pre_layout=0``, with both overlaps
+   * - ``layout_cgs_w``, ``layout_cgd_w``
+     - F/um
+     - Gate-source and gate-drain capacitance per width at
+       ``pre_layout=0``, each with its overlap
+   * - ``junction_bottom``
+     - F/um2
+     - Junction capacitance per area of the diffusion's bottom
+   * - ``junction_sti``
+     - F/um
+     - Junction capacitance per length of the diffusion's edge along the
+       shallow trench isolation
+   * - ``junction_gate``
+     - F/um
+     - Junction capacitance per length of the diffusion's edge along the
+       gate
+
+At a typical bias, VDS of 1.15 V and VSB of 0 at tt, the capacitances at
+``pre_layout=0`` lie below the schematic's. At L = 1.6 um and VGS = 0.7 V
+the nMOS's cgg is 6.9 % lower and its cgd 44 % lower, and the pMOS's cgg is
+11 % lower and its cgd 69 % lower. The pMOS also loses part of its intrinsic
+capacitance, because its ``dlq`` at ``pre_layout=0`` shortens the length
+over which its channel charge counts by about 0.1 um.
+
+The grid after layout
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - Axis
+     - Nodes
+     - Count
+   * - L
+     - The main grid's lengths
+     - 12
+   * - VSB
+     - 0, 62.5 mV, then 0.125 to 1.5 V in steps of 0.125 V
+     - 14
+   * - VDS
+     - 0, 25 mV, 50 mV, 0.1 to 0.3 V in steps of 50 mV, 0.4, 0.5, 0.65,
+       0.8, 1.0, 1.25, 1.5, 1.9, 2.4, 3.0 and 3.6 V
+     - 19
+   * - VGS
+     - 0 to 3.6 V in steps of 20 mV
+     - 181
+   * - Reverse voltage of the junction
+     - 0 to 3.6 V in steps of 50 mV
+     - 73
+
+The grid was chosen by the same four-node cubic that the lookup uses,
+compared with dense ngspice sweeps at tt, ss_cold and ff_hot. A plan of
+seven VSB nodes up to 2 V and ten VDS nodes was too coarse. Through VSB nodes
+0.25 V apart the cubic missed cgg near threshold by up to 11 %, because the
+threshold moves with VSB faster than the capacitance's step in VGS can be
+followed, and through ten VDS nodes it missed cgg by up to 8.4 % in strong
+inversion. The added node at 62.5 mV serves VSB near 0, where the body
+effect moves the threshold fastest. The VDS nodes are closest below 0.3 V,
+where a device's cgd in weak inversion falls as exp(-VDS/UT) onto its
+overlap. The grid ends at the main grid's VSB of 1.5 V, above which the
+main lookup refuses a device anyway.
+
+The ``--grid`` file gives this grid with the keys ``layout_vsb``,
+``layout_vds``, ``layout_vgs_step`` (VGS runs from 0 V to ``vgs_stop``),
+``junction_step`` and ``junction_stop``, all required and checked as the
+others are.
+
+The junction rule
+~~~~~~~~~~~~~~~~~
+
+The kit's PSP model (``swjuncap`` of 3 and ``swjunexp`` of 0) splits a
+side's junction into three parts and turns an instance's drawn geometry into
+their sizes as follows. Here ``ad``, ``pd`` and ``w`` are the instance's
+drain area, drain perimeter and total width, and ``ng`` its finger count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Size
+   * - Bottom area AB
+     - ``ad``
+   * - Gate edge LG
+     - ``w - ng * trim``, where the trim is twice the model's ``wot``,
+       0.06 um for the nMOS and 0 for the pMOS
+   * - STI edge LS
+     - ``pd - LG``, or 0 where ``pd`` is shorter than LG
+
+The source side follows the same rule with ``as`` and ``ps``. The rule was
+found with probes at tt on fingers of 0.3, 2.55, 5 and 10 um, on a ``pd`` at
+and below ``w`` and on two fingers. Each part per unit of its size agreed
+between all of them to five digits. The simpler rule of LS = ``pd - w`` and
+LG = ``w`` reads the nMOS's gate edge of a 0.3 um finger 18 % low. The
+junction deck's first instance gives the curves, and its second instance,
+of other geometry, must follow them within 0.1 %, so that a change of the
+kit's rule fails the sweep rather than writing wrong curves.
+
+Looking up the capacitances after layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ask for the gate capacitances at a length, VDS, VSB and VGS, and for a
+side's junction capacitance from its drawn area, perimeter and gate width
+at a reverse voltage::
+
+    table = lookup.load("sg13_hv_nmos", "tt")
+    gate = table.layout_capacitances(length_um=1.6, vds=1.15, vsb=0.35, vgs=0.61)
+    cgg = gate["cgg_w"] * width_um
+    bottom, sti, gate_edge = table.junction_capacitance(1.2)
+    drain = lookup.junction(table, area_um2=0.867, perimeter_um=5.78, width_um=2.55, voltage=1.2)
+
+``layout_capacitances`` returns ``cgg_w``, ``cgs_w`` and ``cgd_w`` in F/um.
+It interpolates their logarithm with the cubic through the four nearest
+nodes of each axis, in log(L) across lengths and along VGS as well.
+``junction_capacitance`` returns the three curves at a reverse voltage,
+interpolated the same way. ``lookup.junction`` returns the side's
+capacitance in F by the rule above. For several fingers of one finger each
+on one net, as Magic extracts them, give the sums of their areas, perimeters
+and widths and ``fingers`` for their count. A coordinate outside the grid
+raises ``TableError``. A reverse voltage down to -0.1 V, a junction slightly
+in forward bias, is read at 0 V. There the kit's junction is about 4 %
+above its value at 0 V.
+
+Accuracy after layout
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_lookup.py`` compares the capacitances after layout with fresh
+ngspice operating points at ``pre_layout=0`` on one 5 um finger, with every
+coordinate between nodes but for a VDS or VSB of 0. The table gives the
+errors as ``pytest -s tests/test_lookup.py`` printed them. The limit is 2 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 10 10 10 18 18
+
+   * - Device
+     - Corner
+     - L (um)
+     - VDS (V)
+     - VSB (V)
+     - VGS (V)
+     - cgg
+     - cgd
+   * - sg13_hv_nmos
+     - tt
+     - 1.6
+     - 1.15
+     - 0.35
+     - 0.61
+     - +0.082 %
+     - -0.003 %
+   * - sg13_hv_nmos
+     - tt
+     - 1.6
+     - 1.15
+     - 0.35
+     - 1.23
+     - -0.018 %
+     - -0.168 %
+   * - sg13_hv_nmos
+     - tt
+     - 0.65
+     - 0.45
+     - 0
+     - 1.23
+     - -0.002 %
+     - -0.001 %
+   * - sg13_hv_nmos
+     - tt
+     - 1.6
+     - 0.175
+     - 0
+     - 0.57
+     - -0.085 %
+     - -0.386 %
+   * - sg13_hv_nmos
+     - tt
+     - 8
+     - 1.15
+     - 0
+     - 0.61
+     - -0.019 %
+     - +0.003 %
+   * - sg13_hv_pmos
+     - tt
+     - 1.6
+     - 1.15
+     - 0.35
+     - 0.63
+     - -0.045 %
+     - +0.001 %
+   * - sg13_hv_pmos
+     - tt
+     - 1.6
+     - 1.15
+     - 0.35
+     - 1.23
+     - +0.004 %
+     - -0.065 %
+   * - sg13_hv_pmos
+     - tt
+     - 0.47
+     - 0.45
+     - 0
+     - 1.23
+     - -0.082 %
+     - -0.151 %
+   * - sg13_hv_pmos
+     - tt
+     - 1.5
+     - 0
+     - 0.35
+     - 0.705
+     - +0.315 %
+     - -0.283 %
+   * - sg13_hv_nmos
+     - ss_cold
+     - 1.6
+     - 1.15
+     - 0.35
+     - 0.79
+     - -0.105 %
+     - +0.005 %
+   * - sg13_hv_pmos
+     - ss_cold
+     - 1.5
+     - 0
+     - 0
+     - 0.905
+     - +0.006 %
+     - +0.006 %
+
+The junction rule is compared with the drain junction of a fresh off
+instance of w = 2.55 um, ``ad`` = 0.867 um2 and ``pd`` = 5.78 um, and of
+w = 10 um, ``ad`` = 3.4 um2 and ``pd`` = 20.68 um, for both devices at tt,
+at the nodes 0.5 V and 2.5 V and at 1.234 V between nodes. All twelve cases
+agree within 0.0001 %, against a limit of 1 %.
+
+Over the whole grid, 6000 random biases at tt, ss_cold and ff_hot, 1000 of
+each device at each corner, read cgg within 0.9 % everywhere. They read cgd
+within 2 % at every length up to 1.6 um. On longer devices 163 of the
+biases, most of them pMOS, read cgd up to 11.6 % off (a pMOS of about 9 um
+at ff_hot). They lie near the saturation knee, where a long device's cgd
+falls by up to two decades within 0.5 V of VDS onto its small overlap, and
+where no practical VDS grid lets a cubic follow it. The error there never
+exceeded 1 % of the device's cgg. When you model a device longer than
+1.6 um close to its saturation voltage, take its cgd as good to about 12 %.
+
+Cost of the sweep after layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout deck sweeps 266 curves of 181 points, about a third of the main
+deck's points, and the junction deck one curve of 73 points. One run alone
+(one device, corner and length, one thread) took 4.6 s without them and
+6.0 s with them on the session machine, about 30 % more. The sweep on the
+two-core CI machine should grow by the same share, which has not been
+measured there. The whole sweep of 120 runs, 4 at a time, took
+211 s of wall time and 527 s of CPU without them, and 249 s and 711 s with
+them. Other work shared the machine during both sweeps. Each table grows by
+about 7 MB to 65 MB.
 
 Charts
 ------

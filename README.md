@@ -52,7 +52,7 @@ second runner for a check that signoff makes.
 The tables are swept again only when the sweep code (`nitsize/tables.py`,
 `nitsize/runner.py` and `nitsize/config.py`), a kit model file or the locked
 limits file changes, so a planted fault's build reuses them.
-The ten tables take about 580 MB under `build/tables/`. Their grid, file
+The ten tables take about 650 MB under `build/tables/`. Their grid, file
 format and lookup are described in `doc/tables.rst`.
 
 The compensation study is not part of `make`. Run it by hand with
