@@ -25,7 +25,7 @@ CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
 
 .PHONY: all tables charts netlist layout parasitics extracted-ea sizing-check unit signoff test clean
 
-all: tables charts netlist layout parasitics
+all: tables charts netlist layout
 
 # Sweep the gm/ID tables. They depend on the sweep code (the sweep, its
 # runner and the configuration readers), the kit's model files and the
@@ -86,8 +86,10 @@ sizing-check: tables
 unit: tables
 	$(PYTHON) -m pytest -v tests
 
-# Sign off the whole block, then print the open items
-signoff: all
+# Sign off the whole block, then print the open items. The parasitic table
+# is built here and not in all, since a planted fault that changes the
+# schematic alone makes the extraction's match fail.
+signoff: all parasitics
 	signoff run signoff/ldo.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -18,12 +18,13 @@
 *
 * The step is 1 uA plus 10 % of the load. It moves VOUT by about 0.1 mV at no
 * load, so the tolerances below are set far finer than the smallest
-* excursion. With reltol at 1e-7 the operating point of the optimiser's
-* sizing at ff_cold and 10 uA did not converge (every node went to nan); at
-* 3e-7 it does, and the figures of two other runs moved by less than 1 % of
-* their value against 1e-7.
+* excursion. The operating point of an optimiser's sizing at ff_cold and
+* 10 uA did not converge with reltol at 1e-7, and that of the sizing with
+* the threshold shifts not at 3e-7 (dynamic gmin stepping failed); at 5e-7
+* it does. Against 3e-7, the figures at tt and ss_hot at every load moved by
+* less than 0.3 % of their value where they exceed 0.1 %.
 
-.options reltol=3e-7 vntol=1e-8 abstol=1e-14 rshunt=1e13
+.options reltol=5e-7 vntol=1e-8 abstol=1e-14 rshunt=1e13
 
 * supply, reference and bias pin
 Vin vin 0 {vdd}

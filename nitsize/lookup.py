@@ -1,41 +1,4 @@
-"""gm/ID lookup
-
-Reads the tables that `nitsize tables` writes and answers in the customary
-gm/ID form. A ratio is looked up at a length, VDS and VSB, either at a
-gate-source voltage or at a wanted gm/ID:
-
-    table = lookup.load("sg13_hv_nmos", "tt")
-    table.look_up("GM_ID", length_um=1.0, vds=1.0, vsb=0.0, vgs=0.7)
-    table.look_up("ID_W", length_um=1.0, vds=1.0, vsb=0.0, gm_id=12.0)
-    table.vgs(12.0, length_um=1.0, vds=1.0, vsb=0.0)
-    table.channel_conductance(length_um=1.5, vsb=0.0, vgs=0.7, finger_width_um=0.6)
-    table.layout_capacitances(length_um=1.5, vds=1.0, vsb=0.0, vgs=0.7)
-    table.junction_capacitance(1.2)
-    lookup.junction(table, area_um2=0.867, perimeter_um=5.78, width_um=2.55, voltage=1.2)
-
-The channel conductance at VDS = 0 (gds0_w) is stored beside the main grid,
-over finger width, length, VSB and VGS, and answered only by
-channel_conductance, since the drain current there is leakage and no gm/ID
-form applies.
-
-The gate capacitances at pre_layout=0, which a device drawn and extracted
-has, are stored on a grid of their own over the main grid's lengths and are
-answered by layout_capacitances. The drain junction's capacitance per unit
-of bottom area, STI edge and gate edge is stored over reverse voltage and
-answered by junction_capacitance, and junction turns a side's drawn area,
-perimeter and width into farads by the kit's geometry rule.
-
-Voltages and currents are magnitudes, as in the table. Between grid nodes the
-lookup interpolates with cubics through the four nearest nodes of each axis,
-in log(L) across lengths and in log(W) across finger widths, and with a
-cubic spline along VGS. Currents and conductances are interpolated on asinh(x / SIGNED_LOG_SCALE), which is
-their logarithm where they are positive and still defined where a pMOS's gm
-turns negative at VGS = 0 under gate-induced leakage. Capacitances are
-interpolated on their logarithm and the voltages as they are. The
-capacitances at pre_layout=0 and the junction curves take four-node cubics
-on every axis, VGS included, on their logarithm. A query outside the swept
-grid raises TableError and is never extrapolated.
-"""
+"""gm/ID lookup"""
 
 import json
 import math

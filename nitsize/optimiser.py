@@ -136,6 +136,7 @@ class Context:
         self.settle_loads = dict(self.rows["settle"].at)["iload"]
         self.dc_loads = dict(self.rows["pm"].at)["iload"]
         self.points = self._points()
+        self.loads = tuple(sorted({point.iload for point in self.points if point.check != "dropout"}))
 
     # Read the design input without its sizing file
     @staticmethod
@@ -196,8 +197,9 @@ class Judge:
             tables = devices.load_tables(self.context.table_corners[index], self.context.specification.tables)
             shared = self._shared.setdefault((self.context.table_corners[index], crossing.res,
                                               crossing.vdd if vin is None else vin), {})
+            loads = self.context.loads if vin is None else ()
             self._regulators[key] = ldo.Regulator(self.design, crossing, tables, self.context.passives[index],
-                                                  self.variant, vin, shared)
+                                                  self.variant, vin, shared, loads=loads)
         return self._regulators[key]
 
     # Find the input offset's sigma at a crossing, from its 1 mA state
@@ -309,7 +311,7 @@ CHECKS = {"dc": Judge._dc, "dropout": Judge._dropout, "pm": Judge._pm, "psrr": J
 
 
 # Judge a sizing at its screening points, then at the rest
-def judge(context, tables, screen=(), stop=True, shift_screen=None):
+def judge(context, tables, screen=(), stop=True, shift_screen=None, shifts=True):
     """Return the Verdict of device tables, judged at the screening points, then at every other point.
 
     Every screening point is judged, and a sizing that misses any of them
@@ -317,7 +319,8 @@ def judge(context, tables, screen=(), stop=True, shift_screen=None):
     sampler the same measure of violation for every trial. The other points
     follow in the context's order, and with stop the judgement ends at the
     first of them that fails. A sizing that meets every point is then
-    judged under the threshold shifts (judge_shifts).
+    judged under the threshold shifts (judge_shifts), unless shifts is
+    False.
     """
     try:
         judging = Judge(context, tables)
@@ -354,6 +357,8 @@ def judge(context, tables, screen=(), stop=True, shift_screen=None):
     missed = [finding for finding in findings if not finding.met]
     if missed:
         return Verdict(False, violation(findings), findings, missed[0], reason_text(missed[0]), "full")
+    if not shifts:
+        return Verdict(True, 0.0, findings, stage="full")
     return judge_shifts(context, judging, findings, stop, shift_screen)
 
 
@@ -422,7 +427,7 @@ def first_screen(context, tables):
     The points are taken figure by figure in name order, each figure's
     nearest to its limit first, so the screen is fixed by the sizing alone.
     """
-    verdict = judge(context, tables, stop=False)
+    verdict = judge(context, tables, stop=False, shifts=False)
     by_name = {}
     for finding in verdict.findings:
         by_name.setdefault(finding.name, []).append(finding)
@@ -548,6 +553,8 @@ def predicted(context, tables):
     judging = Judge(context, tables)
     worst = {}
     five = len(context.corners)
+    for crossing in range(len(context.crossings)):
+        judging.prepare_shifts(crossing, context.pm_loads)
     for point in context.points:
         for finding in judging.findings(point):
             if finding.name == "pm":

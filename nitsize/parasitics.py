@@ -1,30 +1,4 @@
-"""Parasitics of the drawn cell
-
-Reads the netlist that Magic extracts from a drawn cell with parasitics "rc"
-(`signoff extract signoff/ldo.toml ldo_ea` writes it) and writes the cell's
-parasitic table:
-
-    python -m nitsize parasitics [--cell ldo_ea] [--netlist build/extracted/ldo_ea.spice]
-        [--schematic build/netlist/ldo.spice] [--output designs/ldo/parasitics_drawn.toml]
-
-Magic splits a net into pieces named NET__suffix, joined by wire resistors.
-Each piece belongs to the net before the first "__", matched to the
-schematic's sub-circuit case-insensitively, and node 0 is VSS. The table
-holds the capacitance between each pair of the cell's nets, summed over
-their pieces, and the drawn drain and source junctions of each transistor
-of the schematic, summed over its fingers.
-
-Magic gives each rhigh strip's body a node of its own that only capacitors
-touch, and signoff ties it to 0 through 1e15 ohm. Such a floating net is
-removed by series (Kron) reduction of the capacitance matrix, which is exact
-for a purely capacitive node. A capacitor between two pieces of one net is
-dropped. Every extracted device is matched to the schematic. A MOS finger
-matches by kind, length, finger width, gate, bulk and the pair of drain and
-source nets, since Magic may swap drain and source. A finger with gate,
-drain and source on one rail that matches no device is a dummy.
-
-load_table reads a written table back.
-"""
+"""Parasitics of the drawn cell"""
 
 import math
 import os

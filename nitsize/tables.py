@@ -1,27 +1,4 @@
-"""gm/ID table sweep
-
-Sweeps the kit's 3.3 V devices in batch ngspice at each corner of the
-sign-off configuration and writes one table a device and corner:
-
-    python -m nitsize tables [--config signoff/ldo.toml] [--kit NAME] [--device NAME ...]
-        [--corner NAME ...] [--grid FILE] [--jobs N] [--output build/tables]
-
-A table holds one finger of fixed width, swept over length, source-bulk,
-drain-source and gate-source voltage, and is stored per micrometre of width
-in OUTPUT/DEVICE_CORNER.npz. A run is one device at one corner and one
-length, with a folder of its own under OUTPUT/runs/ and one ngspice thread.
-Its main deck holds one DC sweep of VGS for each VSB and VDS. Its second
-deck, in the run folder's zero_vds/, holds one finger of each zero-VDS
-width with the drain tied to the source, and one DC sweep of VGS for each
-VSB; it gives the channel conductance at VDS = 0 over finger width, outside
-the main grid. Its third deck, in layout/, sweeps the same finger at
-pre_layout=0, as Magic extracts it, on a coarser grid of its own and keeps
-only the gate capacitances. The run of each device and corner's least
-length has a fourth deck, in junction/, that sweeps the drain junction of two
-off instances of drawn geometry in reverse bias. Voltages and currents are
-magnitudes, so a pMOS table reads like an nMOS one, and the header names the
-polarity. The grid is DEFAULT_GRID unless a grid file replaces it.
-"""
+"""gm/ID table sweep"""
 
 import hashlib
 import json

@@ -85,6 +85,14 @@ FAULTS = {
     "start not in its list": ('"pair.length" = 2.0', '"pair.length" = 2.2', "start.pair.length = 2.2 is not one of"),
     "start whole just past": ('"loads.MF" = 4', '"loads.MF" = 7', "start.loads.MF = 7 is not a whole number"),
     "start missing a variable": ('"RZ.segments" = 13\n', "", "missing RZ.segments, unknown none"),
+    "no mismatch table": ("[mismatch]\n", "[mismatched]\n", "the file has unknown keys mismatched"),
+    "mismatch of a resistor": ('devices = ["MZ", "MBD", "MT", "ML1"]', 'devices = ["MZ", "RZ"]',
+                               "mismatch.devices names RZ, which are not the LDO's transistors"),
+    "mismatch of a device twice": ('devices = ["MZ", "MBD", "MT", "ML1"]', 'devices = ["MZ", "MZ"]',
+                                   "not a list of distinct device names"),
+    "mismatch of no sigmas": ("sigmas = 3.0", "sigmas = 0.0", "mismatch.sigmas = 0.0 is not a number above zero"),
+    "mismatch reach not a number": ("reach_deg = 15.0", 'reach_deg = "far"', "mismatch.reach_deg = 'far'"),
+    "unknown key in mismatch": ("sigmas = 3.0", "sigmas = 3.0\nsigma = 3.0", "mismatch has unknown keys sigma"),
 }
 
 

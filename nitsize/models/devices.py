@@ -105,7 +105,9 @@ class FastTable:
         self._check("vds_v", vds)
         self._check("vgs_v", vgs)
         grounded = (vsb == 0.0) if self._grounded else np.zeros(size, dtype=bool)
-        if grounded.all():
+        if size == 1:
+            values = self._single(length_um, float(vgs[0]), float(vds[0]), float(vsb[0]), bool(grounded[0]), count)
+        elif grounded.all():
             values = self._many_grounded(length_um, vgs, vds, count)
         elif not grounded.any():
             values = self._many_general(length_um, vgs, vds, vsb, count)
@@ -124,8 +126,22 @@ class FastTable:
             np.exp(logarithmic, out=logarithmic)
         return values
 
-    # Weigh the slice at VSB = 0 of one length
-    def _many_grounded(self, length_um, vgs, vds, count):
+    # Weigh one bias with plain floats, much faster than arrays for one point
+    def _single(self, length_um, vgs, vds, vsb, grounded, count):
+        c, drain_weights = self._axes[2].weights(vds)
+        d, gate_weights = self._axes[3].weights(vgs)
+        if grounded:
+            plane = self._plane(length_um)
+            block = plane[:count, c:c + len(drain_weights), d:d + len(gate_weights)]
+            return (block @ gate_weights @ drain_weights)[:, None]
+        a, length_weights = self._axes[0].weights(math.log(length_um))
+        b, source_weights = self._axes[1].weights(vsb)
+        block = self._stack[:count, a:a + len(length_weights), b:b + len(source_weights), c:c + len(drain_weights),
+                            d:d + len(gate_weights)].astype(float)
+        return (block @ gate_weights @ drain_weights @ source_weights @ length_weights)[:, None]
+
+    # Keep the slice at VSB = 0 of one length, weighed along the length
+    def _plane(self, length_um):
         plane = self._slices.get(length_um)
         if plane is None:
             a, length_weights = self._axes[0].weights(math.log(length_um))
@@ -134,6 +150,11 @@ class FastTable:
             if len(self._slices) >= SLICES:
                 self._slices.pop(next(iter(self._slices)))
             self._slices[length_um] = plane
+        return plane
+
+    # Weigh the slice at VSB = 0 of one length
+    def _many_grounded(self, length_um, vgs, vds, count):
+        plane = self._plane(length_um)
         c, drain_weights = self._axes[2].weights_many(vds)
         d, gate_weights = self._axes[3].weights_many(vgs)
         block = plane[:count, c[:, :, None], d[:, None, :]]

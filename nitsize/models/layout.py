@@ -11,6 +11,7 @@ from nitsize.tables import TableError
 class Junctions:
     """Drawn source and drain junctions of one device, in um2 and um."""
 
+    fingers: int
     width_um: float
     drain_area_um2: float
     drain_perimeter_um: float
@@ -31,7 +32,7 @@ def junctions(drawn, device):
     if found is None:
         raise ModelError(f"the parasitic table has no device {device.name}")
     if found.fingers == device.fingers and abs(found.width_um - device.width_um) < 1e-9:
-        return Junctions(found.width_um, found.drain_area_um2, found.drain_perimeter_um, found.source_area_um2,
+        return Junctions(found.fingers, found.width_um, found.drain_area_um2, found.drain_perimeter_um, found.source_area_um2,
                          found.source_perimeter_um)
     width = device.width_um
 
@@ -43,7 +44,7 @@ def junctions(drawn, device):
 
     drain = scaled(found.drain_area_um2, found.drain_perimeter_um)
     source = scaled(found.source_area_um2, found.source_perimeter_um)
-    return Junctions(width, *drain, *source)
+    return Junctions(device.fingers, width, *drain, *source)
 
 
 # Stamp one drawn device
@@ -61,9 +62,9 @@ def stamp(network, point, table, geometry, drain, gate, source, bulk):
         first = float(table.table.layout_grid["vds_v"][0])
         charges = table.table.layout_capacitances(point.length_um, max(point.vds, first), point.vsb, point.vgs)
         drain_junction = lookup.junction(table.table, geometry.drain_area_um2, geometry.drain_perimeter_um,
-                                         geometry.width_um, point.vds + point.vsb)
+                                         geometry.width_um, point.vds + point.vsb, geometry.fingers)
         source_junction = lookup.junction(table.table, geometry.source_area_um2, geometry.source_perimeter_um,
-                                          geometry.width_um, point.vsb)
+                                          geometry.width_um, point.vsb, geometry.fingers)
     except TableError as error:
         raise ModelError(f"{point.name}: {error}") from None
     width = point.width_um

@@ -183,7 +183,7 @@ class Regulator:
             starts = self._starts
         wanted = [iload] + [load for load in self.loads if load not in self._states and load != iload]
         found = self._solve(wanted, {name: np.full(len(wanted), volts) for name, volts in self.shifts.items()},
-                            [starts.get(load) for load in wanted])
+                            [nearest(starts, load) for load in wanted])
         for load, (state, start) in zip(wanted, found):
             self._states[load] = state
             self._starts[load] = start
@@ -434,6 +434,17 @@ class Regulator:
         (run,) = network.solve(PSRR_FREQUENCIES, [network.excitation(voltages={"vin": 1.0})])
         return {frequency: -20 * math.log10(abs(value))
                 for frequency, value in zip(PSRR_FREQUENCIES, run[:, network.index("VOUT")])}
+
+
+# Find the start of the nearest load solved
+def nearest(starts, iload):
+    """Return the start kept for the load, or for the solved load nearest it on a log scale, or None."""
+    if iload in starts:
+        return starts[iload]
+    if not starts:
+        return None
+    distance = lambda load: abs(math.log((load + 1e-7) / (iload + 1e-7)))  # noqa: E731
+    return starts[min(starts, key=lambda load: (distance(load), load))]
 
 
 # Build the regulator at a named corner
