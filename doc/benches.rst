@@ -243,17 +243,21 @@ Five choices shape the bench.
   excursion of VOUT above the reader's floor of 20 uV at the corners with
   the highest crossover, where a step of 1 uA plus 10 % moved VOUT by only
   12 to 19 uV.
-* The excursions are tens of microvolts, so the deck sets ``reltol=3e-7``,
+* The excursions are tens of microvolts, so the deck sets ``reltol=5e-7``,
   ``vntol=1e-8`` and ``abstol=1e-14``. The tolerance on VOUT is then about
-  0.5 uV. The lag pair's node Z has no DC path at no load but MZ's leakage,
+  0.9 uV. The lag pair's node Z has no DC path at no load but MZ's leakage,
   and with these tolerances the operating point failed to converge at
   ff_cold and fell back to a transient start that was not at rest. The deck
   therefore also sets ``rshunt=1e13``, which moved VOUT by 2 uV at that
   point. A smaller vntol of ``1e-10`` failed the same way. The deck first
   set ``reltol=1e-7``, at which the operating point of the optimiser's
-  sizing at ff_cold and 10 uA did not converge at all. At ``3e-7`` it does,
+  sizing at ff_cold and 10 uA did not converge at all. At ``3e-7`` it did,
   and two runs of that sizing (ss_cold at 10 uA and tt at no load) moved by
-  less than 1 % of their figure between the two.
+  less than 1 % of their figure between the two. The sizing with the
+  threshold shifts found no operating point at ff_cold and 10 uA at
+  ``3e-7`` either (dynamic gmin stepping failed), so the deck now sets
+  ``5e-7``. Against ``3e-7`` its figures at tt and ss_hot at every load moved
+  by less than 0.3 % of their value where they exceed 0.1 %.
 * The load is a transconductor driven by the node ``load``, whose voltage
   the reader uses to find the two edges.
 

@@ -325,10 +325,12 @@ The rest belong to the layout and the extracted block.
        that crossing against the study's 45.6, and solves all 90 crossings
        at 1 mA. ``nitsize size`` takes every constraint at 41 crossings,
        the five corners and every combination of the passive extremes and
-       rails, with a phase-margin guard band of 4.5 degrees
-       (``doc/sizing.rst``, ``tests/test_optimiser.py``). The stb bench at
-       the committed sizing's worst crossing read 47.2 to 52.4 degrees in
-       40 mismatch samples, run with ``signoff/worst_crossing.toml``.
+       rails, with a phase-margin guard band of 1.8 degrees for the model's
+       error and the spread of the threshold shifts for mismatch
+       (``doc/sizing.rst``, ``tests/test_optimiser.py``,
+       ``tests/test_shifts.py``). The stb bench runs at the committed
+       sizing's worst crossing with 40 mismatch samples, with
+       ``signoff/worst_crossing.toml``.
    * - T2
      - MZ carries no DC current, so the lookup, which divides by the drain
        current, cannot give its conductance at zero drain voltage. ID/VDS at
@@ -376,3 +378,82 @@ The rest belong to the layout and the extracted block.
        tests. A cut in cost never drops a load or a corner.
      - Steps 7 and 8. Not yet built.
 
+
+Review of steps 8 to 10
+-----------------------
+
+After the drawn error amplifier missed the pm row inside the block, and the
+committed sizing missed it under mismatch at light load, one reader checked
+the plan for closing the sizing with the layout, the mismatch in the margin
+constraint, the reduced extraction and the whole block, before that work
+began. Its five serious findings follow. The loop model after extraction
+and the threshold shifts answer U5 and the first half of U4. The rest belong
+to the sizing in rounds, the reduced extraction and the whole block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - Rounds that stop once no entry of the parasitic table moves by more
+       than a set share can end on a winner that misses its own constraints
+       with its own drawn table, since the margin loses more than a degree
+       a femtofarad on EO. Two sizings can also select each other through
+       their tables until the rounds run out.
+     - Each round sizes against the largest value of each entry over every
+       table seen so far, and the rounds stop when the winner meets every
+       constraint with its own drawn table. Both tables are committed, the
+       drawn one compared by signoff's rebuilt check.
+     - Not yet built, the second half of step 8. The drawn table
+       ``designs/ldo/parasitics_drawn.toml`` is committed and signoff's
+       rebuilt check compares it with the one that ``make test`` draws and
+       extracts.
+   * - U2
+     - signoff plants a fault in a copy with its build folder, so a reduced
+       netlist made outside make keeps the main run's circuit, and
+       pass_quarter would be judged on the pass array of full width.
+     - One make target draws each cell, runs ``signoff extract`` and the
+       reduction, with the GDS and the extracted netlist as prerequisites.
+     - Not yet built, step 9.
+   * - U3
+     - Joining nodes across resistors below a threshold is transitive, so a
+       long route of small resistors vanishes whole, about 50 mV of dropout
+       at 10 mA that no check sees.
+     - The reduction keeps the DC resistance between every pair of ports
+       and device terminals, and a short comparison with Magic's full
+       netlist runs in CI on every build.
+     - Not yet built, steps 9 and 10.
+   * - U4
+     - Shifting the thresholds of several devices both ways multiplies the
+       loop solves of a trial by up to seven, which would take the sizing
+       rerun to about 28 CPU-minutes in a CI budget already spent.
+     - The shifts are taken only for trials that meet every nominal
+       constraint, and only at points whose margin lies within reach of the
+       bound. The DC solve works on batches of loads and shifts. CI runs the
+       last search and one extraction, never the rounds.
+     - First half: ``tests/test_shifts.py`` holds the reach of the shifts
+       in the optimiser and the benchmark, and ``nitsize model
+       --benchmark`` times an evaluation with the shifts below one without
+       them at the commit before (README). The sizing rerun's time is in the
+       README. The rounds and their budget line belong to the second half of
+       step 8.
+   * - U5
+     - With the drawn cell's wiring capacitance alone the model reads 32.5
+       degrees at ff_cold and 100 uA against the extracted netlist's 35.0,
+       since it keeps the schematic's device capacitances, with the kit's
+       estimate of layout fringe and overlap (pre_layout = 1), while the
+       extracted devices drop it. The search could then find no feasible
+       trial for a reason of the model alone.
+     - The model after extraction takes the gate capacitances at
+       pre_layout = 0 from a second sweep, the drawn junctions and the
+       parasitic table, and is held to the stb bench on the extracted cell
+       within 2 degrees.
+     - ``tests/test_models_drawn.py`` holds the model after extraction to
+       the stb bench on the block with the extracted ldo_ea at the five
+       corners and the pm row's loads (``tests/cases/extracted_loop/``,
+       ``doc/models.rst``). The record of the model's error at each round's
+       worst point belongs to the second half of step 8.

@@ -107,15 +107,22 @@ stamps and solves the network in numpy.
 * Each transistor stamps its gm, gds and gmb and its gate capacitances cgs,
   cgd and the rest of cgg to the bulk, all from the tables at its bias and
   scaled to its width.
-* Each resistor is the kit's value at the corner (``nitsize/models/passives.py``
-  reads ``cornerRES.lib`` and the r3_cmc model), in two sections with its
+* Each resistor is the kit's value at the corner, in two sections with its
   substrate capacitance at their ends. CZ is the kit's cap_cmim at the
-  corner.
+  corner. ``nitsize/models/passives.py`` reads both from the kit's model
+  files at run time, without ngspice: the corner's section of
+  ``cornerRES.lib`` or ``cornerCAP.lib``, the sub-circuit that it includes,
+  the sub-circuit's instance and the model card. A resistor segment is the
+  r3_cmc model in its low-field limit, its body at the bulk's potential, and
+  its end capacitances are ``ca * a + cp * p`` of each end. Parameters that a
+  card leaves out take the defaults of the kit's own r3_cmc source.
 * The loop is broken between VOUT and VSENSE by the same double injection as
   ``benches/tian_probe.inc``, and the two runs are combined and read by
-  ``nitsize.loopgain`` exactly as the stb bench's are. The model sweeps ten
-  points a decade and adds sixteen points inside each decade step where the
-  gain crosses 1.
+  ``nitsize.loopgain`` exactly as the stb bench's are. The model sweeps four
+  points a decade and adds ten points inside each step where the gain
+  crosses 1. Against ten points a decade with sixteen more at the crossing,
+  this moves the margin by at most 0.008 degrees over the five corners, the
+  pm row's loads and ESRs and the loads between.
 * The supply rejection closes the loop and drives VIN, as ``benches/psrr.sp``
   does.
 * The poles are the natural frequencies of the loop broken at VSENSE, with
@@ -461,13 +468,260 @@ commit with the same model, the model still solved at every corner and
 load, and the gm figure read from 42.4 % (ss_hot, 100 uA, MO2) to 98.0 %
 (ss_cold, 10 mA, MP), so all 15 runs missed the row.
 
+The model after extraction
+--------------------------
+
+The drawn error amplifier loses margin once it is extracted. With signoff's
+extraction of ldo_ea in place of its schematic in the block, the stb bench at
+ff_cold, 100 uA and 10 mOhm read 35.0 degrees against 54.2 on the schematic,
+for the sizing of commit 24955b1. Two things set the loss. The routes add
+capacitance between the cell's nets, above all on EO and Z, and the coupling
+of EO to N1 acts through MO1's gain. The extracted devices also differ from
+the schematic's. The kit's models add an estimate of layout fringe and
+overlap capacitance when ``pre_layout`` is 1, as in the schematic and the
+gm/ID tables, while the extracted devices carry ``pre_layout = 0`` and their
+own drawn junctions.
+
+The parasitic table
+~~~~~~~~~~~~~~~~~~~
+
+``python -m nitsize parasitics`` reads the netlist that ``signoff extract
+signoff/ldo.toml ldo_ea`` writes and the block's schematic, and writes the
+cell's parasitic table. Its options are ``--cell``, ``--netlist``,
+``--schematic`` and ``--output`` (default
+``designs/ldo/parasitics_drawn.toml``).
+
+* Magic splits a net into pieces named ``NET__suffix``, joined by wire
+  resistors. Each piece belongs to the net before the first ``__``, matched
+  to the schematic case-insensitively. Node 0 is VSS.
+* The table holds the capacitance between each pair of the cell's nets in
+  fF, summed over their pieces. A capacitor between two pieces of one net is
+  dropped and counted.
+* Magic gives each rhigh strip's body a node of its own that only capacitors
+  touch, which signoff ties to 0 through 1e15 ohm. Such a floating net is
+  removed by series reduction of the capacitance matrix, which is exact for a
+  node of capacitors alone.
+* Every extracted device is matched to the schematic. A transistor finger
+  matches by kind, length, finger width, gate, bulk and its pair of drain
+  and source nets, since Magic may swap drain and source. A finger with
+  gate, drain and source on one rail that matches nothing is a dummy. The
+  table keeps each transistor's drawn drain and source areas and perimeters,
+  summed over its fingers.
+* A net that the schematic does not have, a device that matches nothing, a
+  missing file and a line that cannot be parsed are errors, and nothing is
+  written. The generator labels the resistor string's links RZ_1 onwards in
+  the layout, so that the extraction names them as the schematic does.
+
+``make test`` builds the table from the cell it draws into
+``build/parasitics/``, and signoff's rebuilt check compares it with the
+committed one.
+
+The model's form after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ldo.regulator_at(design, corner, drawn=parasitics.load_table(path))``
+returns the model after extraction. It differs from the schematic's form in
+the error amplifier only, since the measured runs replace ldo_ea alone.
+
+* Each transistor of the error amplifier keeps its gm, gds and gmb, which
+  ``pre_layout`` does not move, and stamps the gate capacitances that the
+  tables hold at ``pre_layout = 0`` (``doc/tables.rst``).
+* Its drain and source junctions to the bulk come from the table's drawn
+  areas and perimeters at their reverse voltages, by the kit's geometry rule.
+  A device of another size than the drawn one takes the drawn diffusion
+  length and the drawn perimeter's ends of each finger.
+* RZ is stamped in its own segments, at the kit's resistor with
+  ``postsim = 1`` as the extraction writes it, so that the table's entries on
+  RZ_1 to RZ_11 land where they belong.
+* Each entry of the parasitic table is stamped between its two nets, with VSS
+  and VREF at AC ground. A net of the table that the model does not have is
+  refused.
+
+The table compares the model after extraction with the stb bench on the
+block with the extracted ldo_ea, at 10 mOhm, for the sizing of commit
+24955b1 and its drawn cell. The bench figures come from the run on the tree
+of commit b49e63a kept in ``tests/cases/extracted_loop/``, which
+``tests/test_models_drawn.py`` holds within 2 degrees at every point. Each
+cell gives the model's margin and, in brackets, the bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 17 17 17 17 18
+
+   * - Corner
+     - 0 (deg)
+     - 10 uA (deg)
+     - 100 uA (deg)
+     - 1 mA (deg)
+     - 10 mA (deg)
+   * - tt
+     - 81.3 (81.8)
+     - 50.0 (51.0)
+     - 51.2 (51.6)
+     - 57.5 (57.4)
+     - 52.7 (52.4)
+   * - ss_cold
+     - 79.3 (80.0)
+     - 45.4 (45.8)
+     - 52.7 (51.9)
+     - 57.8 (57.4)
+     - 44.9 (43.8)
+   * - ss_hot
+     - 84.7 (84.9)
+     - 61.5 (62.4)
+     - 61.6 (61.9)
+     - 56.7 (56.7)
+     - 54.9 (54.8)
+   * - ff_cold
+     - 79.6 (79.8)
+     - 42.9 (43.4)
+     - 34.8 (35.0)
+     - 56.1 (55.8)
+     - 50.9 (50.3)
+   * - ff_hot
+     - 88.3 (88.3)
+     - 76.0 (76.1)
+     - 59.8 (60.3)
+     - 55.3 (55.0)
+     - 48.1 (48.0)
+
+The largest difference is 1.1 degrees, at ss_cold and 10 mA. The same
+comparison for the sizing with the threshold shifts (``doc/sizing.rst``) on
+its own drawn cell, from the run on the tree of commit 4737378 kept in
+``tests/cases/extracted_loop_shifts/``, finds the model within 1.9 degrees
+at every point, reading low at light load. There the least margin is 35.7
+degrees at ss_cold and 10 mA, which the model reads as 35.6, so the pm row
+still misses after extraction until the sizing is closed with the layout.
+
+Threshold shifts
+----------------
+
+The margin at light load moves with the threshold of MZ, whose channel
+conductance in weak inversion follows its gate exponentially and sets the
+lag zero. A Monte Carlo of 40 samples of the committed sizing at ff_cold,
+100 uA and 10 mOhm (seed 7321) read 43.0 to 62.3 degrees against 54.2
+nominally, a sigma of 4.5 degrees, so the sizing takes the mismatch of the
+devices that move the margin into its margin constraint.
+
+Which devices move the margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m nitsize.shifts`` shifts the gate of each transistor of the error
+amplifier and of MP and MS, alone and both ways, by three sigmas of its
+threshold, the kit's ``delvto_mm / sqrt(W L)`` for its own area, and runs the
+stb bench on the block's schematic through ``signoff sim`` with the shifted
+netlist in place (``-D schematic=``). Each shift is a voltage source in
+series with the gate. It writes ``build/shifts/shifts.json``. The table
+gives the change of the margin with the gate raised and then lowered, from
+the run on the tree of commit b49e63a kept in
+``tests/cases/threshold_shifts/``, and in brackets the loop model's change
+with the same shift. The nominal margins are 54.2, 59.4, 62.4 and 53.8
+degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - Device
+     - Shift (mV)
+     - ff_cold, 100 uA (deg)
+     - ss_cold, 10 mA (deg)
+     - ff_cold, 10 uA (deg)
+     - ff_hot, 10 mA (deg)
+   * - MZ
+     - 17.4
+     - -12.9, +11.5 (-13.0, +11.4)
+     - -0.1, +0.1 (-0.1, +0.1)
+     - -3.1, +4.5 (-3.1, +4.5)
+     - +0.8, -0.8 (+0.9, -0.8)
+   * - MBD
+     - 10.6
+     - +3.6, -2.6 (+3.3, -2.3)
+     - +2.7, -4.0 (+2.3, -3.5)
+     - -3.3, +3.7 (-3.5, +3.8)
+     - -3.1, +2.8 (-3.1, +2.8)
+   * - MT
+     - 10.6
+     - -2.6, +3.7 (-2.4, +3.4)
+     - -4.0, +2.8 (-3.5, +2.3)
+     - +3.7, -3.4 (+3.9, -3.6)
+     - +2.8, -3.1 (+2.8, -3.1)
+   * - ML1
+     - 5.5
+     - -2.0, +2.0 (-2.1, +2.1)
+     - -1.5, +1.4 (-1.5, +1.3)
+     - -0.9, +0.8 (-1.0, +0.9)
+     - +0.4, -0.4 (+0.4, -0.5)
+   * - MS
+     - 6.4
+     - -1.0, +0.9 (-1.0, +0.9)
+     - 0.0, 0.0 (0.0, 0.0)
+     - -0.2, +0.2 (-0.2, +0.2)
+     - 0.0, 0.0 (0.0, 0.0)
+   * - MO1
+     - 2.7
+     - +0.9, -0.9 (+0.9, -0.9)
+     - +0.7, -0.7 (+0.7, -0.7)
+     - +0.4, -0.5 (+0.5, -0.5)
+     - -0.2, +0.2 (-0.2, +0.2)
+   * - ML2
+     - 5.5
+     - -0.6, +0.7 (-0.6, +0.7)
+     - -0.9, +0.9 (-0.8, +0.8)
+     - +0.7, -0.7 (+0.7, -0.7)
+     - +0.5, -0.6 (+0.6, -0.6)
+
+MO2, MND and MNO moved the margin by at most 0.4 degrees, MP by 0.3, M1, M2,
+MB and MF by at most 0.1. The four devices that moved it by more than a
+degree are MZ, MBD, MT and ML1, and the sizing specification lists them in
+its ``[mismatch]`` table. MBD and MT set the tail current and so the OTA's
+transconductance, and ML1 sets the share of it that reaches EO through MO1
+and the floor through MF. MS, MO1 and ML2 stay just below a degree. Left out,
+their parts would add about 0.1 degree to the spread at ff_cold and 100 uA.
+
+The shifts in the model
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``Regulator.shifted({"MZ": 0.0174})`` returns the regulator with MZ's gate
+raised by 17.4 mV. The model shifts the gate that the channel sees, as the
+series source does, so a diode's drain stays on its node. A shift of MZ,
+which carries no DC current, reuses the nominal DC state and evaluates MZ
+again. Any other shift solves the DC state again, from the nominal answers
+at the same load. The model's change agrees with the bench's within 0.5
+degrees in every case of the table above, and its margin within 2 degrees,
+which ``tests/test_shifts.py`` holds. With MZ's gate shifted by 17.4 mV at
+ff_cold, 100 uA and 10 mOhm the model reads 42.1 degrees against the bench's
+41.3, and with it lowered 66.6 against 65.7.
+
+The spread of the margin at one point, ``figures.margin_spread``, shifts
+each listed device both ways by the specification's sigmas (three) of its
+threshold, takes the larger of the two changes as its part, and takes the
+root of the sum of the squares of the parts. At ff_cold, 100 uA and 10 mOhm
+the bench's changes give 12.9, 3.6, 3.7 and 2.0 degrees and a spread of 14.0
+degrees, against the three sigmas of 13.5 degrees of the Monte Carlo. The
+optimiser asks the nominal margin less the spread to meet the row with the
+model's guard band (``doc/sizing.rst``).
+
 How fast the model runs
 -----------------------
+
+The DC solve works on arrays, one element a state. A regulator solves the
+loads that it is told of in one batch when the first of them is asked for,
+and the threshold shifts of several devices at several loads in another
+(``Regulator.solve_shifted``). Every Newton step, secant step and bracket of
+the solve is taken element by element, and an element that has settled keeps
+its answer while the others go on. The table lookups of a batch cost little
+more than one lookup, so a batch of ten loads costs about as much as one
+load did when each was solved alone. A batch starts from the answers of the
+nearest load solved before, and the OTA's split takes its first step along
+the slope of the last solve. One bias alone is still evaluated with plain
+floats, which is faster for a single point.
 
 One full evaluation solves the five corners at the pm row's five loads and
 the five loads between them, each at the three ESRs, and the supply
 rejection at each corner. You time it with ``.venv/bin/python -m nitsize
 model --benchmark``, which loads the tables first and then prints the CPU
-time of three evaluations. The README gives the figure. About two thirds of
-the time is the DC solve, whose table lookups cost about 55 us each in
-Python. The plan asks for well under 0.1 s, which this model does not reach.
+time of three evaluations, each once alone and once with the threshold
+shifts of the sizing specification at the points within their reach
+(section Threshold shifts). The README gives the figures. The plan asks for
+well under 0.1 s, which this model does not reach.

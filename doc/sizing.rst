@@ -136,7 +136,8 @@ at 1783 points.
      - Limit
    * - pm
      - The pm row's loads and 3 uA, 30 uA, 300 uA, 2 mA and 5 mA, each at
-       10 mOhm, 0.1 Ohm and 0.5 Ohm
+       10 mOhm, 0.1 Ohm and 0.5 Ohm, the nominal margin less its spread
+       under the threshold shifts
      - The pm row's 45 degrees plus the guard band
    * - psrr_100hz
      - 1 mA
@@ -211,11 +212,10 @@ with a margin above the row. The guard bands are set in the specification.
      - Guard band
      - Reason
    * - pm
-     - 4.5 deg
+     - 1.8 deg
      - The model's largest error against the stb bench on the study's
-       candidates, 1.8 degrees (``doc/models.rst``), plus the 2.6 degrees
-       that 40 mismatch samples fell below the nominal margin at the hand
-       sizing's worst crossing (finding T1)
+       candidates (``doc/models.rst``). The mismatch is taken by the
+       threshold shifts, below
    * - psrr_100hz
      - 1.0 dB
      - The model reads the rejection up to 0.8 dB high
@@ -231,6 +231,31 @@ with a margin above the row. The guard bands are set in the specification.
    * - iq
      - 0.2 uA
      - Leakage that the tables leave out
+
+The threshold shifts
+--------------------
+
+The margin at light load moves with the threshold of MZ, and also with
+those of MBD, MT and ML1, more than a fixed guard band can hold. The
+specification's ``[mismatch]`` table lists these four devices, the ones
+whose shift by three sigmas moved the stb bench's margin by more than a
+degree (``doc/models.rst``, section Threshold shifts). At a margin point the
+model shifts each device's gate by three sigmas of its threshold both ways,
+alone, takes the larger change of each and the root of the sum of their
+squares as the spread, and asks the nominal margin less the spread to meet
+the row with the guard band.
+
+The shifts cost a DC solve each, so a trial is judged under them only once
+it meets every point nominally, and only at the margin points within reach
+of the bound. The reach is the specification's ``reach_deg`` of 15 degrees,
+just above the largest spread that the first sizing showed (14.0 degrees at
+ff_cold and 100 uA), or the largest spread found in the trial, whichever is
+greater. The points are taken from the least margin up, those where an
+earlier trial failed under the shifts first, and the shifted states of a
+crossing's loads are solved in one batch. The winner is then judged under
+the shifts at every margin point, and a winner that misses a point beyond
+the reach is refused with a message that names the point, so that the reach
+can be raised.
 
 How the search runs
 -------------------
@@ -250,8 +275,9 @@ the shortfalls of all of them, so every trial is measured alike. A trial
 that passes the screen is judged at every other point until the first that
 fails, and that point joins the screen. A trial whose area is not below the
 least area met so far is not judged at all, since it cannot win. A trial
-that meets every point is the new winner. Judged at all 1783 points it costs
-about 10 s of CPU, and a screened trial about half a second.
+that meets every point is then judged under the threshold shifts, and one
+that meets them too is the new winner. The README gives the search's run
+time.
 
 The attempts
 ------------
@@ -265,7 +291,9 @@ The attempts
      - Area
      - Result in ``signoff run signoff/ldo.toml``
    * - 1
-     - Guard bands as above, the groups at EO with fingers from 1 um
+     - A pm guard band of 4.5 degrees, the model's error and 2.6 degrees
+       for mismatch, and the other guard bands as above. The groups at EO
+       with fingers from 1 um
      - 1593.2 um2, trial 375
      - Every binding row and the settle row met on the schematic at all
        five corners, and the four faults caught. agreement_rout/schematic
@@ -278,39 +306,93 @@ The attempts
        the schematic at all five corners, agreement_rout with 9.7 %. One
        settle run, at ff_cold and 10 uA, found no operating point at the
        bench's reltol of 1e-7, so the bench now runs at 3e-7
-       (``doc/benches.rst``). Then the four faults were caught. This is the
-       committed sizing.
+       (``doc/benches.rst``). Then the four faults were caught. In 40
+       mismatch samples at ff_cold, 100 uA and 10 mOhm (seed 7321) its
+       margin read 43.0 to 62.3 degrees, below the row, and with its
+       extracted ldo_ea in the block 35.0 degrees there nominally.
+   * - 3
+     - A pm guard band of 1.8 degrees and the threshold shifts of MZ, MBD,
+       MT and ML1 (section The threshold shifts), the groups at EO with
+       fingers from 2 um
+     - 1908.7 um2, trial 156
+     - Every binding row, the settle row and the four agreement rows met on
+       the schematic at all five corners, and the five faults caught. The
+       settle run at ff_cold and 10 uA found no operating point at reltol
+       3e-7, so the bench now runs at 5e-7. This is the committed sizing.
 
-Both attempts ran the full 400 trials of the specification with seed 1, on
-the session machine. Attempt 2 and every run of this guide below were made
-on the tree of commit 02fda36.
-Neither raised a guard band. No row was missed in ngspice, and the one miss,
-of attempt 1, was the model's own agreement row, which a guard band on the
-figures cannot mend.
+Each attempt ran the full 400 trials of the specification with seed 1, on
+the session machine. Attempts 1 and 2 were made on the tree of commit
+02fda36, attempt 3 on the tree of commit 4737378. No row was missed in
+ngspice on the schematic but attempt 1's agreement row, which a guard band
+on the figures cannot mend. Attempt 3 costs 235 um2 more than attempt 2,
+mostly in CZ (36.3 um against 34.1 um a side) and RZ (15 segments against
+12). It also moves the tail group from L = 0.5 um to 8 um, which takes the
+tail's share of the spread from about 3.6 degrees to 0.5.
+
+The winner of attempt 3 on the schematic, from the sign-off run of this
+guide (``make signoff`` on the tree of commit 4737378), and in the runs
+outside CI named below, reads as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Attempt 3
+     - Attempt 2
+   * - Least pm on the schematic, every corner, load and ESR
+     - 53.6 deg, ss_cold, 10 mA
+     - 53.8 deg, ff_hot, 10 mA
+   * - pm at ff_cold, 100 uA, 10 mOhm, nominal and least of 40 samples
+     - 66.7 deg, 56.4 deg
+     - 54.2 deg, 43.0 deg
+   * - Least pm with the extracted ldo_ea in the block, 10 mOhm
+     - 35.7 deg, ss_cold, 10 mA
+     - 35.0 deg, ff_cold, 100 uA
+   * - psrr_100hz, dropout, undershoot, settle, worst
+     - 52.7 dB, 146.4 mV, 12.5 mV, 4.0 %
+     - 53.6 dB, 147.5 mV, 12.3 mV, 6.2 %
+
+The Monte Carlo runs at ff_cold and 100 uA are ``signoff sim
+signoff/ldo.toml stb --schematic --corner ff_cold --at iload=1e-4 --at
+esr=0.01 --samples 40 --seed 7321``, that of attempt 2 with its netlist put
+in place with ``-D schematic=``, both on the tree of commit 4737378. The
+runs with the extracted ldo_ea are those of ``doc/models.rst``, section The
+model after extraction. The sizing meets the pm row under mismatch on the
+schematic, but not yet after extraction, since the search does not yet see
+the drawn cell's capacitances. That miss is listed in ``signoff/pending``
+under the pm row.
 
 The mismatch run at the worst crossing
 --------------------------------------
 
-The winner's least predicted margin sits at slow transistors, 125 C,
-best-case passives and 3.0 V, at 5 mA and 10 mOhm, where the model reads
-49.68 degrees. ``signoff/worst_crossing.toml`` adds that crossing as a corner
-to the sign-off configuration, and
+The winner's least predicted margin under the threshold shifts sits at fast
+transistors, -40 C, worst-case resistors, best-case capacitors and 3.6 V, at
+10 mA and 10 mOhm, where the model reads 49.56 degrees nominally and 46.96
+degrees with its spread of 2.60 degrees taken off. ``signoff/worst_crossing.toml``
+adds that crossing as a corner to the sign-off configuration, and
 
 ::
 
-    signoff sim signoff/worst_crossing.toml stb --corner ss_hot_bcs_3v0 \
-        --schematic --samples 40 --at iload=0.005,esr=0.01
+    signoff sim signoff/worst_crossing.toml stb --corner ff_cold_wcs_bcs_3v6 \
+        --schematic --samples 40 --seed 7321 --at iload=0.01 --at esr=0.01
 
-runs the stb bench there with 40 mismatch samples. On the committed sizing
-the nominal run read 49.55 degrees, and the 40 samples read 47.22 to 52.40
-degrees with a sigma of 1.25 degrees. No sample fell below the row's 45
-degrees, so the guard band of 4.5 degrees stands. The least sample lies 2.3
-degrees below the nominal, inside the 2.6 degrees that the guard band allows
-for mismatch, and the nominal lies 0.13 degrees below the model's
-prediction.
+runs the stb bench there with 40 mismatch samples. On the committed sizing,
+on the tree of commit 4737378, the nominal run read 49.50 degrees, 0.06
+below the model, and the 40 samples read 47.33 to 51.21 degrees with a sigma
+of 1.05 degrees. No sample fell below the row's 45 degrees, and the least
+lies 2.2 degrees below the nominal, inside the model's spread of 2.60
+degrees. The run of attempt 2 at its own worst crossing, slow transistors at
+125 C with best-case passives and 3.0 V, read 47.22 to 52.40 degrees.
 
 The optimiser's sizing against the hand sizing
 ----------------------------------------------
+
+This section compares the sizing of attempt 2 with the hand sizing, side by
+side in one study run on the tree of commit 02fda36. It was not run again
+for attempt 3, whose area of 1908.7 um2 is still 11 % below the hand
+sizing's 2148.0 um2, and whose figures on the schematic are in the table
+of section The attempts.
 
 .. list-table::
    :header-rows: 1

@@ -21,23 +21,24 @@ from nitsize.models.devices import ModelError
 from tests.conftest import CASES, ROOT
 
 RUN = CASES / "extracted_loop"
+RUNS = (RUN, CASES / "extracted_loop_shifts")
 TABLES = ROOT / "build" / "tables"
 
 # Agreement of the model's margin with the bench's, in deg
 PM_TOLERANCE_DEG = 2.0
 
-# The points that the model must hold: the least margin after extraction,
-# at light and at heavy load
+# The points of the first run that the model must hold: its least margins
+# after extraction, at light and at heavy load
 REQUIRED = (("ff_cold", 1e-4), ("ss_cold", 1e-2))
 
-# Listed misses: (corner, load) and the row of signoff/pending that lists them
+# Listed misses: (run, corner, load) and the row of signoff/pending that lists them
 MISSES = {}
 
 
-# Read the bench's margins of the run
-def bench_margins():
+# Read the bench's margins of a run
+def bench_margins(run=RUN):
     found = {}
-    with open(RUN / "stb.csv", newline="") as stream:
+    with open(run / "stb.csv", newline="") as stream:
         for row in csv.DictReader(stream):
             words = dict(word.split("=") for word in row["where"].split()[1:])
             found[row["where"].split()[0], float(words["iload"]), float(words["esr"])] = float(row["value"])
@@ -55,38 +56,42 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def regulators(design, drawn):
+def regulators():
     configuration = config.load_config(ROOT / "signoff" / "ldo.toml")
     built = {}
 
-    def regulator(corner):
-        if corner not in built:
-            built[corner] = ldo.regulator_at(design, configuration.corners[corner], TABLES, drawn=drawn)
-        return built[corner]
+    def regulator(run, corner):
+        if (run, corner) not in built:
+            design = design_input.load(ROOT / "designs" / "ldo" / "design.toml", sizing=run / "sizing.toml")
+            drawn = parasitics.load_table(run / "parasitics.toml")
+            built[run, corner] = ldo.regulator_at(design, configuration.corners[corner], TABLES, drawn=drawn)
+        return built[run, corner]
     return regulator
 
 
 def test_run_holds_the_five_corners_and_the_pm_row_loads():
+    for run in RUNS:
+        print(f"{run.name}: {len(bench_margins(run))} margins")
+        assert len(bench_margins(run)) == 25
     margins = bench_margins()
-    print(f"{len(margins)} margins")
-    assert len(margins) == 25
     assert margins["ff_cold", 1e-4, 0.01] == pytest.approx(34.993)
     assert margins["ss_cold", 1e-2, 0.01] == pytest.approx(43.753)
 
 
-@pytest.mark.parametrize("corner, iload, esr", sorted(bench_margins()))
-def test_model_after_extraction_follows_the_bench(regulators, corner, iload, esr, request):
-    if (corner, iload) in MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=MISSES[corner, iload]))
-    bench = bench_margins()[corner, iload, esr]
-    model = regulators(corner).loop(iload, esr).pm
-    required = " (required)" if (corner, iload) in REQUIRED else ""
-    print(f"{corner} {iload:g} A {esr:g} Ohm: model {model:.2f} deg, bench {bench:.2f} deg{required}")
+@pytest.mark.parametrize("run, corner, iload, esr", [(run, *point) for run in RUNS
+                                                     for point in sorted(bench_margins(run))])
+def test_model_after_extraction_follows_the_bench(regulators, run, corner, iload, esr, request):
+    if (run.name, corner, iload) in MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISSES[run.name, corner, iload]))
+    bench = bench_margins(run)[corner, iload, esr]
+    model = regulators(run, corner).loop(iload, esr).pm
+    required = " (required)" if run == RUN and (corner, iload) in REQUIRED else ""
+    print(f"{run.name} {corner} {iload:g} A {esr:g} Ohm: model {model:.2f} deg, bench {bench:.2f} deg{required}")
     assert abs(model - bench) <= PM_TOLERANCE_DEG
 
 
 def test_required_points_are_not_listed_misses():
-    assert not set(REQUIRED) & set(MISSES)
+    assert not {(RUN.name, *point) for point in REQUIRED} & set(MISSES)
 
 
 def test_junctions_scale_to_another_size(drawn, design):

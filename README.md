@@ -49,6 +49,16 @@ second runner for a check that signoff makes.
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider, from the design input and its committed sizing file |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds` |
 
+`make test` also builds the parasitic table of the drawn error amplifier,
+`build/parasitics/parasitics_drawn.toml`, with `signoff extract` and
+`nitsize parasitics`, and signoff's rebuilt check compares it with the
+committed `designs/ldo/parasitics_drawn.toml`. It is not part of `make`,
+since a planted fault that changes the schematic alone makes the
+extraction's match fail. `make extracted-ea` writes
+`build/extracted_ea/ldo.spice`, the block's schematic with the extracted
+ldo_ea in its place, for runs outside CI with
+`signoff sim signoff/ldo.toml BENCH --schematic -D schematic=build/extracted_ea/ldo.spice`.
+
 The tables are swept again only when the sweep code (`nitsize/tables.py`,
 `nitsize/runner.py` and `nitsize/config.py`), a kit model file or the locked
 limits file changes, so a planted fault's build reuses them.
@@ -68,14 +78,15 @@ model` evaluates it on the study's candidates from the gm/ID tables and
 prints the same table a candidate as the study, into `build/model/`.
 `nitsize model --benchmark` times one full evaluation of the design input on
 one core (the five corners, the pm row's loads and the loads 3 uA, 30 uA,
-300 uA, 2 mA and 5 mA, each at the three ESRs, and the supply rejection). At
-commit 18122fe on the session machine, pinned to one core with `taskset`,
-three evaluations of the hand sizing took 2.80 s, 2.77 s and 2.68 s of CPU.
-With the table reads at zero VSB taken from a slice a length, and the DC
-passes stopped once the output settles, three evaluations of the committed
-sizing took 1.91 s, 2.20 s and 1.70 s on the same machine and core, on the
-tree of commit 02fda36. The model and its agreement with ngspice are
-described in `doc/models.rst`.
+300 uA, 2 mA and 5 mA, each at the three ESRs, and the supply rejection),
+once alone and once with the threshold shifts of the sizing specification at
+the margin points within their reach. On the session machine, pinned to one
+core with `taskset`, three evaluations of the committed sizing on the tree
+of commit 4737378 took 0.68 s, 0.63 s and 0.64 s of CPU alone and 0.91 s,
+0.90 s and 0.92 s with the shifts at 10 points. The tree of commit 24955b1,
+whose model had no shifts, took 1.06 s, 1.03 s and 1.02 s for its own
+committed sizing on the same machine and core. The model, its speed and its
+agreement with ngspice are described in `doc/models.rst`.
 
 The error amplifier's sizes come from `designs/ldo/sizing.toml`, which
 `.venv/bin/python -m nitsize size` writes from the sizing specification
@@ -141,8 +152,9 @@ clean-clone run of `.ci/run` at commit 014da88. The run on 2 cores was
 
 The sizing rerun of `make test` repeats the search that wrote the committed
 sizing file, 400 trials on one thread. The run that wrote it, on the tree of
-commit 02fda36, took the times below on the session machine, with nothing
-else running.
+commit 4737378, took the times below on the session machine, pinned to one
+core with `taskset` while other work ran on the other cores. The search of
+commit 02fda36, without the threshold shifts, took 227 s there.
 
 Drawing ldo_ea and its layout check, each alone on the session machine at
 commit 42f306c, took the times below.
@@ -154,12 +166,20 @@ commit 42f306c, took the times below.
 
 | Search | Trials | Wall time | CPU time | Trials a CPU second |
 |---|---|---|---|---|
-| `nitsize size`, one thread | 400 | 227 s | 227 s | 1.76 |
+| `nitsize size`, one thread | 400 | 341 s | 340 s | 1.18 |
 
 | Table sweep | Runs | Wall time | CPU time |
 |---|---|---|---|
 | 8 cores, 8 runs at a time | 120, one a device, corner and length | 161 s | not measured |
 | 2 cores, 2 runs at a time | 120 | 6 min 5 s | 11 min 39 s |
+
+Since commit a4eb7ec each run also sweeps the gate capacitances at
+pre_layout = 0, and the first run of each device and corner its drain
+junction (`doc/tables.rst`). One run alone took 5.9 s to 6.1 s against
+4.6 s before, about 30 % more, and the whole sweep at 4 runs a time 249 s of
+wall time against 211 s, both measured with other work on the machine. The
+two-core figures above are from before that change and were not measured
+again. Scaled by 30 %, the sweep on two cores comes to about 8 minutes.
 
 The study's benches are the same decks, and sign-off runs them as above.
 The settle bench dominates. Its runs at no load and 10 uA are the longest,
