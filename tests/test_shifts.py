@@ -218,3 +218,19 @@ def test_model_follows_the_bench_under_every_shift(study, regulators):
         assert abs(error) <= PM_TOLERANCE_DEG, f"{run}: model {value:.2f} deg"
     print(f"largest error {worst[0]:+.2f} deg at {worst[1]['device'] or 'nominal'} {worst[1]['corner']} "
           f"{worst[1]['iload']:g} A")
+
+
+def test_a_batch_of_loads_solves_as_each_load_alone(regulators):
+    loads = (0.0, 1e-5, 1e-4, 1e-3, 1e-2)
+    batch = regulators("ff_cold")
+    batch.prepare(loads)
+    configuration = config.load_config(ROOT / "signoff" / "ldo.toml")
+    design = design_input.load(ROOT / "designs" / "ldo" / "design.toml", sizing=STUDY / "sizing.toml")
+    for iload in loads:
+        alone = ldo.regulator_at(design, configuration.corners["ff_cold"], TABLES)
+        together, single = batch.state(iload), alone.state(iload)
+        margins = batch.loop(iload, 0.01).pm, alone.loop(iload, 0.01).pm
+        print(f"{iload:g} A: VOUT {together.vout:.7f} and {single.vout:.7f} V, pm {margins[0]:.5f} and "
+              f"{margins[1]:.5f} deg")
+        assert together.vout == pytest.approx(single.vout, abs=2e-5)
+        assert margins[0] == pytest.approx(margins[1], abs=0.01)

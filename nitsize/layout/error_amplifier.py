@@ -1,17 +1,4 @@
-"""Layout of the error amplifier
-
-Draws ldo_ea from the design input and its sizing file. The nMOS groups
-(pair, tail and sink) stand in a column on the left, the pMOS loads, the
-buffer MB in an n-well of its own on PG and MZ in one on VIN in a column
-beside them, then the rhigh string RZ and the capacitor CZ. Each group is a
-cell of nitsize.layout.groups. The router joins every net of the netlist
-from the groups' track ends, the resistor's heads, the capacitor's landings
-and the ports, which are labelled on Metal3 at the cell's left edge. The
-resistor's links are labelled on Metal1 with their schematic nets.
-
-CZ's bottom plate, on Metal5, is Z, and its top plate, on TopMetal1, is EO
-(finding K6 of the design review). Nothing is routed under CZ.
-"""
+"""Layout of the error amplifier"""
 
 from nitsize.layout import centroid_check, divider, groups, kit, router
 
