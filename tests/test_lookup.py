@@ -102,7 +102,7 @@ JUNCTION_TOLERANCE = 0.01
 # above the saturation voltage, weak inversion at VDS below 0.2 V, a long
 # nMOS in weak inversion like the sink's, and MZ at VDS = 0. cgd of a device
 # longer than about 1.6 um misses 2 % near its saturation knee, which
-# doc/tables.rst describes, and no case sits there.
+# doc/tables.rst describes; the one case there is LAYOUT_HARD_CASES'.
 LAYOUT_CASES = [
     ("tt", "sg13_hv_nmos", 1.6, 1.15, 0.35, 0.61),
     ("tt", "sg13_hv_nmos", 1.6, 1.15, 0.35, 1.23),
@@ -116,6 +116,13 @@ LAYOUT_CASES = [
     ("ss_cold", "sg13_hv_nmos", 1.6, 1.15, 0.35, 0.79),
     ("ss_cold", "sg13_hv_pmos", 1.5, 0.0, 0.0, 0.905),
 ]
+
+# A case that misses: cgd of a long nMOS in weak inversion near its
+# saturation knee, the listed miss LAYOUT_MISS_ROW
+LAYOUT_HARD_CASES = [
+    ("tt", "sg13_hv_nmos", 7.0, 0.175, 0.0, 0.57),
+]
+LAYOUT_MISS_ROW = "nitsize:misses:layout_cgd"
 
 # Drawn geometries of one side, w, ad and pd, and the reverse voltages of
 # the junction rule's cases: two nodes and one voltage between nodes
@@ -317,10 +324,13 @@ def test_channel_conductance_matches_fresh_point_at_mz_bias(tables, tmp_path, co
 def test_hard_cases_are_listed():
     rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
-    assert MISS_ROW in rows, f"signoff/pending lacks {MISS_ROW}, which the failing hard cases need"
+    for row in (MISS_ROW, LAYOUT_MISS_ROW):
+        assert row in rows, f"signoff/pending lacks {row}, which failing hard cases need"
 
 
-@pytest.mark.parametrize("corner, device, length_um, vds, vsb, vgs", LAYOUT_CASES)
+@pytest.mark.parametrize("corner, device, length_um, vds, vsb, vgs",
+                         LAYOUT_CASES + [pytest.param(*case, marks=pytest.mark.xfail(
+                             strict=True, reason=f"listed miss {LAYOUT_MISS_ROW}")) for case in LAYOUT_HARD_CASES])
 def test_layout_capacitances_match_fresh_point_at_pre_layout_0(tables, tmp_path, corner, device, length_um, vds, vsb,
                                                                 vgs):
     table = tables(device, corner)
