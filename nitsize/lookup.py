@@ -99,6 +99,19 @@ def weights(nodes, value):
     return chosen, factors
 
 
+# Check an array of a table: its shape, finite and positive throughout
+def positive(path, name, values, shape, grid):
+    """Return values as floats, or raise TableError naming the fault."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != shape:
+        raise TableError(f"{path}: {name} has shape {values.shape}, {grid} {shape}")
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{path}: {name} holds a value that is not finite")
+    if not np.all(values > 0):
+        raise TableError(f"{path}: {name} is not positive throughout")
+    return values
+
+
 class Table:
     """One device's gm/ID table at one corner."""
 
@@ -194,31 +207,16 @@ class Table:
 
         # Check the conductance at VDS = 0, leakage-level but positive at VGS = 0
         zero_shape = tuple(len(self.grid[name]) for name in ZERO_VDS_AXES)
-        zero_vds = {}
-        for name in ZERO_VDS_QUANTITIES:
-            values = np.asarray(contents[name], dtype=float)
-            if values.shape != zero_shape:
-                raise TableError(f"{path}: {name} has shape {values.shape}, the grid at VDS = 0 {zero_shape}")
-            if not np.all(np.isfinite(values)):
-                raise TableError(f"{path}: {name} holds a value that is not finite")
-            if not np.all(values > 0):
-                raise TableError(f"{path}: {name} is not positive throughout")
-            zero_vds[name] = values
+        zero_vds = {name: positive(path, name, contents[name], zero_shape, "the grid at VDS = 0")
+                    for name in ZERO_VDS_QUANTITIES}
 
         # Check the capacitances at pre_layout=0 and the junction curves, all positive
         layout_shape = tuple(len(self.layout_grid[name]) for name in AXES)
         junction_shape = (len(self.grid["junction_v"]),)
-        layout, junction = {}, {}
-        for name, shape, kept in ([(name, layout_shape, layout) for name in LAYOUT_QUANTITIES]
-                                  + [(name, junction_shape, junction) for name in JUNCTION_QUANTITIES]):
-            values = np.asarray(contents[name], dtype=float)
-            if values.shape != shape:
-                raise TableError(f"{path}: {name} has shape {values.shape}, its grid {shape}")
-            if not np.all(np.isfinite(values)):
-                raise TableError(f"{path}: {name} holds a value that is not finite")
-            if not np.all(values > 0):
-                raise TableError(f"{path}: {name} is not positive throughout")
-            kept[name.removeprefix("layout_")] = values
+        layout = {name.removeprefix("layout_"): positive(path, name, contents[name], layout_shape, "its grid")
+                  for name in LAYOUT_QUANTITIES}
+        junction = {name: positive(path, name, contents[name], junction_shape, "its grid")
+                    for name in JUNCTION_QUANTITIES}
 
         # Transform each quantity for interpolation, kept in single precision
         self._knots = {name: self.forward(name, values).astype(np.float32) for name, values in self.data.items()}

@@ -372,27 +372,34 @@ def vector(instance, device, name):
 # Write one run's main deck
 def deck_text(run, root, grid):
     """Return sweep.sp: models of the corner, the device, and one DC sweep of VGS a VSB and VDS."""
+    vectors = " ".join(["i(vd)"] + [vector("xm", run.device, name) for name in OPERATING_POINT])
+    return swept_deck(run, root, f"W = {grid.width_um:g} um, one finger", grid.width_um, "", vectors, grid.vsb,
+                      grid.vds, grid.vgs_stop, grid.vgs_step, SWEEP_FILE)
+
+
+# Write a deck of one finger swept over VGS at each VSB and VDS
+def swept_deck(run, root, title, width_um, parameters, vectors, vsbs, vdss, vgs_stop, vgs_step, output):
+    """Return a deck of one finger, with parameters added to its line, and one DC sweep of VGS a VSB and VDS."""
     device = run.device
     sign = device.sign
-    vectors = " ".join(["i(vd)"] + [vector("xm", device, name) for name in OPERATING_POINT])
-    lines = deck_lines(run, root, f"W = {grid.width_um:g} um, one finger") + [
+    lines = deck_lines(run, root, title) + [
         "VG g 0 0",
         "VD d 0 0",
         "VB b 0 0",
-        f"XM d g 0 b {device.name} w={grid.width_um:g}u l={run.length_um:g}u ng=1",
+        f"XM d g 0 b {device.name} w={width_um:g}u l={run.length_um:g}u ng=1{parameters}",
     ] + control_lines(vectors)
 
     # Sweep VGS at each VSB and VDS, in the device's own sense
-    stop = value_text(sign * grid.vgs_stop)
-    step = value_text(sign * grid.vgs_step)
-    for vsb in grid.vsb:
-        for vds in grid.vds:
+    stop = value_text(sign * vgs_stop)
+    step = value_text(sign * vgs_step)
+    for vsb in vsbs:
+        for vds in vdss:
             lines += [
                 f"* VSB = {vsb:g} V, VDS = {vds:g} V",
                 f"alter vb dc = {value_text(-sign * vsb)}",
                 f"alter vd dc = {value_text(sign * vds)}",
                 f"dc vg 0 {stop} {step}",
-                f"wrdata {SWEEP_FILE} {vectors}",
+                f"wrdata {output} {vectors}",
                 "destroy all",
             ]
     lines += ["echo sweep done", "quit", ".endc", ".end"]
@@ -447,31 +454,10 @@ def zero_vds_deck_text(run, root, grid):
 # Write one run's layout deck
 def layout_deck_text(run, root, grid):
     """Return layout.sp: the main deck's finger at pre_layout=0, one DC sweep of VGS a layout VSB and VDS."""
-    device = run.device
-    sign = device.sign
-    vectors = " ".join(vector("xm", device, name) for name in LAYOUT_OPERATING_POINT)
-    lines = deck_lines(run, root, f"W = {grid.width_um:g} um, one finger, pre_layout=0") + [
-        "VG g 0 0",
-        "VD d 0 0",
-        "VB b 0 0",
-        f"XM d g 0 b {device.name} w={grid.width_um:g}u l={run.length_um:g}u ng=1 pre_layout=0",
-    ] + control_lines(vectors)
-
-    # Sweep VGS at each layout VSB and VDS, in the device's own sense
-    stop = value_text(sign * grid.vgs_stop)
-    step = value_text(sign * grid.layout_vgs_step)
-    for vsb in grid.layout_vsb:
-        for vds in grid.layout_vds:
-            lines += [
-                f"* VSB = {vsb:g} V, VDS = {vds:g} V",
-                f"alter vb dc = {value_text(-sign * vsb)}",
-                f"alter vd dc = {value_text(sign * vds)}",
-                f"dc vg 0 {stop} {step}",
-                f"wrdata {LAYOUT_FILE} {vectors}",
-                "destroy all",
-            ]
-    lines += ["echo sweep done", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    vectors = " ".join(vector("xm", run.device, name) for name in LAYOUT_OPERATING_POINT)
+    return swept_deck(run, root, f"W = {grid.width_um:g} um, one finger, pre_layout=0", grid.width_um,
+                      " pre_layout=0", vectors, grid.layout_vsb, grid.layout_vds, grid.vgs_stop,
+                      grid.layout_vgs_step, LAYOUT_FILE)
 
 
 # Name the instances of the junction deck

@@ -163,11 +163,7 @@ class Regulator:
         """Solve the DC states of the loads not yet solved in one batch."""
         wanted = [iload for iload in dict.fromkeys(iloads) if iload not in self._states]
         if wanted:
-            saved, self.loads = self.loads, tuple(wanted[1:]) + self.loads
-            try:
-                self.state(wanted[0])
-            finally:
-                self.loads = saved
+            self._keep(wanted + [load for load in self.loads if load not in self._states and load not in wanted])
 
     # Find the DC state at one load
     def state(self, iload):
@@ -176,18 +172,21 @@ class Regulator:
             return self._states[iload]
         if self._origin is not None and set(self.shifts) <= set(NO_CURRENT):
             return self._restate(iload)
+        self._keep([iload] + [load for load in self.loads if load not in self._states and load != iload])
+        return self._states[iload]
+
+    # Solve loads in one batch and keep their states
+    def _keep(self, wanted):
         if self._origin is not None:
-            self._origin.state(iload)
+            self._origin.state(wanted[0])
             starts = self._origin._starts
         else:
             starts = self._starts
-        wanted = [iload] + [load for load in self.loads if load not in self._states and load != iload]
         found = self._solve(wanted, {name: np.full(len(wanted), volts) for name, volts in self.shifts.items()},
                             [nearest(starts, load) for load in wanted])
         for load, (state, start) in zip(wanted, found):
             self._states[load] = state
             self._starts[load] = start
-        return self._states[iload]
 
     # Solve the DC states of several loads at once
     def _solve(self, iloads, shifts, starts):
