@@ -1,8 +1,9 @@
 # nitsize build and test
 #
 # make       builds the gm/ID tables, every netlist and layout from source
-# make test  runs the unit tests, searches the sizing again and compares it with
-#            the committed file, builds, signs off the LDO and prints the open items
+# make test  runs the unit tests, searches the sizing again, builds, signs off
+#            the LDO (which compares the rebuilt sizing and parasitic table with
+#            the committed ones) and prints the open items
 
 PYTHON ?= .venv/bin/python
 NITSIZE = $(PYTHON) -m nitsize
@@ -58,12 +59,12 @@ build/gds/%.gds: $(SOURCES)
 build/extracted/ldo_ea.spice: build/gds/ldo_ea.gds build/netlist/ldo.spice signoff/ldo.toml
 	PDK_ROOT=$(PDK_ROOT) signoff extract signoff/ldo.toml ldo_ea
 
-# Tabulate the extraction's parasitics. The committed table,
-# designs/ldo/parasitics_drawn.toml, is written by the same command, and
-# signoff's rebuilt check compares the two.
-parasitics: build/parasitics/parasitics_drawn.toml
+# Tabulate the extraction's parasitics. The sizing's rounds write the
+# committed table, designs/ldo/parasitics_drawn.toml, with the same paths,
+# and signoff's rebuilt check compares the two.
+parasitics: build/sizing/parasitics_drawn.toml
 
-build/parasitics/parasitics_drawn.toml: build/extracted/ldo_ea.spice build/netlist/ldo.spice nitsize/parasitics.py
+build/sizing/parasitics_drawn.toml: build/extracted/ldo_ea.spice build/netlist/ldo.spice nitsize/parasitics.py
 	$(NITSIZE) parasitics --netlist build/extracted/ldo_ea.spice --schematic build/netlist/ldo.spice --output $@
 
 # Put the extracted error amplifier in place of its schematic in the block's
@@ -76,11 +77,13 @@ build/extracted_ea/ldo.spice: build/netlist/ldo.spice build/extracted/ldo_ea.spi
 	cat build/extracted/ldo_ea.spice >> $@.partial
 	mv $@.partial $@
 
-# Search the sizing again with the committed seed, trials and guard bands,
-# and fail when it differs from the committed sizing file or crossover table.
-# make itself renders from the committed file and never searches.
+# Search the sizing again with the committed seed, trials and search table,
+# for signoff's rebuilt check, and judge the committed sizing on the loop
+# model with its drawn table. make itself renders from the committed file
+# and never searches; the rounds run outside CI.
 sizing-check: tables
-	$(NITSIZE) size --specification $(SPECIFICATION) --output-dir build/sizing --compare
+	$(NITSIZE) size --specification $(SPECIFICATION) --once --output-dir build/sizing
+	$(NITSIZE) size --specification $(SPECIFICATION) --check
 
 # Run the unit tests; the lookup's tests read the tables
 unit: tables

@@ -352,7 +352,8 @@ The rest belong to the layout and the extracted block.
        from the loop model's lowest predicted crossover over the corners
        divided by 1.25, or measured in the same deck.
      - ``benches/settle_crossovers.inc``, which ``nitsize size`` writes
-       with the sizing and ``make test`` compares with the committed copy.
+       with the sizing and signoff's rebuilt check compares with the one
+       that ``make test`` searches again.
        The settle row of the committed sizing runs in ``signoff run``.
    * - T4
      - ML1, ML2, MT, MBD, MND and MNO are one finger each, so they cannot

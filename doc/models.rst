@@ -513,7 +513,7 @@ cell's parasitic table. Its options are ``--cell``, ``--netlist``,
   the layout, so that the extraction names them as the schematic does.
 
 ``make test`` builds the table from the cell it draws into
-``build/parasitics/``, and signoff's rebuilt check compares it with the
+``build/sizing/``, and signoff's rebuilt check compares it with the
 committed one.
 
 The model's form after extraction

@@ -11,26 +11,69 @@ written to ``designs/ldo/sizing.toml``, which the design input names and the
 netlist renders from. ``signoff run`` then judges the winner in ngspice.
 
 You run the search when you change the specification, the design input, the
-templates or the tables. ``make`` never runs it. It renders the netlist from
-the committed sizing file, so a planted fault's build cannot crash on a
-search. ``make test`` runs the search again with the committed seed, trials
-and guard bands and fails when its result differs from the committed files.
+templates, the layout generator or the tables. ``make`` never runs it. It
+renders the netlist from the committed sizing file, so a planted fault's
+build cannot crash on a search.
 
-Running a search
-----------------
+Running the rounds
+------------------
 
+The drawn cell's wiring costs the loop margin that the schematic does not
+show, so the search runs in rounds against the drawn cell's capacitances.
 Run it from the project's root, after ``make tables``::
 
     .venv/bin/python -m nitsize size
-    .venv/bin/python -m nitsize size --specification designs/ldo/specification.toml \
-        --output-dir build/sizing --compare
 
-The first form writes the two files that the specification names. The second
-writes them into ``build/sizing`` and compares them with the committed ones,
-which is what ``make test`` does. The search prints a line every 25 trials
-with the count of trials judged, skipped, screened out, missed and met, the
-least area so far and the CPU time, and one line for each trial that meets
-every point.
+Each round does the following.
+
+1. It writes the search table, the largest value of each entry over every
+   drawn table seen so far. The first round sees the committed drawn table,
+   and each later round adds the table of the round before. A capacitance
+   takes the largest value that any table gives its pair of nets. A
+   transistor's junctions are scaled to the last table's fingers and width,
+   and each of their values takes the largest over the tables.
+2. It searches against that table, which the loop model reads in its form
+   after extraction (``doc/models.rst``, section The model after
+   extraction).
+3. It draws the winner, extracts it with ``signoff extract`` and writes its
+   drawn table with ``nitsize parasitics``.
+4. It judges the winner at every point, under the threshold shifts, with the
+   table of its own drawn cell.
+5. It runs the stb bench once, with the extracted cell in place of its
+   schematic in the block, at the point where the model reads the least
+   nominal margin with the winner's own table. A crossing that is not one of
+   the five corners runs through a configuration that adds it as a corner.
+   The round records the model's error there.
+
+The rounds stop when the winner meets every point with its own drawn table.
+The winning round's sizing file, crossover table, search table and drawn
+table are then written over the committed ones, with the report of the
+rounds. After the specification's count of rounds (``rounds``), the command
+fails instead and names the entries of the last drawn table that still grew
+past the search's, by more than 0.05 fF and 2 %. It then writes no committed
+file. Each round works in ``build/rounds/round_N``.
+
+Checking the committed sizing
+-----------------------------
+
+CI never runs the rounds. ``make test`` runs the last search again and
+judges the committed sizing::
+
+    .venv/bin/python -m nitsize size --once --output-dir build/sizing
+    .venv/bin/python -m nitsize size --check
+
+The first command searches once against the committed search table, with the
+committed seed and trials, and writes the sizing file and crossover table
+into ``build/sizing``. ``make test`` also draws and extracts the committed
+sizing into ``build/sizing/parasitics_drawn.toml``. Signoff's rebuilt check
+then compares all three with the committed files byte for byte, through the
+``[[rebuilt]]`` entries of ``signoff/ldo.toml``. The second command judges
+the committed sizing at every point, under the threshold shifts, on the
+loop model with the committed drawn table, and fails when a point misses.
+
+The search prints a line every 25 trials with the count of trials judged,
+skipped, screened out, missed and met, the least area so far and the CPU
+time, and one line for each trial that meets every point.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +83,8 @@ every point.
      - Contents
    * - ``designs/ldo/specification.toml``
      - The variables and their ranges, the guard bands, the limits of the
-       sizing's own, the seed, the trial count and the first trial
+       sizing's own, the seed, the trial count, the count of rounds, the
+       paths of the tables and the first trial
    * - ``designs/ldo/design.toml``
      - Every size that the search does not choose, which are MP, MS, RS,
        the divider and the bias
@@ -48,6 +92,8 @@ every point.
      - The corners and the rows whose limits the constraints take
    * - ``build/tables``
      - The gm/ID tables of both devices at the five corners
+   * - ``designs/ldo/parasitics_drawn.toml``
+     - The committed sizing's drawn table, which the first round sees
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +103,22 @@ every point.
      - Contents
    * - ``designs/ldo/sizing.toml``
      - The error amplifier's device tables, the seed, trials and guard
-       bands, the winner's trial, its area in parts, its choice of the
-       variables and its predicted figures
+       bands, the search table's path, the winner's trial, its area in
+       parts, its choice of the variables and its predicted figures
    * - ``benches/settle_crossovers.inc``
      - The settle bench's crossover at each load, the loop model's lowest
        over the five corners at 10 mOhm divided by 1.25
+   * - ``designs/ldo/parasitics_search.toml``
+     - The last round's search table
+   * - ``designs/ldo/parasitics_drawn.toml``
+     - The winner's drawn table
+   * - ``designs/ldo/rounds.toml``
+     - Each round's area, winning trial, largest change of its search
+       table, verdict with its own table, and the model's and the bench's
+       margin at the model's least margin
 
-Both files say that they are generated and by which command. The search
-writes them only after it has succeeded, each through a temporary file.
+Every file says that it is generated and by which command. A search writes
+its files only after it has succeeded, each through a temporary file.
 
 The variables
 -------------

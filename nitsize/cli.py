@@ -55,9 +55,16 @@ def _model(arguments):
 
 
 def _size(arguments):
-    # Search the least-area sizing
-    from nitsize import optimiser
-    optimiser.size(arguments.specification, arguments.output_dir, arguments.compare)
+    # Search the least-area sizing in rounds, once, or judge the committed one
+    from nitsize import optimiser, rounds
+    if arguments.check:
+        optimiser.check(arguments.specification)
+    elif arguments.once:
+        optimiser.size(arguments.specification, arguments.output_dir)
+    else:
+        if arguments.output_dir:
+            raise optimiser.SizeError("--output-dir goes with --once; the rounds write the committed files")
+        rounds.size_in_rounds(arguments.specification)
     return 0
 
 
@@ -126,10 +133,12 @@ def main(argv=None):
 
     size = commands.add_parser("size", help="search the error amplifier's sizing of least area")
     size.add_argument("--specification", default=DEFAULT_SPECIFICATION, help="sizing specification")
-    size.add_argument("--output-dir", help="folder for the sizing file and crossover table "
+    size.add_argument("--once", action="store_true",
+                      help="search once against the committed search table, as the last round did")
+    size.add_argument("--output-dir", help="with --once, the folder for the sizing file and crossover table "
                                            "(default: where the specification names them)")
-    size.add_argument("--compare", action="store_true",
-                      help="fail when the files written differ from the specification's committed ones")
+    size.add_argument("--check", action="store_true",
+                      help="judge the committed sizing on the model with the committed drawn table")
     size.set_defaults(run=_size)
 
     tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V devices")

@@ -1,14 +1,12 @@
 """Area optimiser of the error amplifier"""
 
-import difflib
 import math
-import os
 import time
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
-from nitsize import config, sizing
+from nitsize import config, parasitics, sizing
 from nitsize import design as design_input
 from nitsize.models import devices, figures, ldo, symmetrical_ota
 from nitsize.models.devices import ModelError
@@ -44,7 +42,7 @@ CROSSOVER_ERROR = 1.25
 
 
 class SizeError(Exception):
-    """A search that cannot start, finds no feasible sizing, or differs from the committed file."""
+    """A search that cannot start or finds no feasible sizing, or a sizing that misses a point."""
 
 
 @dataclass(frozen=True)
@@ -110,8 +108,9 @@ def single(row, key):
 class Context:
     """Everything a search needs once: the specification, its rows, crossings, passives and tables."""
 
-    def __init__(self, specification):
+    def __init__(self, specification, drawn=None):
         self.specification = specification
+        self.drawn = drawn
         try:
             self.configuration = config.load_config(specification.config)
             self.rows = {name: config.load_row(self.configuration, name) for name in ROWS}
@@ -199,7 +198,7 @@ class Judge:
                                               crossing.vdd if vin is None else vin), {})
             loads = self.context.loads if vin is None else ()
             self._regulators[key] = ldo.Regulator(self.design, crossing, tables, self.context.passives[index],
-                                                  self.variant, vin, shared, loads=loads)
+                                                  self.variant, vin, shared, drawn=self.context.drawn, loads=loads)
         return self._regulators[key]
 
     # Find the input offset's sigma at a crossing, from its 1 mA state
@@ -624,51 +623,83 @@ def value_text(value, round_down=True):
     return f"{rounded:.3g}"
 
 
-# Size a design
-def size(specification_path, output_dir=None, compare=False, report=print):
-    """Run the search and write the sizing file and the crossover table; return their paths.
-
-    The files go where the specification names them, or into output_dir.
-    With compare, the files written are compared with the specification's,
-    and a difference raises SizeError.
-    """
-    try:
-        specification = sizing.load_specification(specification_path)
-    except sizing.SizingError as error:
-        raise SizeError(str(error)) from None
-    started_wall, started_cpu = time.monotonic(), time.process_time()
-    context = Context(specification)
-    report(f"size: {len(context.crossings)} crossings, {len(context.points)} points a sizing, "
-           f"{specification.trials} trials, seed {specification.seed}")
-    number, tables, choice, area, counts = search(context, report)
+# Write the winner's sizing file and crossover table
+def winner_texts(context, number, tables, choice):
+    """Return {committed path: text} of the sizing file and the settle bench's crossover table of a winner."""
+    specification = context.specification
     figures_found, crossovers = predicted(context, tables)
     record = {"trial": number, "area": {key: round(value, 2) for key, value in sizing.area(tables).items()},
               "choice": choice, "predicted": figures_found}
-    texts = {specification.output: sizing.sizing_text(specification, tables, record),
-             specification.settle_crossovers: crossover_text(specification, crossovers)}
+    return {specification.output: sizing.sizing_text(specification, tables, record),
+            specification.settle_crossovers: crossover_text(specification, crossovers)}
+
+
+# Read a sizing specification
+def specification_of(path):
+    try:
+        return sizing.load_specification(path)
+    except sizing.SizingError as error:
+        raise SizeError(str(error)) from None
+
+
+# Read a parasitic table for the model
+def parasitic_table(path):
+    try:
+        return parasitics.load_table(path)
+    except parasitics.ParasiticsError as error:
+        raise SizeError(str(error)) from None
+
+
+# Search once against the committed search table
+def size(specification_path, output_dir=None, report=print):
+    """Run the search against the specification's search table and write the sizing file and crossover table.
+
+    The files go where the specification names them, or into output_dir,
+    and are written only once the search has succeeded.
+    """
+    specification = specification_of(specification_path)
+    started_wall, started_cpu = time.monotonic(), time.process_time()
+    context = Context(specification, parasitic_table(specification.parasitics))
+    report(f"size: {len(context.crossings)} crossings, {len(context.points)} points a sizing, "
+           f"{specification.trials} trials, seed {specification.seed}, parasitics of {specification.parasitics}")
+    number, tables, choice, area, counts = search(context, report)
+    texts = winner_texts(context, number, tables, choice)
 
     # Write both files only now that the search has succeeded
     written = []
     for path, text in texts.items():
         target = Path(output_dir) / path.name if output_dir else path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        temporary = target.with_name(target.name + ".partial")
-        temporary.write_text(text)
-        os.replace(temporary, target)
+        parasitics.write_text(target, text)
         written.append(target)
         report(f"size: wrote {target}")
     wall, cpu = time.monotonic() - started_wall, time.process_time() - started_cpu
     report(f"size: trial {number} wins with {area:.1f} um2; {specification.trials} trials in {wall:.0f} s, "
            f"{cpu:.0f} s of CPU, {specification.trials / cpu:.2f} trials a CPU second")
-
-    # Compare with the committed files
-    if compare:
-        for path, target in zip(texts, written):
-            committed, fresh = (path.read_text() if path.is_file() else ""), target.read_text()
-            if committed != fresh:
-                difference = "".join(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True),
-                                                          str(path), str(target)))
-                raise SizeError(f"{target} differs from the committed {path}:\n{difference}")
-            report(f"size: {target} equals the committed {path}")
     return written
 
+
+# Judge the committed sizing with its drawn table
+def check(specification_path, sizing_path=None, drawn_path=None, report=print):
+    """Judge the committed sizing on the model with the drawn parasitic table at every point, under the shifts.
+
+    Return the Verdict; raise SizeError when any point misses.
+    """
+    specification = specification_of(specification_path)
+    sizing_path = Path(sizing_path or specification.output)
+    drawn_path = Path(drawn_path or specification.drawn)
+    try:
+        tables = design_input.read(specification.design, sizing_path)["device"]
+    except design_input.DesignError as error:
+        raise SizeError(str(error)) from None
+    sized = {name: tables[name] for name in specification.sized_devices}
+    context = Context(specification, parasitic_table(drawn_path))
+    verdict = judge(context, sized, stop=False)
+    points = len(context.points)
+    if not verdict.met:
+        missed = [finding for finding in verdict.findings if not finding.met]
+        raise SizeError(f"{sizing_path} misses {len(missed)} findings on the model with {drawn_path}, the first "
+                        f"{reason_text(missed[0] if missed else verdict.failed)}")
+    least_margin = min((finding for finding in verdict.findings if finding.name == "pm"), key=lambda item: item.value)
+    report(f"size: {sizing_path} meets all {points} points on the model with {drawn_path}; least margin under the "
+           f"shifts {least_margin.value:.2f} deg against {least_margin.limit:.2f} at {least_margin.where}")
+    return verdict

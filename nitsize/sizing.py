@@ -10,7 +10,8 @@ from nitsize import config
 from nitsize import design as design_input
 
 SPECIFICATION_KEYS = {"sizing", "guard", "limit", "mismatch", "group", "device", "start"}
-SIZING_KEYS = {"design", "config", "output", "settle_crossovers", "seed", "trials", "startup_trials", "tables"}
+SIZING_KEYS = {"design", "config", "output", "settle_crossovers", "seed", "trials", "startup_trials", "tables",
+               "parasitics", "drawn", "rounds"}
 GUARD_KEYS = {"pm_deg", "psrr_100hz_db", "settle_pct", "undershoot_mv", "vout_mv", "iq_ua"}
 LIMIT_KEYS = {"saturation_v", "offset_sigmas"}
 MISMATCH_KEYS = {"devices", "sigmas", "reach_deg"}
@@ -61,6 +62,9 @@ class Specification:
     output: Path
     settle_crossovers: Path
     tables: Path
+    parasitics: Path
+    drawn: Path
+    rounds: int
     seed: int
     trials: int
     startup_trials: int
@@ -201,7 +205,7 @@ def load_specification(path):
         raise SizingError(f"{path}: no [sizing] table")
     _refuse_unknown(path, "sizing", header, SIZING_KEYS)
     paths = {}
-    for key in ("design", "config", "output", "settle_crossovers", "tables"):
+    for key in ("design", "config", "output", "settle_crossovers", "tables", "parasitics", "drawn"):
         value = header.get(key)
         if not isinstance(value, str) or not value:
             raise SizingError(f"{path}: sizing.{key} is not a path")
@@ -209,6 +213,7 @@ def load_specification(path):
     seed = _number(path, "sizing", header, "seed", whole=True)
     trials = _number(path, "sizing", header, "trials", whole=True)
     startup = _number(path, "sizing", header, "startup_trials", whole=True)
+    rounds = _number(path, "sizing", header, "rounds", whole=True, positive=True)
     if not 1 <= startup <= trials:
         raise SizingError(f"{path}: sizing.startup_trials = {startup} must lie between 1 and the {trials} trials")
 
@@ -230,7 +235,8 @@ def load_specification(path):
         raise SizingError(f"{path}: the [device.*] tables must be exactly {', '.join(SINGLE_DEVICES)}")
     singles = {name: _single(path, name, singles[name]) for name in SINGLE_DEVICES}
     specification = Specification(path, paths["design"], paths["config"], paths["output"],
-                                  paths["settle_crossovers"], paths["tables"], seed, trials, startup, guard, limit,
+                                  paths["settle_crossovers"], paths["tables"], paths["parasitics"], paths["drawn"],
+                                  rounds, seed, trials, startup, guard, limit,
                                   mismatch, groups, singles)
     names = specification.sized_devices
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -396,6 +402,7 @@ def sizing_text(specification, tables, record):
         f"seed = {specification.seed}",
         f"trials = {specification.trials}",
         f"startup_trials = {specification.startup_trials}",
+        f"parasitics = {toml_value(specification.parasitics.as_posix())}",
         f"winner = {record['trial']}",
         f"guard = {inline(specification.guard)}",
         f"mismatch = {inline(specification.mismatch)}",

@@ -218,7 +218,8 @@ def test_phase_margin_just_past_its_limit_rejects_the_sizing(specification, cont
 
 # Run the command and return its result
 def run_size(path, output_dir):
-    command = [str(PYTHON), "-m", "nitsize", "size", "--specification", str(path), "--output-dir", str(output_dir)]
+    command = [str(PYTHON), "-m", "nitsize", "size", "--specification", str(path), "--once", "--output-dir",
+               str(output_dir)]
     print(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(f"exit {result.returncode}; stderr: {result.stderr.strip()}")
@@ -336,3 +337,31 @@ def test_sizing_file_check_holds_on_a_written_file(tmp_path, specification, star
     path.write_text(text.replace(old, old.replace("fingers = 2", "fingers = 3")))
     with pytest.raises(AssertionError):
         check_sizing_file(path, specification)
+
+
+# Write a copy of the drawn table with one entry changed
+def heavier_table(path, pair, femtofarads):
+    text = (ROOT / "designs" / "ldo" / "parasitics_drawn.toml").read_text()
+    text, count = re.subn(rf'^"{pair}" = [0-9.]+$', f'"{pair}" = {femtofarads:.3f}', text, flags=re.M)
+    assert count == 1, f"the drawn table has no entry {pair}"
+    path.write_text(text)
+    return path
+
+
+def test_check_refuses_the_sizing_with_a_heavy_output_node(tmp_path):
+    # Put 2 pF from EO to VSS, which no margin survives
+    table = heavier_table(tmp_path / "heavy.toml", "EO VSS", 2000.0)
+    with pytest.raises(SizeError, match=r"misses \d+ findings on the model with .*heavy.toml, the first pm"):
+        optimiser.check(SPECIFICATION, drawn_path=table, report=print)
+
+
+def test_check_refuses_a_missing_table(tmp_path):
+    with pytest.raises(SizeError, match="no parasitic table"):
+        optimiser.check(SPECIFICATION, drawn_path=tmp_path / "none.toml", report=print)
+
+
+def test_check_refuses_a_garbled_table(tmp_path):
+    table = tmp_path / "garbled.toml"
+    table.write_text((ROOT / "designs" / "ldo" / "parasitics_drawn.toml").read_text().replace('"EO N1" =', '"EO" ='))
+    with pytest.raises(SizeError, match="is not two nets split by one space"):
+        optimiser.check(SPECIFICATION, drawn_path=table, report=print)

@@ -93,6 +93,11 @@ FAULTS = {
     "mismatch of no sigmas": ("sigmas = 3.0", "sigmas = 0.0", "mismatch.sigmas = 0.0 is not a number above zero"),
     "mismatch reach not a number": ("reach_deg = 15.0", 'reach_deg = "far"', "mismatch.reach_deg = 'far'"),
     "unknown key in mismatch": ("sigmas = 3.0", "sigmas = 3.0\nsigma = 3.0", "mismatch has unknown keys sigma"),
+    "no search table": ('parasitics = "designs/ldo/parasitics_search.toml"\n', "", "sizing.parasitics is not a path"),
+    "drawn table not a path": ('drawn = "designs/ldo/parasitics_drawn.toml"', "drawn = 3",
+                               "sizing.drawn is not a path"),
+    "no rounds": ("rounds = 4", "rounds = 0", "sizing.rounds = 0 is not a whole number above zero"),
+    "rounds not whole": ("rounds = 4", "rounds = 2.5", "sizing.rounds = 2.5 is not a whole number"),
 }
 
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from nitsize import lookup
+from nitsize import lookup, parasitics
 from nitsize.models.devices import ModelError
 from nitsize.tables import TableError
 
@@ -31,20 +31,12 @@ def junctions(drawn, device):
     found = drawn.devices.get(device.name)
     if found is None:
         raise ModelError(f"the parasitic table has no device {device.name}")
-    if found.fingers == device.fingers and abs(found.width_um - device.width_um) < 1e-9:
-        return Junctions(found.fingers, found.width_um, found.drain_area_um2, found.drain_perimeter_um, found.source_area_um2,
-                         found.source_perimeter_um)
-    width = device.width_um
-
-    # Scale each side by its diffusion length and end perimeter a finger
-    def scaled(area, perimeter):
-        length = area / found.width_um
-        ends = (perimeter - 2 * found.width_um) / found.fingers
-        return length * width, 2 * width + ends * device.fingers
-
-    drain = scaled(found.drain_area_um2, found.drain_perimeter_um)
-    source = scaled(found.source_area_um2, found.source_perimeter_um)
-    return Junctions(device.fingers, width, *drain, *source)
+    try:
+        scaled = parasitics.scaled_junctions(found, device.fingers, device.width_um)
+    except parasitics.ParasiticsError as error:
+        raise ModelError(str(error)) from None
+    return Junctions(scaled.fingers, scaled.width_um, scaled.drain_area_um2, scaled.drain_perimeter_um,
+                     scaled.source_area_um2, scaled.source_perimeter_um)
 
 
 # Stamp one drawn device
@@ -77,15 +69,19 @@ def stamp(network, point, table, geometry, drain, gate, source, bulk):
 
 
 # Stamp the table's capacitances between nets
-def stamp_wiring(network, drawn, grounded):
+def stamp_wiring(network, drawn, grounded, optional=()):
     """Stamp each entry of the parasitic table between its two nodes, the grounded nets at node 0.
 
     Every other net must already be a node of the network, so that a net
-    that the model does not have is refused rather than left floating.
+    that the model does not have is refused rather than left floating. A
+    net that begins with one of the optional prefixes and is not a node is
+    left out with its entries.
     """
     for (first, second), farads in sorted(drawn.capacitances.items()):
         nodes = ["0" if net in grounded else net for net in (first, second)]
         missing = [net for net, node in zip((first, second), nodes) if node != "0" and node not in network.nodes]
+        if missing and all(net.startswith(tuple(optional)) for net in missing):
+            continue
         if missing:
             raise ModelError(f"the parasitic table's net {missing[0]} is not a node of the loop model")
         if nodes[0] != nodes[1]:

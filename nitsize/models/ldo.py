@@ -318,8 +318,10 @@ class Regulator:
                 self._resistor(network, name, *nodes)
             else:
                 network.capacitance(*nodes, self.capacitor(name))
+        # Leave out the links of a longer drawn string than this one's
         if self.drawn is not None:
-            layout.stamp_wiring(network, self.drawn, GROUNDED_NETS)
+            links = tuple(f"{name}_" for name in symmetrical_ota.LAG_PAIRS[self.variant.lag] if name.startswith("R"))
+            layout.stamp_wiring(network, self.drawn, GROUNDED_NETS, optional=links)
 
     # Stamp MP, MS and RS
     def _pass_devices(self, network, state):

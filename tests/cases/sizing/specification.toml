@@ -16,6 +16,9 @@ config = "signoff/ldo.toml"
 tables = "build/tables"
 output = "designs/ldo/sizing.toml"
 settle_crossovers = "benches/settle_crossovers.inc"
+parasitics = "designs/ldo/parasitics_search.toml"
+drawn = "designs/ldo/parasitics_drawn.toml"
+rounds = 4
 seed = 1
 trials = 300
 startup_trials = 40

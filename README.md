@@ -50,7 +50,7 @@ second runner for a check that signoff makes.
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds` |
 
 `make test` also builds the parasitic table of the drawn error amplifier,
-`build/parasitics/parasitics_drawn.toml`, with `signoff extract` and
+`build/sizing/parasitics_drawn.toml`, with `signoff extract` and
 `nitsize parasitics`, and signoff's rebuilt check compares it with the
 committed `designs/ldo/parasitics_drawn.toml`. It is not part of `make`,
 since a planted fault that changes the schematic alone makes the
@@ -91,12 +91,18 @@ agreement with ngspice are described in `doc/models.rst`.
 The error amplifier's sizes come from `designs/ldo/sizing.toml`, which
 `.venv/bin/python -m nitsize size` writes from the sizing specification
 `designs/ldo/specification.toml` with the settle bench's crossover table
-`benches/settle_crossovers.inc`. `make` renders from the committed files and
-never searches. `make test` searches again with the committed seed, trials
-and guard bands (`nitsize size --output-dir build/sizing --compare`) and fails
-when either file differs from the committed one. The search, its variables,
-constraints and guard bands, and its sizing against the study's hand sizing
-are described in `doc/sizing.rst`.
+`benches/settle_crossovers.inc`. The command runs in rounds of search,
+drawing and extraction, and also writes the search's parasitic table
+`designs/ldo/parasitics_search.toml`, the winner's drawn table
+`designs/ldo/parasitics_drawn.toml` and the report `designs/ldo/rounds.toml`.
+`make` renders from the committed files and never searches. `make test`
+runs the last search again with the committed seed, trials and search table
+(`nitsize size --once --output-dir build/sizing`), and signoff's rebuilt
+check compares its files with the committed ones. It also judges the
+committed sizing on the loop model with its drawn table (`nitsize size
+--check`). The rounds, the search, its variables, constraints and guard
+bands, and its sizing against the study's hand sizing are described in
+`doc/sizing.rst`.
 
 The layout of the error amplifier `ldo_ea`, its placement patterns, the
 grid router and the layout check of centroids, dummies and guard rings are
