@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from nitsize.layout import kit
-from nitsize.layout.router import (AREA, CUTS, METALS, SPACE, VIA, VIA_IN_METAL, VIA_SPACE, WIDE_SPACE,
+from nitsize.layout.router import (AREA, CUTS, METALS, PITCH, SPACE, VIA, VIA_IN_METAL, VIA_SPACE, WIDE_SPACE,
                                    WIDTH, RouteError, Router)
 
 
@@ -326,3 +326,157 @@ def test_kit_device_columns_are_obstacles_and_pins():
     with pytest.raises(RouteError, match=r"net X, pin 1 .*no free grid point overlaps the pin's metal"):
         router.route("X", [("Metal1", (2.71, 0, 2.87, 1.0)), drain])
     print("column between grid lines: refused")
+
+
+# Spacing class
+
+def _metal(route, pins, name):
+    # Return a net's routed metal and pins on one layer, merged
+    return (_routed(route, name) + _box_region(pins, name)).merged()
+
+
+def _nearest(first, second):
+    # Return the least distance in um between two regions, or None beyond 2 um
+    gaps = [pair.distance() / 1000 for pair in first.separation_check(second, kit.um(2.0)).each()]
+    return min(gaps, default=None)
+
+
+def _channel_case(tracks):
+    # Return a router with a channel of TRACKS tracks on Metal2 alone, and two nets' pins
+    # The lower block keeps y = 10.0 um as the first track, the upper one
+    # leaves TRACKS tracks of 0.5 um above it. The other metals are closed
+    # across the channel, since the class keeps nets apart on one metal only.
+    cell = _cell()
+    first = [_pin(cell, "Metal1", (1.0, 9.0, 1.29, 10.0)), _pin(cell, "Metal1", (28.0, 9.0, 28.29, 10.0))]
+    second = [_pin(cell, "Metal1", (1.0, 11.0, 1.29, 12.0)), _pin(cell, "Metal1", (28.0, 11.0, 28.29, 12.0))]
+    upper = 10.0 + 0.5 * (tracks - 1) + 0.4
+    router = Router(cell, (0, 0, 30, 20))
+    router.add_obstacles_from_cell()
+    for name in METALS:
+        router.block(name, (4.0, 0.0, 26.0, 9.6))
+        router.block(name, (4.0, upper, 26.0, 20.0))
+        if name != "Metal2":
+            router.block(name, (4.0, 9.6, 26.0, upper))
+    return router, cell, {"INP": first, "INN": second}
+
+
+@pytest.mark.parametrize("order", [("INP", "INN"), ("INN", "INP")])
+def test_nets_kept_apart_leave_a_free_track(order):
+    router, cell, pins = _channel_case(3)
+    router.keep_apart("INP", "INN")
+    routes = {net: router.route(net, pins[net]) for net in order}
+    print(f"three tracks, {order[0]} first: " +
+          ", ".join(f"{net} {route.length_um} um" for net, route in routes.items()))
+
+    # Measure the nets' metal layer by layer against one pitch plus the space
+    for name in METALS:
+        nets = [_metal(routes[net], pins[net], name) for net in ("INP", "INN")]
+        limit = PITCH + SPACE[name]
+        close = nets[0].separation_check(nets[1], kit.um(limit)).count()
+        print(f"{name}: nearest {_nearest(*nets)} um, {close} places nearer than {limit:.2f} um")
+        assert close == 0
+    errors = _rule_errors(cell)
+    print(f"rule errors {errors}")
+    assert errors == {}
+
+
+def test_nets_outside_the_class_take_adjacent_tracks():
+    router, cell, pins = _channel_case(2)
+    routes = {net: router.route(net, pins[net]) for net in ("INP", "INN")}
+    nets = [_metal(routes[net], pins[net], "Metal2") for net in ("INP", "INN")]
+    nearest = _nearest(*nets)
+    print(f"two tracks without the class: Metal2 nearest {nearest} um")
+    assert nearest is not None and nearest < PITCH + SPACE["Metal2"]
+    assert nets[0].separation_check(nets[1], kit.um(SPACE["Metal2"])).count() == 0
+    assert _rule_errors(cell) == {}
+
+
+@pytest.mark.parametrize("order", [("INP", "INN"), ("INN", "INP")])
+def test_class_that_closes_the_only_path_names_both_nets(order):
+    router, _, pins = _channel_case(2)
+    router.keep_apart(("INP",), ("INN",))
+    first, second = order
+    router.route(first, pins[first])
+    with pytest.raises(RouteError) as failure:
+        router.route(second, pins[second])
+    print(f"two tracks, {first} first: {failure.value}")
+    assert failure.value.net == second
+    assert failure.value.apart == (first,)
+    assert f"net {second}" in str(failure.value)
+    assert f"free track from {first}" in str(failure.value)
+
+
+@pytest.mark.parametrize("gap, straight", [(0.71, True), (0.709, False)])
+@pytest.mark.parametrize("sets", [("EO", "N1"), ("N1", "EO")])
+def test_declared_pin_of_the_other_set_is_kept_off(gap, straight, sets):
+    # A Metal2 track at y = 5 um has its wire's top at 5.1 um, and the limit is 0.50 + 0.21 um
+    cell = _cell()
+    pins = [_pin(cell, "Metal2", (1.0, 4.9, 2.0, 5.1)), _pin(cell, "Metal2", (18.0, 4.9, 19.0, 5.1))]
+    other = _pin(cell, "Metal2", (5.0, 5.1 + gap, 15.0, 9.0))
+    router = Router(cell, (0, 0, 20, 12))
+    router.add_obstacles_from_cell()
+    router.keep_apart(*sets)
+    router.add_pins("N1", [other])
+    route = router.route("EO", pins)
+    routed, kept = _routed(route, "Metal2"), _box_region([other], "Metal2")
+    print(f"N1's pin {gap} um above the track, class {sets}: EO {route.length_um} um with {route.vias} vias, "
+          f"Metal2 nearest {_nearest(routed, kept)} um")
+    assert routed.separation_check(kept, kit.um(PITCH + SPACE["Metal2"])).count() == 0
+    assert (route.length_um == 16.0 and route.vias == 0) == straight
+
+
+def test_undeclared_pin_is_not_kept_off():
+    # The router knows a net's pins only from add_pins or its route
+    cell = _cell()
+    pins = [_pin(cell, "Metal2", (1.0, 4.9, 2.0, 5.1)), _pin(cell, "Metal2", (18.0, 4.9, 19.0, 5.1))]
+    _pin(cell, "Metal2", (5.0, 5.5, 15.0, 9.0))
+    router = Router(cell, (0, 0, 20, 12))
+    router.add_obstacles_from_cell()
+    router.keep_apart("EO", "N1")
+    route = router.route("EO", pins)
+    print(f"N1's pin 0.4 um above the track, not declared: EO {route.length_um} um with {route.vias} vias")
+    assert route.length_um == 16.0 and route.vias == 0
+
+
+def test_class_of_absent_nets_changes_nothing():
+    once = _shapes_of_a_case("near first")
+    cell = _cell()
+    origin = _pin(cell, "Metal2", (1.0, 1.0, 2.0, 1.2))
+    near = _pin(cell, "Metal2", (8.0, 6.0, 9.0, 6.2))
+    far = _pin(cell, "Metal1", (17.0, 12.0, 17.29, 13.0))
+    other = [_pin(cell, "Metal1", (5.0, 12.0, 5.29, 13.0)), _pin(cell, "Metal3", (12.0, 1.0, 12.3, 2.0))]
+    router = Router(cell, (0, 0, 20, 15))
+    router.add_obstacles_from_cell()
+    router.keep_apart(("VOUT", "VSS"), ("NONET",))
+    routes = [router.route("VOUT", [origin, near, far]), router.route("VSS", other)]
+    shapes = [(layer, box.left, box.bottom, box.right, box.top) for route in routes for layer, box in route.shapes]
+    print(f"class against a net that never comes: {len(shapes)} shapes, equal to the case without {shapes == once}")
+    assert shapes == once
+
+
+def test_class_aside_a_walled_pin_fails_as_without():
+    router, inside, outside = _walled_case()
+    router.add_pins("VSS", [("Metal1", (15.0, 9.0, 15.29, 10.0))])
+    router.keep_apart("VBIAS", "VSS")
+    with pytest.raises(RouteError) as failure:
+        router.route("VBIAS", [outside, inside])
+    print(f"walled pin with a class against VSS: {failure.value}")
+    assert "no free path" in str(failure.value)
+    assert "spacing class" not in str(failure.value)
+    assert failure.value.apart == ()
+
+
+def test_garbled_classes_are_refused():
+    router = Router(_cell(), (0, 0, 20, 12))
+    for first, second, message in [((), ("N1",), "two sets of net names"),
+                                   (("EO", ""), ("N1",), "two sets of net names"),
+                                   (("EO", None), ("N1",), "two sets of net names"),
+                                   (("EO", "N2"), ("N1", "N2"), "names N2 in both sets")]:
+        with pytest.raises(kit.LayoutError, match=message):
+            router.keep_apart(first, second)
+        print(f"keep_apart({first!r}, {second!r}): refused")
+    with pytest.raises(RouteError, match="net N1, pin 1: unknown layer 'nolayer'"):
+        router.add_pins("N1", [("nolayer", (1.0, 1.0, 2.0, 2.0))])
+    with pytest.raises(RouteError, match="net N1: no pins given"):
+        router.add_pins("N1", [])
+    print("add_pins with an unknown layer and with no pins: refused")

@@ -27,6 +27,16 @@ A pin is reached at the grid points whose wire overlaps its metal. A pin
 narrower than the gap between two grid lines that lies between them cannot
 be reached, and route names it in a RouteError.
 
+A spacing class, set with keep_apart, keeps two sets of nets one free track
+apart. A net of one set draws no wire, pad or step whose shape comes within
+one pitch plus the metal's space of the other set's metal on the same
+layer, its routed shapes and its pins. That leaves at least one free track
+between them, where other nets keep the plain space. The net's own pin
+points are exempt, since their metal is drawn already. The router knows
+a net's pins once the net is routed, or earlier through add_pins. Where the
+class leaves no path that exists without it, route raises a RouteError that
+names the nets on both sides.
+
 The rule values are those of the kit's rule table, as the kit's KLayout deck
 lists them in tech/drc/docs/main_rules.md and extra_rules.md and holds them
 in tech/drc/rule_decks/sg13g2_tech_default.json.
@@ -84,11 +94,16 @@ METAL_KINDS = ("wire", "pad", "east", "north")
 
 
 class RouteError(LayoutError):
-    """A net that the router cannot connect, named with the pin it could not reach."""
+    """A net that the router cannot connect, named with the pin it could not reach.
 
-    def __init__(self, net, pin, reason):
+    apart holds the nets of the spacing class that closed the net's last path.
+    """
+
+    def __init__(self, net, pin, reason, apart=()):
         self.net = net
         self.pin = pin
+        self.reason = reason
+        self.apart = tuple(apart)
         where = f"net {net}" if pin is None else f"net {net}, pin {pin}"
         super().__init__(f"router: {where}: {reason}")
 
@@ -192,6 +207,10 @@ class Router:
         self._nets = {}
         self._drawn = set()
         self._dirty = True
+        self._apart = {}
+        self._pins_of = {}
+        self._shapes_of = {}
+        self._closed = {}
 
     # Grid
 
@@ -339,10 +358,14 @@ class Router:
             self._memo[key] = clear
         return self._memo[key]
 
+    def _open(self, kind, layer, ix, iy):
+        # Tell whether a shape at a point keeps its distance from the obstacles and the nets kept apart
+        return (ix, iy, layer) not in self._closed.get(kind, ()) and self._clear(kind, layer, ix, iy)
+
     def _free(self, net, kind, layer, ix, iy):
-        # Tell whether a point is neither another net's nor too near an obstacle
+        # Tell whether a point is neither another net's nor too near an obstacle or a net kept apart
         owner = self._owner.get((ix, iy, layer))
-        return (owner is None or owner == net) and self._clear(kind, layer, ix, iy)
+        return (owner is None or owner == net) and self._open(kind, layer, ix, iy)
 
     def _moves(self, net, state):
         # Yield the states one step or one via away, with their costs
@@ -353,7 +376,7 @@ class Router:
             if not self._inside(jx, jy):
                 continue
             bar = "east" if dx else "north"
-            if self._free(net, "wire", layer, jx, jy) and self._clear(bar, layer, min(ix, jx), min(iy, jy)):
+            if self._free(net, "wire", layer, jx, jy) and self._open(bar, layer, min(ix, jx), min(iy, jy)):
                 yield (jx, jy, layer, False), STEP_COST if (dx != 0) == horizontal else WRONG_WAY_COST
 
         # Refuse a second via in a row, which would leave a pad below the area rule
@@ -409,6 +432,70 @@ class Router:
             nodes.append(state[:3])
             state = parent[state]
         return nodes[::-1]
+
+    # Spacing class
+
+    def keep_apart(self, first, second):
+        """Keep every net of FIRST one free track from every net of SECOND.
+
+        FIRST and SECOND are names or sequences of names. A name that no
+        route or add_pins ever gives constrains nothing. Calls add up.
+        """
+        sets = []
+        for nets in (first, second):
+            nets = (nets,) if isinstance(nets, str) else tuple(nets)
+            if not nets or not all(isinstance(net, str) and net for net in nets):
+                raise LayoutError(f"router: keep_apart takes two sets of net names, not {nets!r}")
+            sets.append(set(nets))
+        both = sorted(sets[0] & sets[1])
+        if both:
+            raise LayoutError(f"router: keep_apart names {', '.join(both)} in both sets")
+        for one, other in (sets, sets[::-1]):
+            for net in one:
+                self._apart.setdefault(net, set()).update(other)
+
+    def add_pins(self, net, pins):
+        """Record the pins of NET before it is routed, so that nets kept apart from it keep off them."""
+        checked = self._check_pins(net, pins)
+        self._remember_pins(net, checked)
+        self._add_pins(checked)
+
+    def _remember_pins(self, net, pins):
+        # Keep a net's pin boxes by layer for the spacing class
+        known = self._pins_of.setdefault(net, [])
+        for layer, box, _ in pins:
+            if (layer, box) not in known:
+                known.append((layer, box))
+
+    def _kept_apart(self, net, access):
+        # Return {shape kind: points} closed to NET by the metal of the nets kept apart from it
+        # A shape is closed where it would come nearer than one pitch plus the
+        # space to that metal, which keeps a free track between the two.
+        closed = {kind: set() for kind in METAL_KINDS}
+        for other in sorted(self._apart.get(net, ())):
+            metal = list(self._pins_of.get(other, ()))
+            metal += [(self.layers.index(name), box) for name, box in self._shapes_of.get(other, ())
+                      if name in self.layers]
+            for layer, box in metal:
+                name = self.layers[layer]
+                reach = self.pitch + _dbu(SPACE[name])
+                for kind in METAL_KINDS:
+                    points = {}
+                    self._mark(points, box, reach, self._footprint(kind, name), 0, None, None)
+                    closed[kind].update((ix, iy, layer) for ix, iy in points)
+
+        # Exempt the own pin points, and a step only where both its ends are such points
+        ends = {"east": (1, 0), "north": (0, 1)}
+        for kind, points in closed.items():
+            dx, dy = ends.get(kind, (0, 0))
+            closed[kind] = {(ix, iy, layer) for ix, iy, layer in points
+                            if not ((ix, iy, layer) in access and (ix + dx, iy + dy, layer) in access)}
+        return closed
+
+    def _known_apart(self, net):
+        # Return the nets kept apart from NET whose metal the router knows
+        return tuple(sorted(other for other in self._apart.get(net, ())
+                            if other in self._pins_of or other in self._shapes_of))
 
     # Pins
 
@@ -521,13 +608,7 @@ class Router:
             return min(gap(pins[index][1], pins[other][1]) for other in done), index
         return min((index for index in range(len(pins)) if index not in done), key=distance)
 
-    def route(self, net, pins):
-        """Connect the pins of NET, each (layer, (left, bottom, right, top) um), and return a Route."""
-        pins = self._check_pins(net, pins)
-        self._add_pins(pins)
-        self._own, self._memo = self._own_polygons(pins), {}
-        access = [self._access(net, pin) for pin in pins]
-
+    def _connect(self, net, pins, access):
         # Grow a tree from the first pin and the net's earlier routes
         tree = set(access[0]) | self._nets.get(net, set())
         done, paths, expanded = {0}, [], 0
@@ -539,6 +620,36 @@ class Router:
             paths.append(path)
             tree |= set(path) | access[index]
             done.add(index)
+        return paths, expanded
+
+    def route(self, net, pins):
+        """Connect the pins of NET, each (layer, (left, bottom, right, top) um), and return a Route."""
+        pins = self._check_pins(net, pins)
+        self._remember_pins(net, pins)
+        self._add_pins(pins)
+        self._own, self._memo, self._closed = self._own_polygons(pins), {}, {}
+        access = [self._access(net, pin) for pin in pins]
+
+        # Close the points near the nets kept apart, the net's own pin points aside
+        self._closed = self._kept_apart(net, set().union(*access))
+        try:
+            paths, expanded = self._connect(net, pins, access)
+        except RouteError as failure:
+            if not any(self._closed.values()):
+                raise
+
+            # Search again without the class, to tell whether it closed the only path
+            self._closed = {}
+            try:
+                self._connect(net, pins, access)
+            except RouteError:
+                raise failure from None
+            apart = self._known_apart(net)
+            raise RouteError(net, failure.pin, f"{failure.reason}; a path exists, but none keeps a free "
+                             f"track from {', '.join(apart)}, which the spacing class keeps apart from "
+                             f"{net}", apart) from None
+        finally:
+            self._closed = {}
 
         # Draw the paths and keep their points from later nets
         shapes, length, vias = [], 0, 0
@@ -550,4 +661,5 @@ class Router:
             for node in path:
                 self._owner[node] = net
         self._nets[net] = self._nets.get(net, set()) | {node for path in paths for node in path}
+        self._shapes_of.setdefault(net, []).extend(shapes)
         return Route(net, round(length * self.pitch / 1000, 3), vias, expanded, tuple(shapes))
