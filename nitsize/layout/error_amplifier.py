@@ -1,5 +1,7 @@
 """Layout of the error amplifier"""
 
+import klayout.db as db
+
 from nitsize.layout import centroid_check, divider, groups, kit, router
 
 PORTS = ("VIN", "VFB", "VREF", "IBIAS", "PG", "VSS")
@@ -9,10 +11,25 @@ MATCHED = {"pair": 2, "tail": 1, "sink": 1, "loads": 2}
 SINGLES = {"MB": ("PG", ("EO", "PG", "VSS")), "MZ": ("VIN", ("PG", "ZR", "Z"))}
 
 # Floorplan, in um: every origin on the router's grid
+# The channel runs between the left column's pins, which face right, and
+# the right column's, which face left. EO's pins meet across it.
+CHANNEL = 6.0
 COLUMN_SPACE = 6.0
 GROUP_SPACE = 5.0
+LANDING_SPACE = 2.0          # Z's landing to MZ's pins
 MARGIN = 5.0
 PORT_SPACE = 3.0
+
+# Orientations of a group's cell, as (quarter turns, mirror)
+# A group draws its pins on its left. Mirrored, they face right; turned half
+# round, they face right with the rows upside down, which brings a track
+# near the top of the group to its bottom.
+AS_DRAWN = (0, False)
+MIRRORED = (2, True)
+TURNED = (2, False)
+
+# Nets kept one free track apart, and routed first
+APART = (("EO",), ("N1", "N2"))
 
 # Resistor string, in um
 STRIP_GAP = 0.3              # as the divider's strips, below which implants merge
@@ -29,6 +46,11 @@ LANDING = 1.0                # Metal4 landings, two by two Via4, below V4.b1's a
 # Snap a length up to the router's grid
 def _grid(value):
     return router.PITCH * -(-round(value, 6) // router.PITCH)
+
+
+# Snap a length down to the router's grid
+def _grid_down(value):
+    return router.PITCH * (round(value, 6) // router.PITCH)
 
 
 # Draw each matched group and each lone device in a cell of its own
@@ -49,34 +71,83 @@ def _draw_groups(design, layout):
     return drawn
 
 
-# Stack cells in columns and return each one's offset
-def _place(top, drawn, columns):
-    offsets, x = {}, 0.0
-    for column in columns:
-        y, width = 0.0, 0.0
-        for name in column:
-            cell, group = drawn[name]
-            left, bottom = group.ring[0] - groups.PIN_OUTSIDE, group.ring[1]
-            dx, dy = _grid(x - left), _grid(y - bottom)
-            kit.place(top, cell, dx, dy)
-            offsets[name] = (dx, dy)
-            y = dy + group.ring[3] + GROUP_SPACE
-            width = max(width, dx + group.ring[2])
-        x = width + COLUMN_SPACE
-    return offsets, x
+# Return a group's ring with its pins' outer end as one box, turned to ORIENTATION at the origin
+def _outline(group, orientation):
+    left, bottom, right, top = group.ring
+    return db.DTrans(*orientation, 0.0, 0.0) * db.DBox(left - groups.PIN_OUTSIDE, bottom, right, top)
 
 
-# Draw the resistor string and return its end pins
-def _resistor(top, design, x):
+# Place a group with its pins' outer end at x and its offset dy, and return its transform
+def _place(top, drawn, name, orientation, x, dy):
+    cell, group = drawn[name]
+    outline = _outline(group, orientation)
+    dx = _grid(x - (outline.left if orientation == AS_DRAWN else outline.right))
+    kit.place(top, cell, dx, dy, *orientation)
+    return db.DTrans(*orientation, dx, dy)
+
+
+# Return a placed group's ring in the top cell
+def _ring(drawn, placed, name):
+    return placed[name] * db.DBox(*drawn[name][1].ring)
+
+
+# Return the levels of a net's pins in a group, in the top cell
+def _levels(drawn, placed, name, net, trans=None):
+    trans = placed[name] if trans is None else trans
+    return sorted((trans * db.DBox(*box)).center().y for _, box in drawn[name][1].pins[net])
+
+
+# Return the offset that stacks a group in ORIENTATION a group space above or below BOX
+def _stacked(drawn, name, orientation, box, above):
+    outline = _outline(drawn[name][1], orientation)
+    if above:
+        return _grid(box.top + GROUP_SPACE - outline.bottom)
+    return _grid_down(box.bottom - GROUP_SPACE - outline.top)
+
+
+# Place the groups on both sides of the channel, EO's pins level across it
+def _place_groups(top, drawn):
+    placed = {}
+
+    # Put the loads right of the channel, their pins facing left
+    placed["loads"] = _place(top, drawn, "loads", AS_DRAWN, CHANNEL, 0.0)
+    level = _levels(drawn, placed, "loads", "EO")[0]
+
+    # Turn the sink to face the loads, its EO track level with their lowest
+    own = _levels(drawn, placed, "sink", "EO", db.DTrans(*TURNED, 0.0, 0.0))[0]
+    placed["sink"] = _place(top, drawn, "sink", TURNED, 0.0, _grid(level - own))
+
+    # Stack MB above the sink, turned so that its gate track comes down towards EO
+    dy = _stacked(drawn, "MB", TURNED, _ring(drawn, placed, "sink"), above=True)
+    placed["MB"] = _place(top, drawn, "MB", TURNED, 0.0, dy)
+
+    # Stack the pair and the tail below the sink, mirrored to face the channel
+    below = "sink"
+    for name in ("pair", "tail"):
+        dy = _stacked(drawn, name, MIRRORED, _ring(drawn, placed, below), above=False)
+        placed[name] = _place(top, drawn, name, MIRRORED, 0.0, dy)
+        below = name
+    return placed
+
+
+# Draw the resistor string right of x, its first head level with LEVEL, and return its end pins
+def _resistor(top, design, x, level, avoid):
     device = design["RZ"]
     layout = top.layout()
     strip = kit.device(layout, device.kind, w=f"{device.width_um:g}u", l=f"{device.length_um:g}u", b="0")
     pitch = device.width_um + STRIP_GAP
-    x = _grid(x)
+    y = round((level - divider.heads(strip)[0].center().y) / router.PITCH) * router.PITCH
+
+    # Move beyond each box that the strips would stand beside
+    extent = strip.dbbox()
+    for box in avoid:
+        if y + extent.top > box.bottom and y + extent.bottom < box.top:
+            x = max(x, box.right)
+    x = _grid(x + COLUMN_SPACE)
     heads = []
     for index in range(device.segments):
-        kit.place(top, strip, x + index * pitch, 0.0)
-        bottom, upper = (box.moved(x + index * pitch, 0.0) for box in divider.heads(strip))
+        kit.place(top, strip, x + index * pitch, y)
+        bottom, upper = (box.moved(x + index * pitch, y) for box in divider.heads(strip))
         heads.append((bottom, upper))
 
     # Link the strips in series, top and bottom in turn
@@ -92,8 +163,7 @@ def _resistor(top, design, x):
     # The last link sits on top for an even count of strips, so the string
     # leaves the last strip at its bottom head
     last = heads[-1][0 if device.segments % 2 == 0 else 1]
-    pins = {"ZR": [("Metal1", _landing(top, heads[0][0], -1))], "VIN": [("Metal1", _landing(top, last, 1))]}
-    return pins, x + device.segments * pitch
+    return {"ZR": [("Metal1", _landing(top, heads[0][0], -1))], "VIN": [("Metal1", _landing(top, last, 1))]}
 
 
 # Widen an end head on Metal1 over the nearest grid point on its free side
@@ -107,69 +177,94 @@ def _landing(top, head, side):
     return box
 
 
-def _box(box):
-    return box.left, box.bottom, box.right, box.top
-
-
-# Draw the capacitor with its landings on Metal4
-def _capacitor(top, design, x):
+# Draw the capacitor right of x and below y, its top plate's landing facing the channel
+def _capacitor(top, design, x, y):
+    """Return the landings' pins, the footprint kept free of routes and the Z landing."""
     device = design["CZ"]
-    x = _grid(x + PLATE_OVER_MIM + TAB)
+    left = _grid(x + ISLAND_SPACE + TAB + PLATE_OVER_MIM)
+    bottom = _grid_down(y - PLATE_OVER_MIM - device.length_um)
     plate = kit.device(top.layout(), "cmim", w=f"{device.width_um:g}u", l=f"{device.length_um:g}u")
-    kit.place(top, plate, x, 0.0)
+    kit.place(top, plate, left, bottom)
+    right, upper = left + device.width_um, bottom + device.length_um
 
-    # Land the bottom plate, Z, on Metal4 through a Metal5 tab on the left
-    left = x - PLATE_OVER_MIM - TAB
-    tab = (left, 1.0, x - PLATE_OVER_MIM + 0.1, 1.0 + TAB)
+    # Land the bottom plate, Z, on Metal4 through a Metal5 tab at the right, low down
+    edge = right + PLATE_OVER_MIM
+    tab = (edge - 0.1, bottom + 1.0, edge + TAB, bottom + 1.0 + TAB)
     kit.box(top, "Metal5", *tab)
-    landing = (left + 0.5, 1.5, left + 0.5 + LANDING, 1.5 + LANDING)
+    landing = (tab[2] - 0.5 - LANDING, bottom + 1.5, tab[2] - 0.5, bottom + 1.5 + LANDING)
     kit.box(top, "Metal4", *landing)
     kit.via_array(top, "Via4", *landing)
 
-    # Land the top plate, EO, through a TopMetal1 tab over a Metal5 island on the right
-    right = x + device.width_um
-    island = (right + PLATE_OVER_MIM + ISLAND_SPACE, 1.0, right + PLATE_OVER_MIM + ISLAND_SPACE + TAB, 1.0 + TAB)
-    kit.box(top, "TopMetal1", right - TAB, island[1], island[2], island[3])
+    # Land the top plate, EO, through a TopMetal1 tab over a Metal5 island at the left, high up
+    # The island faces the channel, where EO's other pins meet.
+    outer = left - PLATE_OVER_MIM - ISLAND_SPACE - TAB
+    island = (outer, upper - 1.0 - TAB, outer + TAB, upper - 1.0)
+    kit.box(top, "TopMetal1", island[0], island[1], left + TAB, island[3])
     kit.box(top, "Metal5", *island)
     centre_x, centre_y = (island[0] + island[2]) / 2, (island[1] + island[3]) / 2
     kit.box(top, "TopVia1", centre_x - TOP_VIA / 2, centre_y - TOP_VIA / 2, centre_x + TOP_VIA / 2,
             centre_y + TOP_VIA / 2)
-    island_landing = (island[0] + 0.5, 1.5, island[0] + 0.5 + LANDING, 1.5 + LANDING)
+    island_landing = (island[0] + 0.5, island[1] + 0.5, island[0] + 0.5 + LANDING, island[1] + 0.5 + LANDING)
     kit.box(top, "Metal4", *island_landing)
     kit.via_array(top, "Via4", *island_landing)
-    island = island_landing
-    footprint = (x - PLATE_OVER_MIM, -PLATE_OVER_MIM, right + PLATE_OVER_MIM, device.length_um + PLATE_OVER_MIM)
-    return {"Z": [("Metal4", landing)], "EO": [("Metal4", island)]}, footprint, island[2]
+    footprint = (left - PLATE_OVER_MIM, bottom - PLATE_OVER_MIM, edge, upper + PLATE_OVER_MIM)
+    return {"Z": [("Metal4", landing)], "EO": [("Metal4", island_landing)]}, footprint, db.DBox(*landing)
+
+
+# Place CZ below the loads, MZ beside its Z landing and RZ beyond MZ
+def _place_compensation(top, design, drawn, placed):
+    loads = _ring(drawn, placed, "loads")
+    pins, footprint, landing = _capacitor(top, design, CHANNEL, loads.bottom - GROUP_SPACE)
+
+    # Put MZ's pins beside the Z landing, its Z track level with the landing
+    own = _levels(drawn, placed, "MZ", "Z", db.DTrans(*AS_DRAWN, 0.0, 0.0))[0]
+    placed["MZ"] = _place(top, drawn, "MZ", AS_DRAWN, landing.right + LANDING_SPACE,
+                          _grid(landing.center().y - own))
+
+    # Start RZ beyond MZ, its first head level with MZ's ZR track, and beyond the loads if beside them
+    mz = _ring(drawn, placed, "MZ")
+    zr = _levels(drawn, placed, "MZ", "ZR")[0]
+    for net, boxes in _resistor(top, design, mz.right, zr, (mz, loads)).items():
+        pins.setdefault(net, []).extend(boxes)
+    return pins, footprint
 
 
 # Gather every net's pins in the top cell's coordinates
-def _pins(drawn, offsets):
+def _pins(drawn, placed):
     pins = {}
     for name, (_, group) in drawn.items():
-        dx, dy = offsets[name]
         for net, boxes in group.pins.items():
-            for metal, (left, bottom, right, top) in boxes:
-                pins.setdefault(net, []).append((metal, (left + dx, bottom + dy, right + dx, top + dy)))
+            for metal, box in boxes:
+                moved = placed[name] * db.DBox(*box)
+                pins.setdefault(net, []).append((metal, (moved.left, moved.bottom, moved.right, moved.top)))
     return pins
 
 
-# Draw and label the ports at the cell's left edge
-def _ports(top, pins, left, bottom):
-    for index, port in enumerate(PORTS):
-        y = _grid(bottom + index * PORT_SPACE)
-        box = (left, y - 0.25, left + 1.0, y + 0.25)
+# Draw and label the ports in a row along the cell's bottom edge, under the channel
+# The left column's ports come first, so that their routes rise to their groups without crossing.
+def _ports(top, pins, bottom):
+    order = ("IBIAS", "VREF", "VFB", "VSS", "PG", "VIN")
+    y = _grid_down(bottom - PORT_SPACE)
+    for index, port in enumerate(order):
+        x = _grid(CHANNEL / 2 + (index - (len(order) - 1) / 2) * PORT_SPACE)
+        box = (x - 0.25, y - 0.5, x + 0.25, y + 0.5)
         kit.box(top, "Metal3", *box)
-        kit.label(top, "Metal3", port, left + 0.5, y)
+        kit.label(top, "Metal3", port, x, y)
         pins.setdefault(port, []).append(("Metal3", box))
 
 
-# Route every net, those with the most pins first
+# Route EO first, kept apart from N1 and N2, then every other net, those with the most pins first
 def _route(top, pins, area, blocked):
     routing = router.Router(top, area)
     routing.add_obstacles_from_cell()
     for metal in router.METALS:
         routing.block(metal, blocked)
-    for net in sorted(pins, key=lambda name: (-len(pins[name]), name)):
+    routing.keep_apart(*APART)
+    for net in sorted(set(APART[0]) | set(APART[1])):
+        routing.add_pins(net, pins[net])
+    first = list(APART[0])
+    rest = sorted(set(pins) - set(first), key=lambda name: (-len(pins[name]), name))
+    for net in first + rest:
         if len(pins[net]) > 1:
             routing.route(net, pins[net])
 
@@ -179,16 +274,14 @@ def draw(design):
     layout = kit.new_layout()
     top = layout.create_cell("ldo_ea")
     drawn = _draw_groups(design, layout)
-    offsets, x = _place(top, drawn, (("pair", "tail", "sink"), ("loads", "MB", "MZ")))
-    pins = _pins(drawn, offsets)
-    resistor_pins, x = _resistor(top, design, x + COLUMN_SPACE)
-    capacitor_pins, footprint, right = _capacitor(top, design, x + COLUMN_SPACE)
-    for found in (resistor_pins, capacitor_pins):
-        for net, boxes in found.items():
-            pins.setdefault(net, []).extend(boxes)
-    height = max(footprint[3], max(offset[1] + group.ring[3] for (_, group), offset in
-                                   ((drawn[name], offsets[name]) for name in drawn)))
-    _ports(top, pins, -MARGIN + 1.0, 0.0)
-    area = (-MARGIN, -MARGIN, _grid(right + MARGIN), _grid(height + MARGIN))
+    placed = _place_groups(top, drawn)
+    compensation_pins, footprint = _place_compensation(top, design, drawn, placed)
+    pins = _pins(drawn, placed)
+    for net, boxes in compensation_pins.items():
+        pins.setdefault(net, []).extend(boxes)
+    _ports(top, pins, top.dbbox().bottom)
+    extent = top.dbbox()
+    area = (_grid_down(extent.left - MARGIN), _grid_down(extent.bottom - MARGIN), _grid(extent.right + MARGIN),
+            _grid(extent.top + MARGIN))
     _route(top, pins, area, footprint)
     return top
