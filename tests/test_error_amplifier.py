@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from nitsize import design as design_input
-from nitsize.layout import centroid_check, error_amplifier, kit, picture, router
+from nitsize.layout import centroid_check, error_amplifier, groups, kit, picture, router
 from nitsize.layout.kit import LayoutError
 from tests.conftest import DESIGN, SIZING
 
@@ -145,3 +145,31 @@ def test_sizings_at_the_search_bounds_are_drawn(tmp_path, case, changes):
     footprint = db.Region(top.begin_shapes_rec(layout.layer(36, 0))).sized(kit.um(error_amplifier.PLATE_OVER_MIM))
     for metal in METALS:
         assert (db.Region(top.begin_shapes_rec(kit.layer(layout, metal))) & footprint).is_empty()
+
+
+def test_quiet_nets_run_last_behind_a_rail_track():
+    order = groups._track_nets(["VIN", "N1", "EO", "N2", "PG"], "VIN", quiet=("EO",))
+    print(f"track order: {order}")
+    assert order == ["VIN", "N1", "N2", "PG", groups.SHIELD, "EO"]
+    # A row without a quiet net gets no shield
+    assert groups._track_nets(["VIN", "N1", "N2"], "VIN", quiet=("EO",)) == ["VIN", "N1", "N2"]
+
+
+def test_eo_tracks_in_the_groups_neighbour_only_the_rail(drawn):
+    # Read each group's Metal2 track labels and their heights
+    layout = drawn[0].layout()
+    for name, rail in (("ldo_ea_loads", "VIN"), ("ldo_ea_sink", "VSS")):
+        cell = layout.cell(name)
+        number, datatype = kit.TEXT_LAYERS["Metal2"]
+        labels = [(shape.text.string, round(shape.text.y * layout.dbu, 3))
+                  for shape in cell.shapes(layout.layer(number, datatype)).each() if shape.is_text()]
+        assert any(net == "EO" for net, _ in labels), f"{name} has no EO track"
+        for net, y in labels:
+            if net != "EO":
+                continue
+
+            # Take the tracks one pitch away or nearer
+            neighbours = {other for other, height in labels
+                          if other != "EO" and abs(height - y) <= groups.TRACK_PITCH + 1e-6}
+            print(f"{name}: EO at {y} um, neighbours {sorted(neighbours)}")
+            assert neighbours <= {rail}

@@ -8,6 +8,11 @@ PORTS = ("VIN", "VFB", "VREF", "IBIAS", "PG", "VSS")
 
 # Groups in their rows, and the devices drawn alone with the rail of their ring
 MATCHED = {"pair": 2, "tail": 1, "sink": 1, "loads": 2}
+
+# Nets whose tracks in a group run behind a shield of the group's rail
+# EO runs beside N1 in the loads and beside ND in the sink otherwise, and
+# the mirrors multiply those couplings.
+QUIET = ("EO",)
 SINGLES = {"MB": ("PG", ("EO", "PG", "VSS")), "MZ": ("VIN", ("PG", "ZR", "Z"))}
 
 # Floorplan, in um: every origin on the router's grid
@@ -62,7 +67,7 @@ def _draw_groups(design, layout):
         cell = layout.create_cell(f"ldo_ea_{name}")
         counts = {device: design[device].fingers for device in spec["devices"]}
         drawn[name] = (cell, groups.draw(cell, name, unit.kind, unit.finger_width_um, unit.length_um, counts,
-                                         row_count, spec["devices"], spec["rail"]))
+                                         row_count, spec["devices"], spec["rail"], quiet=QUIET))
     for name, (rail, nets) in SINGLES.items():
         device = design[name]
         cell = layout.create_cell(f"ldo_ea_{name.lower()}")

@@ -80,10 +80,21 @@ def _fingers(pattern, devices, rail):
     return rows
 
 
+# Track that shields the quiet nets, a second track of the rail
+SHIELD = "shield"
+
+
 # Order the nets of a row's tracks, the rail first
-def _track_nets(nets, rail):
-    ordered = sorted(set(nets) - {rail})
-    return [rail] + ordered if rail in nets else ordered
+def _track_nets(nets, rail, quiet=()):
+    """Return the row's track nets, the rail first and the quiet nets last behind a shield of the rail.
+
+    The shield is a track of the rail between the quiet nets and the rest,
+    so that no quiet net's track runs beside another net's.
+    """
+    ordered = sorted(set(nets) - {rail} - set(quiet))
+    kept = sorted(set(nets) & set(quiet))
+    first = [rail] if rail in nets else []
+    return first + ordered + ([SHIELD] + kept if kept else [])
 
 
 # Draw one finger with its gate head
@@ -112,9 +123,9 @@ def _to_track(cell, x, start, track_y):
 
 
 # Draw one row of fingers and its tracks
-def _row(cell, kind, width, length, row, y, rail):
+def _row(cell, kind, width, length, row, y, rail, quiet=()):
     """Draw a row whose lowest track sits at y; return (tracks {net: y}, top, right end of the fingers)."""
-    below = _track_nets([net for finger in row for net in (finger.source, finger.drain)] + [rail], rail)
+    below = _track_nets([net for finger in row for net in (finger.source, finger.drain)] + [rail], rail, quiet)
     above = _track_nets([finger.gate for finger in row], rail)
     active = y + (len(below) - 1) * TRACK_PITCH + TRACK_GAP
     pitch = length + ACTIVE_OVER_GATE + FINGER_SPACE
@@ -145,6 +156,7 @@ def _ring(cell, kind, box, rail, tracks, right):
     pins = {}
     start = ring[0] - PIN_OUTSIDE
     for (*_, net), y in sorted(tracks.items(), key=lambda item: item[1]):
+        net = rail if net == SHIELD else net
         kit.box(cell, "Metal2", start, y - PAD / 2, right, y + PAD / 2)
         kit.label(cell, "Metal2", net, start + PAD / 2, y)
         pins.setdefault(net, []).append(("Metal2", (start, y - PAD / 2, ring[0], y + PAD / 2)))
@@ -155,13 +167,14 @@ def _ring(cell, kind, box, rail, tracks, right):
 
 
 # Draw a whole group
-def draw(cell, name, kind, width, length, counts, row_count, devices, rail, y=0.0, matched=True):
+def draw(cell, name, kind, width, length, counts, row_count, devices, rail, y=0.0, matched=True, quiet=()):
     """Draw a group into CELL with its lowest track at y um; return its Group.
 
     counts gives each device's fingers, devices its (gate, source, drain)
     nets, all fingers of one width and length, as the sizing's unit finger.
     A device that matches nothing (matched False) is drawn as one row of
-    its fingers without dummies, in a ring of its own.
+    its fingers without dummies, in a ring of its own. The source and
+    drain tracks of the quiet nets run last, behind a track of the rail.
     """
     if kind not in ("sg13_hv_nmos", "sg13_hv_pmos"):
         raise LayoutError(f"group {name}: {kind!r} is not a 3.3 V MOS")
@@ -172,7 +185,7 @@ def draw(cell, name, kind, width, length, counts, row_count, devices, rail, y=0.
     pattern = patterns.rows(counts, row_count) if matched else [[device for device, count in counts.items()
                                                                  for _ in range(count)]]
     for number, row in enumerate(_fingers(pattern, devices, rail)):
-        row_tracks, top, row_right = _row(cell, kind, width, length, row, y, rail)
+        row_tracks, top, row_right = _row(cell, kind, width, length, row, y, rail, quiet)
         tracks.update({(number, side, net): value for (side, net), value in row_tracks.items()})
         right = max(right, row_right)
         y = top + 2 * TRACK_PITCH
