@@ -409,10 +409,16 @@ to the sizing in rounds, the reduced extraction and the whole block.
        table seen so far, and the rounds stop when the winner meets every
        constraint with its own drawn table. Both tables are committed, the
        drawn one compared by signoff's rebuilt check.
-     - Not yet built, the second half of step 8. The drawn table
-       ``designs/ldo/parasitics_drawn.toml`` is committed and signoff's
-       rebuilt check compares it with the one that ``make test`` draws and
-       extracts.
+     - ``nitsize/rounds.py`` with ``tests/test_rounds.py``, which hold the
+       largest entries in both orders, the junctions scaled to the last
+       size, the entries that still move just past their bounds and the
+       worst crossing's configuration. The rounds ran outside CI
+       (``doc/sizing.rst``, section The rounds against the drawn cell) and
+       found no winner, so only the drawn table is committed, compared by
+       signoff's rebuilt check with the one that ``make test`` draws and
+       extracts. The judgement with its own table is the strict xfail
+       ``test_committed_sizing_meets_every_point_with_its_drawn_table``,
+       listed as nitsize:misses:sizing_drawn.
    * - U2
      - signoff plants a fault in a copy with its build folder, so a reduced
        netlist made outside make keeps the main run's circuit, and
@@ -439,9 +445,10 @@ to the sizing in rounds, the reduced extraction and the whole block.
      - First half: ``tests/test_shifts.py`` holds the reach of the shifts
        in the optimiser and the benchmark, and ``nitsize model
        --benchmark`` times an evaluation with the shifts below one without
-       them at the commit before (README). The sizing rerun's time is in the
-       README. The rounds and their budget line belong to the second half of
-       step 8.
+       them at the commit before (README). CI runs the last search once
+       (``make sizing-check``) and one drawing and extraction (``make
+       parasitics``), never the rounds, and the README gives the sizing's
+       budget line on two cores.
    * - U5
      - With the drawn cell's wiring capacitance alone the model reads 32.5
        degrees at ff_cold and 100 uA against the extracted netlist's 35.0,

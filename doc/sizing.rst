@@ -413,9 +413,78 @@ esr=0.01 --samples 40 --seed 7321``, that of attempt 2 with its netlist put
 in place with ``-D schematic=``, both on the tree of commit 4737378. The
 runs with the extracted ldo_ea are those of ``doc/models.rst``, section The
 model after extraction. The sizing meets the pm row under mismatch on the
-schematic, but not yet after extraction, since the search does not yet see
-the drawn cell's capacitances. That miss is listed in ``signoff/pending``
-under the pm row.
+schematic, but not after extraction (section The rounds against the drawn
+cell). That miss is listed in ``signoff/pending`` under the pm row.
+
+The rounds against the drawn cell
+---------------------------------
+
+After extraction the committed sizing of attempt 3 missed the pm row, so
+three design changes followed, each judged on the loop model with the
+drawn table of the committed sizing and, where named, on the stb bench with
+the extracted ldo_ea in place of its schematic in the block. All ran
+outside CI at 10 mOhm. The model's and the bench's least margins at 10 mA
+sit at the crossing of fast transistors, -40 C, worst-case resistors,
+best-case capacitors and 3.6 V (the corner of ``signoff/worst_crossing.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 4
+     - The floorplan around a channel where EO's pins meet, EO routed first
+       and kept one free track from N1 and N2 (``doc/layout.rst``), on the
+       tree of commit bd6e13e
+     - The model reads 35.6 deg least at the worst crossing, 10 mA, against
+       32.0 deg with the floorplan before. EO carries 42.1 fF against 50.5
+       fF.
+   * - 5
+     - EO's tracks in the loads and the nMOS mirror behind a track of the
+       rail, on the tree of commit cef172e
+     - The model reads 38.30 deg at the worst crossing, 10 mA, and the
+       bench 38.19 deg. At ss_cold, 10 mA the model reads 42.21 deg and the
+       bench 42.18 deg. EO's coupling to N1 falls to 0.89 fF.
+   * - 6
+     - The first round, sizing against the drawn table of attempt 5 from a
+       first trial found by changing one or two variables at a time on the model,
+       on the same tree
+     - No trial of the 400 met every point. The failing figures were pm in
+       114 trials, psrr_100hz in 281, vout_high in 4 and vout_low in 1.
+       The one-variable search came no closer than a sizing that met the
+       margin under the shifts by 0.02 deg and missed the settle row's
+       guard by 0.03 points (pair at 4.6e-8 A/um and 2 um, loads at
+       3.2e-8 A/um and 1 um with MF at 6, sink at 4e-8 A/um and 8 um, tail
+       at 2e-7 A/um and 8 um, MZ 0.3 by 2 um, RZ of 12 segments, CZ of
+       41.5 um a side, 2327 um2). A wider CZ traded the settle row against
+       the margin, and a longer pair traded the margin against psrr_100hz.
+
+The search thus finds no sizing that meets every point with the drawn
+cell's capacitances, and the committed sizing stays that of attempt 3. Its
+search ran on the schematic's form of the model, so the specification names
+no search table (``parasitics = "none"``), and ``make test`` reruns that
+search. The rounds have not yet ended on a winner, so
+``designs/ldo/parasitics_search.toml`` and ``designs/ldo/rounds.toml`` are
+not committed, and ``designs/ldo/parasitics_drawn.toml`` is the drawn table
+of attempt 3's sizing in the floorplan of attempt 5. The model's judgement
+of the committed sizing with that table, ``nitsize size --check``, misses the
+pm row and is kept as the listed miss nitsize:misses:sizing_drawn. The pm
+row stays at 45 degrees and is listed in ``signoff/pending`` with its best
+figure after extraction, 38.19 degrees.
+
+The stb bench with mismatch ran once with the extracted ldo_ea of attempt
+5 in the block, at ff_cold, 30 uA and 10 mOhm, the light load where the
+model reads the least margin of the one-variable search's sizings::
+
+    signoff sim signoff/ldo.toml stb --schematic -D schematic=build/extracted_ea/ldo.spice \
+        --corner ff_cold --at iload=3e-5 --at esr=0.01 --samples 40 --seed 7321
+
+On the tree of commit cef172e, with the committed sizing, its 40 samples
+read 42.90 to 61.37 degrees with a sigma of 4.47 degrees, so the least
+sample misses the row. Every other bench with the extracted ldo_ea at the
+five corners was not run, since no sizing met the model first.
 
 The mismatch run at the worst crossing
 --------------------------------------
@@ -596,7 +665,11 @@ Errors
 ``nitsize size`` exits with status 2 and a message on the error stream, and
 writes nothing, when the specification is missing or garbled, when a table
 is missing, and when no trial meets every point. The last message names the
-figures that failed and in how many trials.
+figures that failed and in how many trials. The rounds also fail when the
+specification names no search table, when ``signoff extract`` fails on a
+round's cell, when the stb bench prints no margin, and when the last round's
+winner misses a point with its own drawn table, with the entries that still
+move. They then leave the committed files alone.
 
 Run time
 --------

@@ -659,9 +659,11 @@ def size(specification_path, output_dir=None, report=print):
     """
     specification = specification_of(specification_path)
     started_wall, started_cpu = time.monotonic(), time.process_time()
-    context = Context(specification, parasitic_table(specification.parasitics))
+    drawn = parasitic_table(specification.parasitics) if specification.parasitics else None
+    context = Context(specification, drawn)
     report(f"size: {len(context.crossings)} crossings, {len(context.points)} points a sizing, "
-           f"{specification.trials} trials, seed {specification.seed}, parasitics of {specification.parasitics}")
+           f"{specification.trials} trials, seed {specification.seed}, "
+           f"{f'parasitics of {specification.parasitics}' if drawn else 'on the schematic form of the model'}")
     number, tables, choice, area, counts = search(context, report)
     texts = winner_texts(context, number, tables, choice)
 

@@ -259,6 +259,9 @@ def size_in_rounds(specification_path, report=print):
         specification = sizing.load_specification(specification_path)
     except sizing.SizingError as error:
         raise SizeError(str(error)) from None
+    if specification.parasitics is None:
+        raise SizeError(f"{specification.path}: sizing.parasitics is \"{sizing.NO_TABLE}\"; name the path of the "
+                        f"search table that the rounds write")
     seen = [parasitics.load_table(specification.drawn)]
     records, previous = [], None
     for number in range(1, specification.rounds + 1):

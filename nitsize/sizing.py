@@ -25,6 +25,9 @@ SINGLE_DEVICES = {
     "CZ": {"kind", "side_um"},
 }
 
+# Search table of a search on the schematic's form of the model
+NO_TABLE = "none"
+
 # Grids of drawn sizes: finger widths and capacitor sides
 FINGER_GRID_UM = 0.05
 SIDE_GRID_UM = 0.1
@@ -62,7 +65,7 @@ class Specification:
     output: Path
     settle_crossovers: Path
     tables: Path
-    parasitics: Path
+    parasitics: Path    # None where the search runs on the schematic's form
     drawn: Path
     rounds: int
     seed: int
@@ -209,7 +212,7 @@ def load_specification(path):
         value = header.get(key)
         if not isinstance(value, str) or not value:
             raise SizingError(f"{path}: sizing.{key} is not a path")
-        paths[key] = Path(value)
+        paths[key] = None if key == "parasitics" and value == NO_TABLE else Path(value)
     seed = _number(path, "sizing", header, "seed", whole=True)
     trials = _number(path, "sizing", header, "trials", whole=True)
     startup = _number(path, "sizing", header, "startup_trials", whole=True)
@@ -402,7 +405,7 @@ def sizing_text(specification, tables, record):
         f"seed = {specification.seed}",
         f"trials = {specification.trials}",
         f"startup_trials = {specification.startup_trials}",
-        f"parasitics = {toml_value(specification.parasitics.as_posix())}",
+        f"parasitics = {toml_value(specification.parasitics.as_posix() if specification.parasitics else NO_TABLE)}",
         f"winner = {record['trial']}",
         f"guard = {inline(specification.guard)}",
         f"mismatch = {inline(specification.mismatch)}",

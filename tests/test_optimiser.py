@@ -365,3 +365,18 @@ def test_check_refuses_a_garbled_table(tmp_path):
     table.write_text((ROOT / "designs" / "ldo" / "parasitics_drawn.toml").read_text().replace('"EO N1" =', '"EO" ='))
     with pytest.raises(SizeError, match="is not two nets split by one space"):
         optimiser.check(SPECIFICATION, drawn_path=table, report=print)
+
+
+# The committed sizing misses the pm row on the model with its drawn table,
+# listed as nitsize:misses:sizing_drawn
+@pytest.mark.xfail(strict=True, raises=SizeError, reason="nitsize:misses:sizing_drawn")
+def test_committed_sizing_meets_every_point_with_its_drawn_table():
+    optimiser.check(SPECIFICATION, report=print)
+
+
+def test_rounds_refuse_a_specification_without_a_search_table(tmp_path):
+    from nitsize import rounds
+    path = changed_copy(SPECIFICATION, tmp_path / "specification.toml", line_of(SPECIFICATION, "parasitics"),
+                        '\nparasitics = "none"\n')
+    with pytest.raises(SizeError, match='sizing.parasitics is "none"'):
+        rounds.size_in_rounds(path)

@@ -63,6 +63,14 @@ def test_real_specification_starts_inside_every_range(specification):
             assert shape[1] <= value <= shape[2]
 
 
+def test_search_table_none_reads_as_the_schematic_form(tmp_path):
+    path = changed_copy(CASE, tmp_path / "specification.toml", 'parasitics = "designs/ldo/parasitics_search.toml"',
+                        'parasitics = "none"')
+    specification = sizing.load_specification(path)
+    print(f"parasitics = none reads as {specification.parasitics!r}")
+    assert specification.parasitics is None
+
+
 def test_missing_specification_fails(tmp_path):
     path = tmp_path / "nothing.toml"
     print(f"load {path}")

@@ -184,8 +184,17 @@ pre_layout = 0, and the first run of each device and corner its drain
 junction (`doc/tables.rst`). One run alone took 5.9 s to 6.1 s against
 4.6 s before, about 30 % more, and the whole sweep at 4 runs a time 249 s of
 wall time against 211 s, both measured with other work on the machine. The
-two-core figures above are from before that change and were not measured
-again. Scaled by 30 %, the sweep on two cores comes to about 8 minutes.
+two-core figures above are from before that change.
+
+The sizing's budget line on two cores was measured again on the tree of
+commit cef172e, each part alone while other work ran on the other cores.
+The table sweep, `nitsize tables --jobs 2` pinned to two cores with
+`taskset`, took 406 s of wall time. The sizing rerun, `nitsize size --once`,
+is one thread and took 424 s of CPU and of wall time, with 400 trials at
+0.94 trials a CPU second. The drawing and extraction of the committed
+sizing, `make parasitics` after the netlist and layout, took 12 s. In
+`make test` the rerun runs beside the unit tests after the sweep, so the
+line comes to about 14 minutes on two cores, 4 minutes over the plan's 10.
 
 The study's benches are the same decks, and sign-off runs them as above.
 The settle bench dominates. Its runs at no load and 10 uA are the longest,
