@@ -186,8 +186,9 @@ junction (`doc/tables.rst`). One run alone took 5.9 s to 6.1 s against
 wall time against 211 s, both measured with other work on the machine. The
 two-core figures above are from before that change.
 
-The sizing's budget line on two cores was measured again on the tree of
-commit cef172e, each part alone while other work ran on the other cores.
+The sizing's budget line on two cores was measured again, the sweep on the tree
+of commit a0fe403 and the rest on that of commit cef172e, each part alone
+while other work ran on the other cores.
 The table sweep, `nitsize tables --jobs 2` pinned to two cores with
 `taskset`, took 406 s of wall time. The sizing rerun, `nitsize size --once`,
 is one thread and took 424 s of CPU and of wall time, with 400 trials at
