@@ -56,20 +56,25 @@ file. Each round works in ``build/rounds/round_N``.
 Checking the committed sizing
 -----------------------------
 
-CI never runs the rounds. ``make test`` runs the last search again and
-judges the committed sizing::
+CI never runs the rounds. ``make test`` runs the last search again, and the
+unit tests judge the committed sizing with its drawn table::
 
     .venv/bin/python -m nitsize size --once --output-dir build/sizing
     .venv/bin/python -m nitsize size --check
 
-The first command searches once against the committed search table, with the
-committed seed and trials, and writes the sizing file and crossover table
-into ``build/sizing``. ``make test`` also draws and extracts the committed
-sizing into ``build/sizing/parasitics_drawn.toml``. Signoff's rebuilt check
-then compares all three with the committed files byte for byte, through the
+The first command searches once with the committed seed and trials, against
+the search table that the specification names, or on the schematic's form
+of the model where it names none (``parasitics = "none"``). It writes the
+sizing file and crossover table into ``build/sizing``. ``make test`` also
+draws and extracts the committed sizing into
+``build/sizing/parasitics_drawn.toml``. Signoff's rebuilt check then compares
+all three with the committed files byte for byte, through the
 ``[[rebuilt]]`` entries of ``signoff/ldo.toml``. The second command judges
 the committed sizing at every point, under the threshold shifts, on the
 loop model with the committed drawn table, and fails when a point misses.
+``tests/test_optimiser.py`` makes the same judgement, which is a listed miss
+while the committed sizing misses (section The rounds against the drawn
+cell).
 
 The search prints a line every 25 trials with the count of trials judged,
 skipped, screened out, missed and met, the least area so far and the CPU

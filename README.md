@@ -98,9 +98,9 @@ drawing and extraction, and also writes the search's parasitic table
 `make` renders from the committed files and never searches. `make test`
 runs the last search again with the committed seed, trials and search table
 (`nitsize size --once --output-dir build/sizing`), and signoff's rebuilt
-check compares its files with the committed ones. It also judges the
-committed sizing on the loop model with its drawn table (`nitsize size
---check`). The rounds, the search, its variables, constraints and guard
+check compares its files with the committed ones. Its unit tests also judge
+the committed sizing on the loop model with its drawn table, as `nitsize
+size --check` does, a listed miss while the sizing misses there. The rounds, the search, its variables, constraints and guard
 bands, and its sizing against the study's hand sizing are described in
 `doc/sizing.rst`.
 
