@@ -488,8 +488,46 @@ model reads the least margin of the one-variable search's sizings::
 
 On the tree of commit cef172e, with the committed sizing, its 40 samples
 read 42.90 to 61.37 degrees with a sigma of 4.47 degrees, so the least
-sample misses the row. Every other bench with the extracted ldo_ea at the
-five corners was not run, since no sizing met the model first.
+sample misses the row.
+
+The other benches ran with the same extracted ldo_ea in the block, nominal
+at the five corners over each row's loads and ESRs, on the tree of commit
+bbadd4e::
+
+    signoff sim signoff/ldo.toml dc iq dropout psrr load_step line_step stb settle \
+        --schematic -D schematic=build/extracted_ea/ldo.spice --samples 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - Worst with the extracted ldo_ea
+     - Verdict
+   * - vout_min, vout_max
+     - 1.8008 V and 1.8057 V, both at ff_hot
+     - Met
+   * - iq
+     - 3.41 uA at ff_hot, 3.6 V
+     - Met
+   * - dropout
+     - 147.6 mV at ss_cold
+     - Met
+   * - pm
+     - 42.18 deg at ss_cold, 10 mA, the one value of 75 below the row
+     - Missed
+   * - psrr_100hz
+     - 52.8 dB at ff_hot, 1 mA
+     - Met
+   * - undershoot
+     - 15.6 mV at ss_hot
+     - Met
+   * - settle
+     - 3.93 % at ss_hot, 10 uA
+     - Met
+
+The Monte Carlo rows of the output window and the project's stretch row
+recovery were not run with the extracted ldo_ea.
 
 The mismatch run at the worst crossing
 --------------------------------------
