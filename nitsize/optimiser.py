@@ -137,6 +137,13 @@ class Context:
         self.points = self._points()
         self.loads = tuple(sorted({point.iload for point in self.points if point.check != "dropout"}))
 
+    # Copy this context with another parasitic table
+    def with_drawn(self, drawn):
+        copied = object.__new__(Context)
+        copied.__dict__.update(self.__dict__)
+        copied.drawn = drawn
+        return copied
+
     # Read the design input without its sizing file
     @staticmethod
     def _design_data(path):
@@ -680,6 +687,16 @@ def size(specification_path, output_dir=None, report=print):
     return written
 
 
+# Read the sized devices of a sizing file
+def committed_tables(specification, sizing_path=None):
+    """Return {device: TOML table} of the devices that the search sizes, from the sizing file."""
+    try:
+        tables = design_input.read(specification.design, sizing_path or specification.output)["device"]
+    except design_input.DesignError as error:
+        raise SizeError(str(error)) from None
+    return {name: tables[name] for name in specification.sized_devices}
+
+
 # Judge the committed sizing with its drawn table
 def check(specification_path, sizing_path=None, drawn_path=None, report=print):
     """Judge the committed sizing on the model with the drawn parasitic table at every point, under the shifts.
@@ -689,11 +706,7 @@ def check(specification_path, sizing_path=None, drawn_path=None, report=print):
     specification = specification_of(specification_path)
     sizing_path = Path(sizing_path or specification.output)
     drawn_path = Path(drawn_path or specification.drawn)
-    try:
-        tables = design_input.read(specification.design, sizing_path)["device"]
-    except design_input.DesignError as error:
-        raise SizeError(str(error)) from None
-    sized = {name: tables[name] for name in specification.sized_devices}
+    sized = committed_tables(specification, sizing_path)
     context = Context(specification, parasitic_table(drawn_path))
     verdict = judge(context, sized, stop=False)
     points = len(context.points)

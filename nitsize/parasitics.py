@@ -573,7 +573,7 @@ def make_table(netlist=DEFAULT_NETLIST, schematic=DEFAULT_SCHEMATIC, output=DEFA
     report(f"parasitics: dropped {counted(same_count, 'same-net capacitor')}, reduced "
            f"{counted(len(floating), 'floating net')} in series")
 
-    # Write beside the target, then rename, so that no reader sees half a file
+    # Write the table
     recorded = names or (netlist, schematic)
     summary = {"cell": cell, "netlist": relative(recorded[0]), "schematic": relative(recorded[1]),
                "capacitors": len(extraction.capacitors), "dummies": dummies, "floating_nets": len(floating),

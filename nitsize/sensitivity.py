@@ -45,17 +45,9 @@ def sensitivity(context, tables, point, first, second):
     heavier = dataclasses.replace(context.drawn, capacitances=changed)
     margins = []
     for table in (context.drawn, heavier):
-        judging = optimiser.Judge(_with_table(context, table), tables)
+        judging = optimiser.Judge(context.with_drawn(table), tables)
         margins.append(judging.regulator(point.crossing).loop(point.iload, point.esr).pm)
     return (margins[1] - margins[0]) / (STEP_FARADS * 1e15)
-
-
-# Copy a search context with another table
-def _with_table(context, table):
-    copied = object.__new__(type(context))
-    copied.__dict__.update(context.__dict__)
-    copied.drawn = table
-    return copied
 
 
 # Write a signed change without a negative zero
@@ -94,8 +86,7 @@ def run(specification_path="designs/ldo/specification.toml", output=OUTPUT, repo
     """Write the guide's table of the drawn nets' capacitances and the model's degrees per fF at its least margin."""
     specification = optimiser.specification_of(specification_path)
     table = optimiser.parasitic_table(specification.drawn)
-    tables = design_input.read(specification.design, specification.output)["device"]
-    tables = {name: tables[name] for name in specification.sized_devices}
+    tables = optimiser.committed_tables(specification)
     context = optimiser.Context(specification, table)
     nominal = optimiser.judge(context, tables, stop=False, shifts=False)
     margins = [finding for finding in nominal.findings if finding.name == "pm"]

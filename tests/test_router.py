@@ -239,8 +239,8 @@ def test_two_nets_keep_the_space_rule():
     assert planted.get("Metal2 space", 0) >= 1
 
 
-def _shapes_of_a_case(order):
-    # Route one case in a fresh layout and return its shapes as (layer, corners)
+def _shapes_of_a_case(order, apart=None):
+    # Route one case in a fresh layout, with a spacing class if given, and return its shapes as (layer, corners)
     cell = _cell()
     origin = _pin(cell, "Metal2", (1.0, 1.0, 2.0, 1.2))
     near = _pin(cell, "Metal2", (8.0, 6.0, 9.0, 6.2))
@@ -248,6 +248,8 @@ def _shapes_of_a_case(order):
     other = [_pin(cell, "Metal1", (5.0, 12.0, 5.29, 13.0)), _pin(cell, "Metal3", (12.0, 1.0, 12.3, 2.0))]
     router = Router(cell, (0, 0, 20, 15))
     router.add_obstacles_from_cell()
+    if apart is not None:
+        router.keep_apart(*apart)
     pins = [origin, near, far] if order == "near first" else [origin, far, near]
     routes = [router.route("VOUT", pins), router.route("VSS", other)]
     return [(layer, box.left, box.bottom, box.right, box.top)
@@ -440,16 +442,7 @@ def test_undeclared_pin_is_not_kept_off():
 
 def test_class_of_absent_nets_changes_nothing():
     once = _shapes_of_a_case("near first")
-    cell = _cell()
-    origin = _pin(cell, "Metal2", (1.0, 1.0, 2.0, 1.2))
-    near = _pin(cell, "Metal2", (8.0, 6.0, 9.0, 6.2))
-    far = _pin(cell, "Metal1", (17.0, 12.0, 17.29, 13.0))
-    other = [_pin(cell, "Metal1", (5.0, 12.0, 5.29, 13.0)), _pin(cell, "Metal3", (12.0, 1.0, 12.3, 2.0))]
-    router = Router(cell, (0, 0, 20, 15))
-    router.add_obstacles_from_cell()
-    router.keep_apart(("VOUT", "VSS"), ("NONET",))
-    routes = [router.route("VOUT", [origin, near, far]), router.route("VSS", other)]
-    shapes = [(layer, box.left, box.bottom, box.right, box.top) for route in routes for layer, box in route.shapes]
+    shapes = _shapes_of_a_case("near first", apart=(("VOUT", "VSS"), ("NONET",)))
     print(f"class against a net that never comes: {len(shapes)} shapes, equal to the case without {shapes == once}")
     assert shapes == once
 
