@@ -1,7 +1,9 @@
 # nitsize build and test
 #
-# make       builds the gm/ID tables, every netlist and layout from source
-# make test  runs the unit tests, searches the sizing again, builds, signs off
+# make       builds the gm/ID tables, every netlist and layout from source,
+#            and the reduced extraction of each drawn cell
+# make test  runs the unit tests, searches the sizing again, builds, compares
+#            the reduced extraction with Magic's full one at tt, signs off
 #            the LDO (which compares the rebuilt sizing and parasitic table with
 #            the committed ones) and prints the open items
 
@@ -24,9 +26,9 @@ TABLE_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 TABLES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).npz))
 CHARTS = $(foreach device,$(TABLE_DEVICES),build/tables/charts/$(device)_tt.png)
 
-.PHONY: all tables charts netlist layout parasitics extracted-ea sizing-check unit signoff test clean
+.PHONY: all tables charts netlist layout reduced parasitics extracted-ea sizing-check compare-short unit signoff test clean
 
-all: tables charts netlist layout
+all: tables charts netlist layout reduced
 
 # Sweep the gm/ID tables. They depend on the sweep code (the sweep, its
 # runner and the configuration readers), the kit's model files and the
@@ -55,9 +57,22 @@ layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds build/gds/ldo_ea.gds
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds
 
-# Extract the drawn error amplifier with parasitics "rc"
-build/extracted/ldo_ea.spice: build/gds/ldo_ea.gds build/netlist/ldo.spice signoff/ldo.toml
-	PDK_ROOT=$(PDK_ROOT) signoff extract signoff/ldo.toml ldo_ea
+# Extract each drawn cell with Magic, parasitics "rc", and reduce it. signoff
+# takes the reduced netlist as the cell's extracted one, so the extraction
+# empties the var reduced to get Magic's full netlist. A planted fault's
+# copy runs these rules too and reduces its own drawing.
+DRAWN = ldo_pass ldo_divider ldo_ea
+EXTRACTED = $(foreach cell,$(DRAWN),build/extracted/$(cell).spice)
+REDUCED = $(foreach cell,$(DRAWN),build/reduced/$(cell).spice)
+
+# Name the full netlists too, so that make keeps them for the comparison
+reduced: $(EXTRACTED) $(REDUCED)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/ldo.spice signoff/ldo.toml
+	PDK_ROOT=$(PDK_ROOT) signoff extract signoff/ldo.toml $* -D reduced=
+
+build/reduced/%.spice: build/extracted/%.spice nitsize/reduce.py nitsize/parasitics.py
+	$(NITSIZE) reduce $*
 
 # Tabulate the extraction's parasitics. The sizing's rounds write the
 # committed table, designs/ldo/parasitics_drawn.toml, with the same paths,
@@ -89,6 +104,12 @@ sizing-check: tables
 unit: tables
 	$(PYTHON) -m pytest -v tests
 
+# Compare the reduced extraction with Magic's full netlist at tt: one
+# dropout sweep and one stb run at the pm row's least-margin load. The whole
+# comparison at ss_cold (nitsize compare) runs outside CI.
+compare-short: all
+	$(NITSIZE) compare --short --corner tt --jobs 2
+
 # Sign off the whole block, then print the open items. The parasitic table
 # is built here and not in all, since a planted fault that changes the
 # schematic alone makes the extraction's match fail.
@@ -97,9 +118,10 @@ signoff: all parasitics
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run the unit tests and the sizing rerun side by side, one thread each,
-# then sign off
+# then the short comparison, then sign off
 test: tables
 	$(MAKE) -j2 --output-sync=target unit sizing-check
+	$(MAKE) compare-short
 	$(MAKE) signoff
 
 clean:

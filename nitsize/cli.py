@@ -84,6 +84,26 @@ def _chart(arguments):
     return 0
 
 
+def _reduce(arguments):
+    # Reduce the cells' extracted netlists
+    from nitsize import reduce
+    for cell in arguments.cells:
+        reduce.reduce_cell(cell, arguments.netlist, arguments.output, arguments.ratio)
+    return 0
+
+
+def _compare(arguments):
+    # Compare the reduced extraction with Magic's full one
+    from nitsize import compare
+    try:
+        rows = compare.compare(arguments.corner, arguments.short, arguments.jobs, arguments.output,
+                               reduced=arguments.reduced)
+    except compare.CompareError as error:
+        print(f"nitsize compare: {error}", file=sys.stderr)
+        return 2
+    return 0 if all(row.met for row in rows) else 1
+
+
 def _parasitics(arguments):
     # Write the drawn cell's parasitic table
     from nitsize import parasitics
@@ -169,7 +189,27 @@ def main(argv=None):
     parasitics.add_argument("--output", default="designs/ldo/parasitics_drawn.toml")
     parasitics.set_defaults(run=_parasitics)
 
+    reduce = commands.add_parser("reduce", help="reduce the netlist that `signoff extract` writes for each cell")
+    reduce.add_argument("cells", nargs="+")
+    reduce.add_argument("--netlist", help="extracted netlist of a single cell (default build/extracted/CELL.spice)")
+    reduce.add_argument("--output", help="reduced netlist of a single cell (default build/reduced/CELL.spice)")
+    reduce.add_argument("--ratio", type=float, default=None, help="joining ratio, for studies of the rule "
+                                                                  "(default the chosen one)")
+    reduce.set_defaults(run=_reduce)
+
+    compare = commands.add_parser("compare", help="run the benches with Magic's full netlists of the drawn cells "
+                                                  "and with the reduced ones, and hold each figure to its bound")
+    compare.add_argument("--corner", default="ss_cold")
+    compare.add_argument("--short", action="store_true", help="one dropout sweep and one stb run")
+    compare.add_argument("--jobs", type=int, default=2, help="runs at a time in each signoff sim")
+    compare.add_argument("--output", help="report (default build/compare/whole/CORNER/comparison.toml)")
+    compare.add_argument("--reduced", default=None, help="reduced netlists, with {cell} for the cell's name "
+                                                         "(default build/reduced/{cell}.spice)")
+    compare.set_defaults(run=_compare)
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "reduce" and len(arguments.cells) > 1 and (arguments.netlist or arguments.output):
+        parser.error("--netlist and --output go with a single cell")
     try:
         return arguments.run(arguments)
     except (design_input.DesignError, LayoutError, study_driver.StudyError, TableError, ModelError,

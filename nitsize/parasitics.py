@@ -22,7 +22,7 @@ RAILS = ("VSS", "VIN")
 
 # Device kinds and their terminal counts
 MOS_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
-TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rhigh": 3, "cap_cmim": 2}
+TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rhigh": 3, "rppd": 3, "cap_cmim": 2}
 
 # Parameters that each kind must carry in each netlist
 EXTRACTED_PARAMETERS = {"mos": ("w", "l", "ad", "pd", "as", "ps"), "other": ("w", "l")}

@@ -108,7 +108,7 @@ def draw_and_extract(specification, sizing_text, folder, report=print):
     gds = cells.draw(CELL, design_path, folder / "gds")
     report(f"rounds: drew {gds}")
     command = ["signoff", "extract", CONFIG, CELL, "-j", "1", "-D", f"schematic={schematic.as_posix()}",
-               "-D", f"ea_layout={gds.as_posix()}", "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
+               "-D", f"ea_layout={gds.as_posix()}", "-D", "reduced=", "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
     done = subprocess.run(command, capture_output=True, text=True)
     extracted = folder / "extracted" / f"{CELL}.spice"
     if done.returncode != 0 or not extracted.is_file():
