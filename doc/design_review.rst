@@ -377,7 +377,14 @@ The rest belong to the layout and the extracted block.
        cells in place before the whole block is signed off, and the block
        is signed off on a reduced extraction held to Magic's full one by
        tests. A cut in cost never drops a load or a corner.
-     - Steps 7 and 8. Not yet built.
+     - ``python -m nitsize.times`` timed every bench at the five corners
+       on the schematic, on Magic's full netlists of the three drawn cells
+       and on the reduced ones, two runs at a time, on the tree of commit
+       a5835bc (README, section Sign-off run times). The reduced block's
+       benches fit the plan's 20 minutes on two cores with the short
+       comparison (``doc/extraction.rst``). The faults' rows run on the
+       schematic until ldo is drawn, so their times on the extracted
+       netlists belong to step 10.
 
 
 Review of steps 8 to 10
@@ -388,8 +395,9 @@ committed sizing missed it under mismatch at light load, one reader checked
 the plan for closing the sizing with the layout, the mismatch in the margin
 constraint, the reduced extraction and the whole block, before that work
 began. Its five serious findings follow. The loop model after extraction
-and the threshold shifts answer U5 and the first half of U4. The rest belong
-to the sizing in rounds, the reduced extraction and the whole block.
+and the threshold shifts answer U5 and the first half of U4, the reduced
+extraction U2 and U3 on the unrouted cells. The rest belong to the sizing in
+rounds and the whole block.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +433,14 @@ to the sizing in rounds, the reduced extraction and the whole block.
        pass_quarter would be judged on the pass array of full width.
      - One make target draws each cell, runs ``signoff extract`` and the
        reduction, with the GDS and the extracted netlist as prerequisites.
-     - Not yet built, step 9.
+     - ``make reduced``, which ``make`` runs, extracts and reduces each
+       drawn cell by relative path (``Makefile``, held by
+       ``tests/test_signoff_config.py``). In the faults run of commit
+       a5835bc the copy of pass_quarter extracted and reduced its own pass
+       array of 2.5 um fingers (402 devices to 147, its ``build.log``).
+       no_floor and open_divider build with ``make netlist`` and ``make
+       layout``, since ``signoff extract`` refuses a layout that does not
+       match its schematic (README).
    * - U3
      - Joining nodes across resistors below a threshold is transitive, so a
        long route of small resistors vanishes whole, about 50 mV of dropout
@@ -433,7 +448,14 @@ to the sizing in rounds, the reduced extraction and the whole block.
      - The reduction keeps the DC resistance between every pair of ports
        and device terminals, and a short comparison with Magic's full
        netlist runs in CI on every build.
-     - Not yet built, steps 9 and 10.
+     - ``nitsize reduce`` joins only terminals within 5 % of one
+       potential, so a route's resistance to the ports stays, with
+       ``tests/test_reduce.py`` (``doc/extraction.rst``). ``make test``
+       runs the short comparison (``make compare-short``), and the whole
+       comparison at ss_cold is committed in
+       ``tests/cases/extraction_comparison/ss_cold.toml`` and held to its
+       bounds by ``tests/test_compare.py``. The comparison on the routed
+       block belongs to step 10.
    * - U4
      - Shifting the thresholds of several devices both ways multiplies the
        loop solves of a trial by up to seven, which would take the sizing

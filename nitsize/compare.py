@@ -205,7 +205,7 @@ def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMA
               flush=True)
     rows = pair(figures["full"], figures["reduced"])
     command = f"nitsize compare --corner {corner}" + (" --short" if short else "") + \
-        (f" --reduced {reduced}" if reduced else "")
+        (f" --reduced {reduced}" if reduced else "") + (f" --output {output}" if output else "")
     output = Path(output) if output else folder / "comparison.toml"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(report_text(rows, corner, times, command))

@@ -11,8 +11,8 @@ lays out. The plan is in doc/ and in the project's architecture notes.
 
 The README's two commands, from the project's root:
 
-    make        # builds the gm/ID tables, every netlist and layout from source
-    make test   # unit tests, build, `signoff run signoff/ldo.toml`, then prints signoff/pending
+    make        # builds the gm/ID tables, every netlist and layout, and the reduced extractions
+    make test   # unit tests, build, short extraction comparison, `signoff run signoff/ldo.toml`, then prints signoff/pending
 
 Both expect the package installed in `.venv`, which `.ci/run` creates
 (`python3 -m venv --system-site-packages .venv && .venv/bin/pip install -e .`).
@@ -35,10 +35,15 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make test` prints after the run.
 
 Extraction is Magic's, run by signoff with parasitics "rc" on every drawn
-cell, so the benches see wiring resistance as well as capacitance. LVS is
-signoff's Magic extraction matched by netgen with device sizes compared. The
-project runs no KLayout LVS and no extraction of its own, because it writes no
-second runner for a check that signoff makes.
+cell, so the benches see wiring resistance as well as capacitance. Signoff
+simulates each drawn cell from the project's reduction of Magic's netlist,
+which it takes as the cell's `extracted` netlist after matching it against
+the schematic and checking that it keeps at least half of Magic's
+capacitance. `nitsize compare` holds the reduced netlists to Magic's full
+ones on the specification's figures. The reduction and the comparison are
+described in `doc/extraction.rst`. LVS is signoff's Magic extraction matched
+by netgen with device sizes compared. The project runs no KLayout LVS,
+because it writes no second runner for a check that signoff makes.
 
 ## What `make` builds
 
@@ -48,13 +53,21 @@ second runner for a check that signoff makes.
 | gm/ID charts | `nitsize chart` | `build/tables/charts/DEVICE_tt.png` |
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider, from the design input and its committed sizing file |
 | Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds` |
+| Extraction | `signoff extract signoff/ldo.toml CELL -D reduced=` | `build/extracted/CELL.spice`, Magic's full netlist of each drawn cell |
+| Reduced extraction | `nitsize reduce CELL` | `build/reduced/CELL.spice`, the netlist that signoff simulates for each drawn cell |
 
 `make test` also builds the parasitic table of the drawn error amplifier,
 `build/sizing/parasitics_drawn.toml`, with `signoff extract` and
 `nitsize parasitics`, and signoff's rebuilt check compares it with the
-committed `designs/ldo/parasitics_drawn.toml`. It is not part of `make`,
-since a planted fault that changes the schematic alone makes the
-extraction's match fail. `make extracted-ea` writes
+committed `designs/ldo/parasitics_drawn.toml`.
+
+`signoff extract` refuses a layout that does not match its schematic, so a
+planted fault whose copy must still build cannot run `make` where it
+changes the schematic alone or breaks a layout. The no_floor fault, which
+leaves MF out of the schematic only, builds with `make netlist`, and the
+open_divider fault, which opens the divider's layout, with `make layout`.
+The pass_quarter fault changes both and builds with `make`, so its copy
+extracts and reduces its own pass array. `make extracted-ea` writes
 `build/extracted_ea/ldo.spice`, the block's schematic with the extracted
 ldo_ea in its place, for runs outside CI with
 `signoff sim signoff/ldo.toml BENCH --schematic -D schematic=build/extracted_ea/ldo.spice`.
@@ -118,37 +131,64 @@ configuration and its locked specification in `signoff/`.
 
 The stage times come from the `signoff run signoff/ldo.toml` of the
 clean-clone run of `.ci/run` at commit 02fda36 on 2026-12-23 on the session
-machine, with 8 cores. The bench times come from `signoff sim
-signoff/ldo.toml BENCH --schematic` of each bench alone on the same machine,
-at all five corners, at commit ae903e5 unless the row names another. The ldo
-and ldo_ea cells are not drawn yet, so every bench ran on the schematic. The
-benches are described in `doc/benches.rst`, the compensation study that
-chose the schematic's lag pair in `doc/compensation.rst`, and the agreement
-check in `doc/models.rst`. The line_step row comes from commit e41d21f,
-which gave that bench a window of 4 ms below 1 mA, the agreement row from
-commit 014da88, and the settle row from commit 862e271, which runs the
-optimiser's sizing with its generated crossover table at reltol 3e-7.
+machine, with 8 cores, before ldo_ea was drawn. The benches are described in
+`doc/benches.rst`, the compensation study that chose the schematic's lag
+pair in `doc/compensation.rst`, the agreement check in `doc/models.rst`, and
+the reduced extraction in `doc/extraction.rst`.
 
 | Stage | Wall time | What it covered |
 |---|---|---|
 | DRC | 13 s | ldo_pass and ldo_divider, the kit's KLayout deck |
 | LVS | 3 s | ldo_pass (401 transistors and RS) and ldo_divider (24 resistors) |
 | Extraction | 8 s | both cells, parasitics "rc" |
-| Spec | 146 s | the ten benches below |
+| Spec | 146 s | the ten benches below, on the schematic |
 | Faults | 41 s | pass_quarter, open_divider, no_floor and swapped_tables, each built with `make` |
 
-| Bench | Runs | Wall time | CPU time |
-|---|---|---|---|
-| dc | 20 nominal and 400 Monte Carlo | 24.8 s | 174 s |
-| iq | 10 | 1.5 s | 5.5 s |
-| dropout | 5 | 1.9 s | 5.8 s |
-| stb | 75, two AC sweeps each | 8.0 s | 52 s |
-| psrr | 5 | 1.6 s | 4.2 s |
-| load_step | 10 | 3.3 s | 14.3 s |
-| line_step | 10, 4 ms windows below 1 mA | 2.8 s | 12.8 s |
-| settle | 25 | 105 s | 281 s |
-| recovery | 10 | 11.3 s | 54.8 s |
-| agreement | 15, one operating point and one model solve each | 6.0 s | 36.7 s |
+The bench times below come from `python -m nitsize.times --forms FORM
+--jobs 2`, which runs `signoff sim signoff/ldo.toml BENCH --schematic` for
+each bench alone at all five corners, with its Monte Carlo samples, on the
+block's schematic with the three drawn cells' schematics (schematic), with
+Magic's full netlists of the three cells in their place (full) and with
+the reduced netlists in their place (reduced). Each ran two runs at a time
+on the session machine of 8 cores, the three forms side by side, on the
+tree of commit a5835bc with the shunt of `signoff/ldo.toml`. Its reduced
+netlists came from the reduction just before that commit, which differed
+only in the node that a net without a port returns its current to (162 and
+171 resistors in ldo_pass and ldo_ea at a5835bc against 161 and 169). CPU
+time is that of ngspice and signoff together, and wall time is on the two
+cores.
+
+| Bench | Runs | Schematic, CPU / wall | Full, CPU / wall | Reduced, CPU / wall | Budget on two cores |
+|---|---|---|---|---|---|
+| dc | 10 nominal and 400 Monte Carlo | 119 s / 65 s | 1,284 s / 650 s | 244 s / 128 s | 3.5 min |
+| iq | 10 | 4 s / 2 s | 33 s / 17 s | 6 s / 3 s | 0.5 min |
+| dropout | 5 | 5 s / 3 s | 81 s / 48 s | 11 s / 6 s | 0.5 min |
+| psrr | 5 | 2 s / 2 s | 18 s / 10 s | 5 s / 3 s | 0.5 min |
+| load_step | 10 | 11 s / 6 s | 273 s / 142 s | 32 s / 17 s | 0.5 min |
+| line_step | 10, 4 ms windows below 1 mA | 14 s / 8 s | 333 s / 168 s | 36 s / 19 s | 0.5 min |
+| stb | 75, two AC sweeps each | 56 s / 30 s | 584 s / 296 s | 89 s / 47 s | 1.5 min |
+| recovery | 10 | 42 s / 22 s | 1,290 s / 653 s | 135 s / 69 s | 2 min |
+| settle | 25 | 143 s / 86 s | 637 s / 327 s | 210 s / 124 s | 3.5 min |
+| agreement | 15, one operating point and one model solve each | 26 s / 14 s | not run | not run | 0.5 min |
+| Sum | | 422 s / 237 s | 4,533 s / 2,309 s | 768 s / 416 s | 13.5 min |
+
+The agreement bench finds the error amplifier's devices by their schematic
+names, so it ran on the schematic only, and its budget line is the
+schematic's. Each budget line is the reduced netlist's wall time with about
+half again as much, rounded up to half a minute. The short comparison of
+`make test` (`make compare-short`) took 36 s of wall time with two runs at
+a time. The reduced benches, the agreement bench on the schematic and the
+short comparison took 466 s, about 8 minutes, on two cores, and their
+budget lines with the short comparison's half minute come to 14 minutes,
+inside the plan's 20. On Magic's full netlists the benches took 2,309 s,
+about 38 minutes, of wall time on two cores.
+
+The planted faults' rows run on the schematic until ldo is drawn. `signoff
+run signoff/ldo.toml --only faults -j 2` at commit a5835bc caught all five
+in 576 s of wall time, with the clean run of the spec check that the faults
+are judged against, inside the plan's 15 minutes. The faults were not run
+with the extracted netlists, since their rows cannot be judged on them
+before ldo is drawn.
 
 The gm/ID tables are swept by `make` before sign-off and are not part of the
 stages above. The wall time on 8 cores is the sweep's own report in the
