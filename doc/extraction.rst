@@ -5,8 +5,8 @@ Signoff simulates each drawn cell from its extracted netlist. Magic's
 extraction with parasitics "rc" writes every finger of a transistor as a
 device of its own, with its own source and drain nodes and a mesh of wire
 resistors between them. For the pass array that is 402 devices and 1,201
-resistors, and the benches at the five corners take about five times the
-CPU time of the schematic. ``nitsize reduce`` writes a smaller netlist of
+resistors, and the benches at the five corners took about eleven times the
+CPU time of the schematic (README, section Sign-off run times). ``nitsize reduce`` writes a smaller netlist of
 each drawn cell that keeps every capacitance and the resistance that the
 figures depend on. Signoff takes it as the cell's ``extracted`` netlist, and
 a comparison with Magic's full netlist holds it to the specification's
@@ -43,7 +43,7 @@ requires that it hold at least half of the capacitance that Magic finds.
 before and after, the capacitance that it keeps and the capacitance that it
 drops. A netlist that it cannot read, a line that is no device, resistor or
 capacitor, and a wire resistor between two nets of different names end it
-with status 2, naming the line, and write nothing.
+with status 2, naming the file or line, and write nothing.
 
 What the reduction does
 -----------------------
@@ -66,8 +66,8 @@ The reduction repeats four steps until none of them changes the netlist.
        smaller resistor.
    * - Joins
      - Within one piece of a net, device terminals whose potentials lie
-       within 5 % of each other are joined into one node. Ports are never
-       joined.
+       close together are joined into one node, by the rule below. Ports
+       are never joined.
    * - Merges
      - Transistors of one kind whose four terminals share their nodes, or
        reach one node through equal resistors, and whose length, width and
@@ -76,7 +76,8 @@ The reduction repeats four steps until none of them changes the netlist.
 
 The first two steps and a merge behind equal resistors are exact for DC.
 Only the joins change the network, and each join lowers the resistance
-between any two nodes by at most the resistance that it shorts.
+between any two nodes by at most the resistance between the nodes that it
+joins.
 
 Every capacitor is kept. A capacitor whose two nodes are joined would be
 dropped and counted, and none is in the present cells. Capacitors between

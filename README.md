@@ -245,7 +245,11 @@ stage's wall time. The plan's CI budget assumes two cores.
 The whole clean-clone run of `.ci/run` at commit 02fda36 took 10 min 41 s
 on 8 cores and 32 min 26 s of CPU, timed by `/usr/bin/time`. Spread evenly
 over two cores, that CPU time comes to about 16 minutes, inside the budget
-of 60 minutes. The extracted block is not in these figures yet.
+of 60 minutes. The clean-clone run at commit e9efac4, with the reduced
+extraction and the short comparison, took 12 min 55 s on 8 cores and
+36 min 23 s of CPU (2,007 s user and 176 s system). The extracted block's
+rows are not judged in CI until ldo is drawn, so its benches are not in
+these figures yet.
 
 `make test` runs the unit tests and the sizing rerun side by side, one
 thread each. In that run the rerun took 255 s of wall time and 253 s of CPU
