@@ -52,7 +52,7 @@ build/netlist/ldo.spice: $(SOURCES)
 	$(NITSIZE) netlist --design $(DESIGN) --output $@
 
 # Draw the cells
-layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds build/gds/ldo_ea.gds
+layout: build/gds/ldo_pass.gds build/gds/ldo_divider.gds build/gds/ldo_ea.gds build/gds/ldo.gds
 
 build/gds/%.gds: $(SOURCES)
 	$(NITSIZE) layout $* --design $(DESIGN) --output-dir build/gds
@@ -61,7 +61,7 @@ build/gds/%.gds: $(SOURCES)
 # takes the reduced netlist as the cell's extracted one, so the extraction
 # empties the var reduced to get Magic's full netlist. A planted fault's
 # copy runs these rules too and reduces its own drawing.
-DRAWN = ldo_pass ldo_divider ldo_ea
+DRAWN = ldo_pass ldo_divider ldo_ea ldo
 EXTRACTED = $(foreach cell,$(DRAWN),build/extracted/$(cell).spice)
 REDUCED = $(foreach cell,$(DRAWN),build/reduced/$(cell).spice)
 
@@ -104,11 +104,11 @@ sizing-check: tables
 unit: tables
 	$(PYTHON) -m pytest -v tests
 
-# Compare the reduced extraction with Magic's full netlist at tt: one
-# dropout sweep and one stb run at the pm row's least-margin load. The whole
-# comparison at ss_cold (nitsize compare) runs outside CI.
+# Compare the routed block's reduced extraction with Magic's full netlist
+# at tt: one dropout sweep and one stb run at the pm row's least-margin
+# load. The whole comparison at ss_cold (nitsize compare) runs outside CI.
 compare-short: all
-	$(NITSIZE) compare --short --corner tt --jobs 2
+	$(NITSIZE) compare --short --block --corner tt --jobs 2
 
 # Sign off the whole block, then print the open items. The parasitic table
 # is built here and not in all, since a planted fault that changes the

@@ -299,6 +299,31 @@ figures lies within its bound.
      - 0.03 %
      - 3.6 V, 2.474 uA full
 
+The routed block
+----------------
+
+Since the whole block is drawn, signoff simulates ``ldo`` itself from its
+reduced netlist, ``build/reduced/ldo.spice``, which ``make reduced`` writes
+from Magic's flat extraction of the block. The reduction keeps 103 of its
+503 devices. ``make test`` runs the short comparison on the routed block,
+``nitsize compare --short --block --corner tt``, and ``nitsize compare
+--block`` runs the whole comparison with the block's flat netlists in place
+of its schematic.
+
+The whole comparison of the routed block at ss_cold is committed in
+``tests/cases/extraction_comparison/ss_cold_block.toml``. Every figure but
+one holds its bound. The dropout reads 153.80 mV on the reduced netlist
+against 155.09 mV on Magic's, 1.29 mV low against the bound of 1 mV, and
+pm differs by 0.17 degree at 10 mA. At a joining ratio of 0.02 the dropout
+still read 1.05 mV low, and at 0 it read Magic's figure exactly with all
+503 devices. On the flat block, terminals of one potential can lie far
+apart in the VIN and VOUT meshes, and joining them shorts resistance that
+the unrouted pass array did not show. The short comparison at tt read the
+dropout 0.75 mV low. The miss is listed in ``signoff/pending`` as
+nitsize:misses:reduced_block, and the unit test that holds the committed
+figures to their bounds is a strict expected failure until the joining rule
+keeps that resistance.
+
 The operating point
 -------------------
 
@@ -325,4 +350,5 @@ Times
 
 The README's section on sign-off run times lists the CPU and wall time of
 every bench at the five corners on the schematic, on Magic's full netlists
-and on the reduced ones, each on two cores.
+of the three cells and on their reduced ones, each on two cores. Those runs
+were made before the block was drawn.

@@ -20,6 +20,12 @@ a device and the worst relative error of four figures, in percent:
     mz_error_pct    MZ's channel conductance at zero drain voltage
     bias_error_pct  the currents of MT, M1, M2, MB and MF
 
+On the schematic each transistor is found by its instance path. On an
+extracted block, whose ldo holds every device flat under names of
+signoff's, a transistor is every device of its kind whose terminals sit on
+the schematic device's nets, drain and source in either order, and its
+currents and conductances are the sums of their magnitudes.
+
 Every error is taken against the simulated value. Anything that cannot be
 compared (a crash, a void line, a missing or garbled op.txt, a missing
 device, a value that is not finite, a model that cannot solve) prints one
@@ -44,6 +50,12 @@ from nitsize.tables import TableError
 DEFAULT_CONFIG = "signoff/ldo.toml"
 DEFAULT_DESIGN = "designs/ldo/design.toml"
 DEFAULT_TABLES = "build/tables"
+DEFAULT_SCHEMATIC = "build/netlist/ldo.spice"
+BLOCK = "ldo"
+
+# Kit devices that an extracted block holds flat; an instance of anything
+# else marks the schematic's hierarchy
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "cap_cmim")
 
 # Run folder below SIGNOFF_DIR, which the runner empties before each run
 RUN_FOLDER = "op"
@@ -346,9 +358,136 @@ def predict(design, corner, vdd, iload, tables):
     return values
 
 
+# Read a netlist's subcircuits
+def subcircuits(text):
+    """Return {name: (ports, [fields of each element line])}, names lower-case, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and lines:
+            lines[-1] += [word for word in [words[0][1:]] + words[1:] if word]
+            continue
+        lines.append(words)
+    found, current = {}, None
+    for words in lines:
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xmrc":
+            found[current][1].append(words)
+    return found
+
+
+# Split an instance line into its name, nodes and model
+def instance(words):
+    positional = [word for word in words if "=" not in word]
+    return positional[0].lower(), positional[1:-1], positional[-1].lower()
+
+
+# Name the net of an extracted node
+def net_of(node):
+    return node.split("__", 1)[0].lower()
+
+
+# Find the transistors and nodes of the run's netlist
+def locate(netlist_text, schematic_text, design):
+    """Return ({transistor: [instance path]}, {node: deck node}) for the deck.
+
+    A transistor or node that the netlist does not hold raises AgreementError.
+    """
+    netlist = subcircuits(netlist_text)
+    if BLOCK not in netlist:
+        raise AgreementError(f"the netlist has no .subckt {BLOCK}")
+    ports, elements = netlist[BLOCK]
+    models = {instance(words)[2] for words in elements if words[0][0] in "xX"}
+    if models - set(KIT_DEVICES):
+        return {name: [path] for name, path in TRANSISTORS.items()}, dict(NODES)
+
+    # Take each flat device's kind and nets
+    flat = []
+    for words in elements:
+        if words[0][0] in "xX":
+            name, nodes, model = instance(words)
+            flat.append((name, model, [net_of(node) for node in nodes], nodes))
+    schematic = subcircuits(schematic_text)
+
+    # Find each transistor by its kind and nets
+    devices = {}
+    for name, path in TRANSISTORS.items():
+        kind = design[name].kind
+        wanted = schematic_nets(schematic, path)
+        found = [f"xdut.{device}" for device, model, nets, _ in flat
+                 if model == kind and len(nets) == 4 and _same_terminals(nets, wanted)]
+        if not found:
+            raise AgreementError(f"no {kind} of the extracted {BLOCK} sits on the nets of {name} "
+                                 f"({' '.join(wanted)})")
+        devices[name] = found
+
+    # Find a node of each net
+    every = sorted({node for *_, nodes in flat for node in nodes} | set(ports))
+    nodes = {}
+    for name, node in NODES.items():
+        if not node.startswith("xdut."):
+            nodes[name] = node
+            continue
+        target = "_".join(node.split(".")[1:]).lower()
+        pieces = [piece for piece in every if net_of(piece) == target]
+        if not pieces:
+            raise AgreementError(f"the extracted {BLOCK} has no net {target} for the node {name}")
+        exact = [piece for piece in pieces if piece.lower() == target]
+        nodes[name] = f"xdut.{(exact or pieces)[0]}"
+    return devices, nodes
+
+
+# Match a device's nets, drain and source in either order
+def _same_terminals(nets, wanted):
+    drain, gate, source, bulk = nets
+    return gate == wanted[1] and bulk == wanted[3] and sorted((drain, source)) == sorted((wanted[0], wanted[2]))
+
+
+# Name a schematic transistor's nets as the flat block names them
+def schematic_nets(schematic, path):
+    """Return the drain, gate, source and bulk nets of the device at path below Xdut, flattened.
+
+    A net inside a cell instance Xa becomes xa_net, and a port of the cell the
+    net that the instance connects to it, as signoff flattens the block.
+    """
+    parts = path.split(".")[1:]
+    if BLOCK not in schematic:
+        raise AgreementError(f"the schematic has no .subckt {BLOCK}")
+    cell, mapping, prefix = BLOCK, {}, ""
+    for depth, part in enumerate(parts):
+        _, elements = schematic[cell]
+        line = next((words for words in elements if words[0].lower() == part), None)
+        if line is None:
+            raise AgreementError(f"the schematic's {cell} has no instance {part}")
+        name, nodes, model = instance(line)
+        nets = [mapping.get(node.lower(), f"{prefix}{node.lower()}") for node in nodes]
+        if depth == len(parts) - 1:
+            if len(nets) != 4:
+                raise AgreementError(f"{part} of the schematic's {cell} has {len(nets)} terminals, not 4")
+            return nets
+        if model not in schematic:
+            raise AgreementError(f"the schematic has no .subckt {model} for {part}")
+        inner_ports = schematic[model][0]
+        mapping = {port.lower(): net for port, net in zip(inner_ports, nets)}
+        prefix, cell = f"{prefix}{name}_", model
+    raise AgreementError(f"no device at {path}")
+
+
 # Write the operating-point deck
-def deck_text(run, design):
-    """Return the deck: header, netlist, the stb bench's sources, one op, and op.txt."""
+def deck_text(run, design, devices=None, nodes=None):
+    """Return the deck: header, netlist, the stb bench's sources, one op, and op.txt.
+
+    devices and nodes, from locate, default to the schematic's paths.
+    """
+    devices = devices or {name: [path] for name, path in TRANSISTORS.items()}
+    nodes = nodes or NODES
     lines = [
         f"* agreement check: operating point of ldo at {run.corner}, {run.iload!r} A",
         f".include {run.header}",
@@ -374,14 +513,18 @@ def deck_text(run, design):
     # Write each transistor's quantities, then the node voltages. The first
     # echo starts op.txt and the others append to it.
     redirect = ">"
-    for name, path in TRANSISTORS.items():
+    for name, paths in devices.items():
         kind = design[name].kind
         for quantity in DEVICE_QUANTITIES:
             vector = f"{quantity}_{name.lower()}"
-            lines.append(f"let {vector} = @n.{path}.n{kind}[{quantity}]")
+            if len(paths) == 1:
+                lines.append(f"let {vector} = @n.{paths[0]}.n{kind}[{quantity}]")
+            else:
+                terms = " + ".join(f"abs(@n.{path}.n{kind}[{quantity}])" for path in paths)
+                lines.append(f"let {vector} = {terms}")
             lines.append(f'echo "{name} {quantity} $&{vector}" {redirect} {OPERATING_POINT}')
             redirect = ">>"
-    for name, node in NODES.items():
+    for name, node in nodes.items():
         vector = f"v_{name.lower()}"
         lines.append(f"let {vector} = v({node})")
         lines.append(f'echo "{name} {VOLTAGE} $&{vector}" >> {OPERATING_POINT}')
@@ -390,10 +533,17 @@ def deck_text(run, design):
 
 
 # Simulate the operating point
-def simulate(run, design, kit_root):
+def simulate(run, design, kit_root, schematic=None):
     """Run the deck in run.folder/op through the package's runner; return op.txt's values."""
     folder = run.folder / RUN_FOLDER
-    runner.run_deck(folder, DECK, deck_text(run, design), kit_root, "agreement", error=AgreementError)
+    schematic = Path(schematic or ROOT / DEFAULT_SCHEMATIC)
+    try:
+        netlist_text, schematic_text = run.netlist.read_text(), schematic.read_text()
+    except OSError as error:
+        raise AgreementError(f"cannot read the netlists: {error}") from None
+    devices, nodes = locate(netlist_text, schematic_text, design)
+    runner.run_deck(folder, DECK, deck_text(run, design, devices, nodes), kit_root, "agreement",
+                    error=AgreementError)
     values = read_operating_point(folder / OPERATING_POINT)
 
     # Check that the deck ran at the run's supply

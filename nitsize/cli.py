@@ -97,7 +97,7 @@ def _compare(arguments):
     from nitsize import compare
     try:
         rows = compare.compare(arguments.corner, arguments.short, arguments.jobs, arguments.output,
-                               reduced=arguments.reduced)
+                               reduced=arguments.reduced, block=arguments.block)
     except compare.CompareError as error:
         print(f"nitsize compare: {error}", file=sys.stderr)
         return 2
@@ -201,6 +201,8 @@ def main(argv=None):
                                                   "and with the reduced ones, and hold each figure to its bound")
     compare.add_argument("--corner", default="ss_cold")
     compare.add_argument("--short", action="store_true", help="one dropout sweep and one stb run")
+    compare.add_argument("--block", action="store_true", help="the routed block's netlists in place of the "
+                                                              "three cells'")
     compare.add_argument("--jobs", type=int, default=2, help="runs at a time in each signoff sim")
     compare.add_argument("--output", help="report (default build/compare/whole/CORNER/comparison.toml)")
     compare.add_argument("--reduced", default=None, help="reduced netlists, with {cell} for the cell's name "

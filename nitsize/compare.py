@@ -13,6 +13,7 @@ from nitsize.optimiser import SizeError
 CONFIG = "signoff/ldo.toml"
 SCHEMATIC = "build/netlist/ldo.spice"
 CELLS = ("ldo_pass", "ldo_divider", "ldo_ea")
+BLOCK = ("ldo",)
 FORMS = {"full": "build/extracted/{cell}.spice", "reduced": "build/reduced/{cell}.spice"}
 OUTPUT = "build/compare"
 
@@ -185,9 +186,11 @@ def load_report(path):
 
 
 # Run the comparison
-def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMATIC, reduced=None):
+def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMATIC, reduced=None, block=False):
+    """Compare the three cells' netlists in the block's schematic, or with block the routed block's."""
     forms = FORMS | ({"reduced": reduced} if reduced else {})
-    folder = Path(OUTPUT) / ("short" if short else "whole") / corner
+    cells = BLOCK if block else CELLS
+    folder = Path(OUTPUT) / ("short" if short else "whole") / ("block" if block else "cells") / corner
     folder.mkdir(parents=True, exist_ok=True)
     schematic_text = Path(schematic).read_text()
     runs = [((bench,), points) for bench, points in SHORT] if short else [(BENCHES, ())]
@@ -196,7 +199,7 @@ def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMA
     for form, pattern in forms.items():
         netlist = folder / form / "ldo.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(block_netlist(schematic_text, pattern))
+        netlist.write_text(block_netlist(schematic_text, pattern, cells))
         text, cpu, wall = run_form(netlist.as_posix(), runs, corner, jobs, folder / form)
         (folder / form / "printed.txt").write_text(text)
         figures[form] = read_figures(text, benches)
@@ -204,7 +207,7 @@ def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMA
         print(f"compare: {form}: {len(figures[form])} figures, {cpu:.1f} s of CPU, {wall:.1f} s of wall time",
               flush=True)
     rows = pair(figures["full"], figures["reduced"])
-    command = f"nitsize compare --corner {corner}" + (" --short" if short else "") + \
+    command = f"nitsize compare --corner {corner}" + (" --short" if short else "") + (" --block" if block else "") + \
         (f" --reduced {reduced}" if reduced else "") + (f" --output {output}" if output else "")
     output = Path(output) if output else folder / "comparison.toml"
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -271,12 +271,23 @@ def folder_run(run_folder, netlist=None):
     return agreement.Run("tt", "tt", 3.3, 27.0, 1e-3, header, netlist or cells, folder)
 
 
-def test_ngspice_crash_fails(run_folder):
+def test_netlist_without_the_block_fails(run_folder):
     folder, _, _ = run_folder
     empty = folder / "empty.spice"
     empty.write_text("* no cells\n")
     with pytest.raises(AgreementError) as caught:
         agreement.simulate(folder_run(run_folder, empty), design_input.load(DESIGN), config.pdk_root())
+    print(caught.value)
+    assert "no .subckt ldo" in str(caught.value)
+
+
+def test_ngspice_crash_fails(run_folder):
+    folder, _, _ = run_folder
+    hollow = folder / "hollow.spice"
+    hollow.write_text(".subckt ldo VIN VOUT VSENSE VREF IBIAS VSS\nXea VIN VFB VREF IBIAS PG VSS ldo_ea\n"
+                      "Xpass VIN VOUT PG VSS ldo_pass\n.ends ldo\n")
+    with pytest.raises(AgreementError) as caught:
+        agreement.simulate(folder_run(run_folder, hollow), design_input.load(DESIGN), config.pdk_root())
     print(caught.value)
     assert "ngspice" in str(caught.value)
 
@@ -311,3 +322,56 @@ def test_whole_run_at_tt_and_1_ma_prints_all_four_figures(run_folder, capsys):
         assert value is not None and value >= 0, f"{name} = {text}"
     assert (folder / agreement.RUN_FOLDER / agreement.OPERATING_POINT).is_file()
     assert "worst gm: " in captured.out
+
+
+# Write a flat block as an extraction names it, from the schematic's nets
+def flat_block(schematic_text, design, split="MO1", swapped="MP", left_out=None):
+    tables = agreement.subcircuits(schematic_text)
+    lines = [".subckt ldo VIN VOUT VSENSE VREF IBIAS VSS"]
+    for index, (name, path) in enumerate(agreement.TRANSISTORS.items()):
+        if name == left_out:
+            continue
+        drain, gate, source, bulk = agreement.schematic_nets(tables, path)
+        if name == swapped:
+            drain, source = source, drain
+        copies = 2 if name == split else 1
+        for copy in range(copies):
+            lines.append(f"X{index}_{copy} {drain}__t{copy} {gate} {source} {bulk} {design[name].kind} w=1u l=1u")
+    lines.append(".ends ldo")
+    return "\n".join(lines) + "\n"
+
+
+def test_devices_of_a_flat_block_are_found_by_their_nets(run_folder):
+    _, _, netlist = run_folder
+    design = design_input.load(DESIGN)
+    schematic = netlist.read_text()
+    devices, nodes = agreement.locate(flat_block(schematic, design), schematic, design)
+    print(devices)
+    assert len(devices["MO1"]) == 2
+    assert devices["MP"] == [f"xdut.x{list(agreement.TRANSISTORS).index('MP')}_0"]
+    assert all(len(paths) == 1 for name, paths in devices.items() if name != "MO1")
+    assert nodes["EO"].startswith("xdut.xea_eo") and nodes["PG"] == "xdut.pg"
+
+    # Sum the split device's magnitudes in the deck
+    run = agreement.Run("tt", "tt", 3.3, 27.0, 1e-3, netlist, netlist, netlist.parent)
+    text = agreement.deck_text(run, design, devices, nodes)
+    assert "let gm_mo1 = abs(@n.xdut.x6_0.nsg13_hv_pmos[gm]) + abs(@n.xdut.x6_1.nsg13_hv_pmos[gm])" in text
+
+
+def test_schematic_keeps_its_instance_paths(run_folder):
+    _, _, netlist = run_folder
+    design = design_input.load(DESIGN)
+    schematic = netlist.read_text()
+    devices, nodes = agreement.locate(schematic, schematic, design)
+    assert devices == {name: [path] for name, path in agreement.TRANSISTORS.items()}
+    assert nodes == agreement.NODES
+
+
+def test_flat_block_without_a_device_fails(run_folder):
+    _, _, netlist = run_folder
+    design = design_input.load(DESIGN)
+    schematic = netlist.read_text()
+    with pytest.raises(AgreementError) as caught:
+        agreement.locate(flat_block(schematic, design, left_out="MF"), schematic, design)
+    print(caught.value)
+    assert "nets of MF" in str(caught.value)

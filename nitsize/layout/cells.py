@@ -3,13 +3,14 @@
 from pathlib import Path
 
 from nitsize import design as design_input
-from nitsize.layout import divider, error_amplifier, pass_array
+from nitsize.layout import block, divider, error_amplifier, pass_array
 
 # Cell name, its generator and its ports in the schematic's order
 GENERATORS = {
     "ldo_pass": (pass_array.draw, ("VIN", "VOUT", "PG", "VSS")),
     "ldo_divider": (divider.draw, ("VSENSE", "VFB", "VSS")),
     "ldo_ea": (error_amplifier.draw, error_amplifier.PORTS),
+    "ldo": (block.draw, block.PORTS),
 }
 
 

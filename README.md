@@ -52,7 +52,7 @@ because it writes no second runner for a check that signoff makes.
 | gm/ID tables | `nitsize tables` | `build/tables/DEVICE_CORNER.npz`, both 3.3 V devices at the five corners |
 | gm/ID charts | `nitsize chart` | `build/tables/charts/DEVICE_tt.png` |
 | Netlist | `nitsize netlist` | `build/netlist/ldo.spice`, subcircuits ldo, ldo_ea, ldo_pass, ldo_divider, from the design input and its committed sizing file |
-| Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds` |
+| Layout | `nitsize layout` | `build/gds/ldo_pass.gds`, `build/gds/ldo_divider.gds`, `build/gds/ldo_ea.gds`, and the whole block `build/gds/ldo.gds` |
 | Extraction | `signoff extract signoff/ldo.toml CELL -D reduced=` | `build/extracted/CELL.spice`, Magic's full netlist of each drawn cell |
 | Reduced extraction | `nitsize reduce CELL` | `build/reduced/CELL.spice`, the netlist that signoff simulates for each drawn cell |
 
@@ -63,11 +63,10 @@ committed `designs/ldo/parasitics_drawn.toml`.
 
 `signoff extract` refuses a layout that does not match its schematic, so a
 planted fault whose copy must still build cannot run `make` where it
-changes the schematic alone or breaks a layout. The no_floor fault, which
-leaves MF out of the schematic only, builds with `make netlist`, and the
-open_divider fault, which opens the divider's layout, with `make layout`.
-The pass_quarter fault changes both and builds with `make`, so its copy
-extracts and reduces its own pass array. `make extracted-ea` writes
+breaks a layout. The open_divider fault, which opens the divider's layout,
+builds with `make layout`. The pass_quarter and no_floor faults change the
+schematic and the layout together and build with `make`, so each copy
+extracts and reduces its own block. `make extracted-ea` writes
 `build/extracted_ea/ldo.spice`, the block's schematic with the extracted
 ldo_ea in its place, for runs outside CI with
 `signoff sim signoff/ldo.toml BENCH --schematic -D schematic=build/extracted_ea/ldo.spice`.
@@ -183,12 +182,12 @@ budget lines with the short comparison's half minute come to 14 minutes,
 inside the plan's 20. On Magic's full netlists the benches took 2,309 s,
 about 38 minutes, of wall time on two cores.
 
-The planted faults' rows run on the schematic until ldo is drawn. `signoff
-run signoff/ldo.toml --only faults -j 2` at commit a5835bc caught all five
-in 576 s of wall time, with the clean run of the spec check that the faults
-are judged against, inside the plan's 15 minutes. The faults were not run
-with the extracted netlists, since their rows cannot be judged on them
-before ldo is drawn.
+Before ldo was drawn, the planted faults' rows ran on the schematic, and
+`signoff run signoff/ldo.toml --only faults -j 2` at commit a5835bc caught
+all five in 576 s of wall time, with the clean run of the spec check that
+the faults are judged against. With the block drawn, `make signoff` on 8
+cores caught all five after extraction in 164 s, each copy building its own
+reduced block. The faults were not timed on Magic's full netlists.
 
 The gm/ID tables are swept by `make` before sign-off and are not part of the
 stages above. The wall time on 8 cores is the sweep's own report in the
@@ -249,7 +248,8 @@ of 60 minutes. The clean-clone run at commit e9efac4, with the reduced
 extraction and the short comparison, took 12 min 55 s on 8 cores and
 36 min 23 s of CPU (2,007 s user and 176 s system). The extracted block's
 rows are not judged in CI until ldo is drawn, so its benches are not in
-these figures yet.
+these figures. Since the whole block is drawn, signoff judges every row
+on the block's reduced netlist (`doc/layout.rst`, section The whole block).
 
 `make test` runs the unit tests and the sizing rerun side by side, one
 thread each. In that run the rerun took 255 s of wall time and 253 s of CPU
