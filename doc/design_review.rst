@@ -396,8 +396,7 @@ the plan for closing the sizing with the layout, the mismatch in the margin
 constraint, the reduced extraction and the whole block, before that work
 began. Its five serious findings follow. The loop model after extraction
 and the threshold shifts answer U5 and the first half of U4, the reduced
-extraction U2 and U3 on the unrouted cells. The rest belong to the sizing in
-rounds and the whole block.
+extraction and the routed block U2 and U3, and the sizing in rounds U1.
 
 .. list-table::
    :header-rows: 1
@@ -434,13 +433,15 @@ rounds and the whole block.
      - One make target draws each cell, runs ``signoff extract`` and the
        reduction, with the GDS and the extracted netlist as prerequisites.
      - ``make reduced``, which ``make`` runs, extracts and reduces each
-       drawn cell by relative path (``Makefile``, held by
-       ``tests/test_signoff_config.py``). In the faults run of commit
+       drawn cell and the whole block by relative path (``Makefile``, held
+       by ``tests/test_signoff_config.py``). In the faults run of commit
        a5835bc the copy of pass_quarter extracted and reduced its own pass
-       array of 2.5 um fingers (402 devices to 147, its ``build.log``).
-       no_floor and open_divider build with ``make netlist`` and ``make
-       layout``, since ``signoff extract`` refuses a layout that does not
-       match its schematic (README).
+       array of 2.5 um fingers (402 devices to 147, its ``build.log``). In
+       ``make signoff`` on the tree of commit 3e6e882, with the block drawn,
+       pass_quarter and no_floor built with ``make`` and were caught after
+       extraction by spec:dropout and spec:settle. open_divider builds with
+       ``make layout``, since ``signoff extract`` refuses a layout that
+       does not match its schematic (README).
    * - U3
      - Joining nodes across resistors below a threshold is transitive, so a
        long route of small resistors vanishes whole, about 50 mV of dropout
@@ -454,8 +455,10 @@ rounds and the whole block.
        runs the short comparison (``make compare-short``), and the whole
        comparison at ss_cold is committed in
        ``tests/cases/extraction_comparison/ss_cold.toml`` and held to its
-       bounds by ``tests/test_compare.py``. The comparison on the routed
-       block belongs to step 10.
+       bounds by ``tests/test_compare.py``. The same holds for the routed
+       block, whose comparison at ss_cold is committed in
+       ``tests/cases/extraction_comparison/ss_cold_block.toml``, and the
+       short comparison of ``make test`` runs on the routed block.
    * - U4
      - Shifting the thresholds of several devices both ways multiplies the
        loop solves of a trial by up to seven, which would take the sizing

@@ -87,70 +87,72 @@ to ground through 1e15 ohm keeps its nodes and ties.
 The joining rule
 ~~~~~~~~~~~~~~~~
 
-The potentials come from one DC solution of each piece of a net. Each
-drain and source on the piece draws a share of 1 A in proportion to its
-width, and the piece's ports return it. On a piece without a port, the
-node whose greatest resistance to another terminal is least returns it.
-Two terminals at one potential carry no current between them, so joining
-them changes nothing while the fingers share the current as their widths
-do. The spread that a group may have is 5 % of the lowest potential in it.
+The potentials come from one DC solution of each piece of a net that holds
+a port. Each drain and source on the piece draws a share of 1 A in
+proportion to its width, and the piece's ports return it. Two terminals at
+one potential carry no current between them, so joining them changes
+nothing while the fingers share the current as their widths do. The spread that a group may have is 5 % of the lowest potential in it.
 A long route of small resistors has a potential that grows along it, so it
 is never joined whole, and the resistance of a route to the block's ports
 stays in the netlist.
 
-A piece without a drain or source, such as a gate net or the divider's
-links between rhigh ends, draws nothing, and its terminals other than the
-ports are joined into one node. Its wire resistance then stays only
-between that node and the ports. This drops at most a few ohm against the
-tens of kilohms of the divider's segments and of RZ.
+A piece with a port but without a drain or source, such as the divider's
+VFB, draws nothing, and its terminals other than the ports are joined into
+one node. Its wire resistance then stays only between that node and the
+ports. This drops at most a few ohm against the tens of kilohms of the
+divider's segments.
 
-Four ratios were compared at ss_cold, each with the short comparison below
-(one dropout sweep and one stb run at 10 mA and 10 mOhm), on the tree of
-commit a5835bc, after the shunt described below. The ratio of 5 % keeps the
-figures well inside their bounds with 32 devices in the pass array. A ratio
-of 1 joins so much that the dropout moves by 3.35 mV.
+A piece without a port is never joined. Its current flows between its own
+terminals, in directions that the reduction does not know. In the routed
+block PG is such a piece: in dropout the sense current of MS runs along it
+from MS to the amplifier's output, and the pass array's gates hang off that
+path. Joining PG's terminals by potentials taken from an assumed return
+node read the dropout 1.1 mV low at ss_cold, with every other net left
+whole, on the tree of commit 7286f47. The fingers of such a piece still
+merge where they share their nodes or reach one node through equal
+resistors.
+
+Four ratios were compared on the routed block at ss_cold, each with the
+short comparison below (one dropout sweep and one stb run at 10 mA and
+10 mOhm), on the tree of commit BLOCKRULE. The ratio of 5 % keeps the
+figures well inside their bounds with 129 of the block's 503 devices. A
+ratio of 1 joins so much that both figures miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 18 18 17 17
+   :widths: 12 22 22 22 22
 
    * - Ratio
-     - ldo_pass devices and resistors
-     - ldo_ea devices and resistors
-     - ldo_divider devices and resistors
+     - ldo devices and resistors
+     - ldo_pass devices in its own reduction
      - Dropout difference (mV)
      - pm difference (deg)
    * - 0
-     - 402 and 1,199
-     - 75 and 581
-     - 26 and 38
-     - 0.03
-     - 0.01
+     - 503 and 2,263
+     - 402
+     - 0
+     - 0
    * - 0.05
-     - 32 and 162
-     - 43 and 171
-     - 26 and 38
-     - 0.24
-     - 0.03
+     - 129 and 668
+     - 32
+     - 0.17
+     - 0.02
    * - 0.2
-     - 11 and 74
-     - 42 and 134
-     - 26 and 38
-     - 0.78
-     - 0.10
+     - 107 and 541
+     - 11
+     - 0.57
+     - 0.08
    * - 1
-     - 4 and 54
-     - 38 and 111
-     - 26 and 38
-     - 3.35
-     - 0.36
+     - 103 and 513
+     - 4
+     - 2.88
+     - 0.58
 
 At a ratio of 0 only terminals at one potential join, and the steps are
 exact for DC. A DC test of the pass array alone, with 100 mV across it, read
 the same current from that netlist and from Magic's within 0.01 %. The
-ratio of 0.2 also meets both bounds, but with a quarter of the dropout
-bound's margin left, and 5 % keeps three quarters of it for the routes
-that the whole block adds.
+ratio of 0.2 also meets both bounds, but with less than half of the dropout
+bound's margin left.
 
 Merged fingers
 ~~~~~~~~~~~~~~
@@ -172,7 +174,7 @@ The reduced cells
 ~~~~~~~~~~~~~~~~~
 
 The table gives the counts that ``make reduced`` printed on the tree of
-commit a5835bc.
+commit BLOCKRULE.
 
 .. list-table::
    :header-rows: 1
@@ -194,21 +196,28 @@ commit a5835bc.
      - 39
    * - ldo_ea
      - 75
-     - 43
+     - 68
      - 677
-     - 171
+     - 302
      - 322
-     - 234
+     - 304
    * - ldo_divider
      - 26
      - 26
      - 163
-     - 38
+     - 60
      - 231
      - 231
+   * - ldo
+     - 503
+     - 129
+     - 2,279
+     - 668
+     - 600
+     - 595
 
 Every cell keeps all of its capacitance, 894.0 fF in ldo_pass, 375.4 fF in
-ldo_ea and 262.6 fF in ldo_divider, and drops none.
+ldo_ea, 262.6 fF in ldo_divider and 1,529.3 fF in ldo, and drops none.
 
 The comparison with Magic's netlist
 -----------------------------------
@@ -258,8 +267,8 @@ The whole comparison runs every point of the seven benches at one corner,
 without mismatch samples, outside ``make test``. Its figures at ss_cold are
 committed in ``tests/cases/extraction_comparison/ss_cold.toml``, written by
 ``nitsize compare --corner ss_cold --output
-tests/cases/extraction_comparison/ss_cold.toml`` with the reduction of
-commit a5835bc, and a unit test holds them to their bounds. Every one of the 30
+tests/cases/extraction_comparison/ss_cold.toml`` on the tree of commit
+BLOCKRULE, and a unit test holds them to their bounds. Every one of the 30
 figures lies within its bound.
 
 .. list-table::
@@ -272,19 +281,19 @@ figures lies within its bound.
      - At
    * - dropout
      - 1
-     - 0.24 mV
-     - 154.82 mV full, 154.58 mV reduced
+     - 0.23 mV
+     - 154.82 mV full, 154.59 mV reduced
    * - pm
      - 15
      - 0.03 deg
      - 10 mA, 10 mOhm, 43.08 deg full
    * - psrr_100hz
      - 1
-     - 0.005 dB
-     - 1 mA, 56.31 dB full
+     - below 0.001 dB
+     - 1 mA, 56.31 dB on both
    * - undershoot
      - 2
-     - 0.02 %
+     - 0.03 %
      - 10 mOhm, 9.73 mV full
    * - left_pct
      - 5
@@ -304,25 +313,57 @@ The routed block
 
 Since the whole block is drawn, signoff simulates ``ldo`` itself from its
 reduced netlist, ``build/reduced/ldo.spice``, which ``make reduced`` writes
-from Magic's flat extraction of the block. The reduction keeps 103 of its
-503 devices. ``make test`` runs the short comparison on the routed block,
-``nitsize compare --short --block --corner tt``, and ``nitsize compare
---block`` runs the whole comparison with the block's flat netlists in place
-of its schematic.
+from Magic's flat extraction of the block. ``make test`` runs the short
+comparison on the routed block, ``nitsize compare --short --block --corner
+tt``, and ``nitsize compare --block`` runs the whole comparison with the
+block's flat netlists in place of its schematic.
 
 The whole comparison of the routed block at ss_cold is committed in
-``tests/cases/extraction_comparison/ss_cold_block.toml``. Every figure but
-one holds its bound. The dropout reads 153.80 mV on the reduced netlist
-against 155.09 mV on Magic's, 1.29 mV low against the bound of 1 mV, and
-pm differs by 0.17 degree at 10 mA. At a joining ratio of 0.02 the dropout
-still read 1.05 mV low, and at 0 it read Magic's figure exactly with all
-503 devices. On the flat block, terminals of one potential can lie far
-apart in the VIN and VOUT meshes, and joining them shorts resistance that
-the unrouted pass array did not show. The short comparison at tt read the
-dropout 0.75 mV low. The miss is listed in ``signoff/pending`` as
-nitsize:misses:reduced_block, and the unit test that holds the committed
-figures to their bounds is a strict expected failure until the joining rule
-keeps that resistance.
+``tests/cases/extraction_comparison/ss_cold_block.toml``, written by
+``nitsize compare --block --corner ss_cold --output
+tests/cases/extraction_comparison/ss_cold_block.toml`` on the tree of commit
+BLOCKRULE, and a unit test holds it to the bounds. Every one of its 30
+figures lies within its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Figure
+     - Points
+     - Largest difference
+     - At
+   * - dropout
+     - 1
+     - 0.17 mV
+     - 155.09 mV full, 154.92 mV reduced
+   * - pm
+     - 15
+     - 0.02 deg
+     - 10 mA, 10 mOhm, 43.43 deg full
+   * - psrr_100hz
+     - 1
+     - below 0.001 dB
+     - 1 mA, 56.30 dB on both
+   * - undershoot
+     - 2
+     - 0.01 %
+     - 10 mOhm, 9.77 mV full
+   * - left_pct
+     - 5
+     - 0.002 points
+     - 10 uA, 2.78 % full
+   * - vout_min and vout_max
+     - 4
+     - below 0.1 mV
+     - every point reads 1.8008 V to 1.8026 V on both
+   * - iq
+     - 2
+     - 0.03 %
+     - 3.6 V, 2.474 uA full
+
+The benches of the whole comparison took 412 s of CPU on Magic's flat
+netlist and 84 s on the reduced one.
 
 The operating point
 -------------------

@@ -395,10 +395,11 @@ def net_of(node):
 
 
 # Find the transistors and nodes of the run's netlist
-def locate(netlist_text, schematic_text, design):
+def locate(netlist_text, schematic_text, design, schematic_path=DEFAULT_SCHEMATIC):
     """Return ({transistor: [instance path]}, {node: deck node}) for the deck.
 
-    A transistor or node that the netlist does not hold raises AgreementError.
+    Only a flat block needs the schematic's text. A transistor or node that
+    the netlist does not hold raises AgreementError.
     """
     netlist = subcircuits(netlist_text)
     if BLOCK not in netlist:
@@ -409,6 +410,8 @@ def locate(netlist_text, schematic_text, design):
         return {name: [path] for name, path in TRANSISTORS.items()}, dict(NODES)
 
     # Take each flat device's kind and nets
+    if schematic_text is None:
+        raise AgreementError(f"{schematic_path}: no such schematic, which a flat {BLOCK} needs to name its devices")
     flat = []
     for words in elements:
         if words[0][0] in "xX":
@@ -538,10 +541,11 @@ def simulate(run, design, kit_root, schematic=None):
     folder = run.folder / RUN_FOLDER
     schematic = Path(schematic or ROOT / DEFAULT_SCHEMATIC)
     try:
-        netlist_text, schematic_text = run.netlist.read_text(), schematic.read_text()
+        netlist_text = run.netlist.read_text()
+        schematic_text = schematic.read_text() if schematic.is_file() else None
     except OSError as error:
         raise AgreementError(f"cannot read the netlists: {error}") from None
-    devices, nodes = locate(netlist_text, schematic_text, design)
+    devices, nodes = locate(netlist_text, schematic_text, design, schematic)
     runner.run_deck(folder, DECK, deck_text(run, design, devices, nodes), kit_root, "agreement",
                     error=AgreementError)
     values = read_operating_point(folder / OPERATING_POINT)

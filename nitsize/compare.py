@@ -192,7 +192,10 @@ def compare(corner="ss_cold", short=False, jobs=2, output=None, schematic=SCHEMA
     cells = BLOCK if block else CELLS
     folder = Path(OUTPUT) / ("short" if short else "whole") / ("block" if block else "cells") / corner
     folder.mkdir(parents=True, exist_ok=True)
-    schematic_text = Path(schematic).read_text()
+    try:
+        schematic_text = Path(schematic).read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read the schematic: {error}") from None
     runs = [((bench,), points) for bench, points in SHORT] if short else [(BENCHES, ())]
     benches = tuple(bench for names, _ in runs for bench in names)
     figures, times = {}, {}

@@ -274,22 +274,6 @@ def _laplacian(network, piece):
     return laplacian, place
 
 
-# Pick the middle of a piece without a port
-def _middle(laplacian, positions, draws):
-    """Return the kept node whose greatest resistance to another kept node is least.
-
-    Of nodes equally far, one that draws no current is taken, so that the
-    choice does not turn on the order of the names.
-    """
-    inverse = np.linalg.pinv(laplacian)
-    diagonal = np.diag(inverse)
-    resistances = diagonal[:, None] + diagonal[None, :] - 2 * inverse
-    spans = resistances[np.ix_(positions, positions)].max(axis=1)
-    least = spans.min()
-    return min((draws[position] > 0, position) for position, span in zip(positions, spans)
-               if span <= least * (1 + 1e-9))[1]
-
-
 # Share out the current that each channel terminal draws
 def _draws(network, place):
     """Each drain and source draws current in proportion to its width; the shares sum to one."""
@@ -326,10 +310,12 @@ def join_close(network, ratio=JOIN_RATIO):
     """Join kept nodes of a piece into groups whose potentials differ by at most ratio of the lowest.
 
     The potentials are those with the fingers drawing their current to the
-    piece's ports, or on a piece without a port to its middle node. Joining
-    nodes of equal potential moves no current, and a long route of small
-    resistors has a potential that grows along it, so it is never joined
-    whole. Ports are never joined.
+    piece's ports. Joining nodes of equal potential moves no current, and a
+    long route of small resistors has a potential that grows along it, so it
+    is never joined whole. Ports are never joined. A piece without a port
+    carries currents between its own terminals whose directions the
+    reduction does not know, such as the sense current of MS along the
+    block's PG, so its terminals stay apart.
     """
     changed = False
     fixed = network.fixed_nodes()
@@ -338,11 +324,13 @@ def join_close(network, ratio=JOIN_RATIO):
         kept = [node for node in piece if node in fixed]
         if len(kept) < 2:
             continue
+        port_nodes = [node for node in kept if node in ports]
+        if not port_nodes:
+            continue
         laplacian, place = _laplacian(network, piece)
         positions = [place[node] for node in kept]
-        draws = _draws(network, place)
-        anchors = [place[node] for node in kept if node in ports] or [_middle(laplacian, positions, draws)]
-        potentials = _potentials(laplacian, draws, anchors)[positions]
+        anchors = [place[node] for node in port_nodes]
+        potentials = _potentials(laplacian, _draws(network, place), anchors)[positions]
         spreads = np.abs(potentials[:, None] - potentials[None, :])
 
         # Group greedily, closest pairs first, on the group's whole spread

@@ -375,3 +375,12 @@ def test_flat_block_without_a_device_fails(run_folder):
         agreement.locate(flat_block(schematic, design, left_out="MF"), schematic, design)
     print(caught.value)
     assert "nets of MF" in str(caught.value)
+
+
+def test_flat_block_without_the_schematic_fails(run_folder):
+    _, _, netlist = run_folder
+    design = design_input.load(DESIGN)
+    with pytest.raises(AgreementError) as caught:
+        agreement.locate(flat_block(netlist.read_text(), design), None, design, "absent.spice")
+    print(caught.value)
+    assert "absent.spice: no such schematic" in str(caught.value)

@@ -117,8 +117,6 @@ def test_committed_comparison_at_ss_cold_holds_its_bounds():
 COMMITTED_BLOCK = Path(__file__).parent / "cases" / "extraction_comparison" / "ss_cold_block.toml"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss nitsize:misses:reduced_block: the routed block's reduced "
-                                       "netlist reads the dropout 1.29 mV below Magic's at ss_cold")
 def test_committed_comparison_of_the_routed_block_holds_its_bounds():
     print(f"compare: judge {COMMITTED_BLOCK}")
     rows = compare.load_report(COMMITTED_BLOCK)

@@ -107,12 +107,13 @@ def test_written_netlist_reads_back(tmp_path):
     assert again.after.farads == pytest.approx(3e-15)
 
 
-def test_fingers_on_a_net_without_a_port_merge_about_its_middle(tmp_path):
-    print("reduce: two fingers reach X2's gate through 3 ohm each")
+def test_fingers_on_a_net_without_a_port_merge_behind_their_equal_resistors(tmp_path):
+    print("reduce: two fingers reach X2's gate through 3 ohm each, on a net without a port")
     _, devices, resistors, _ = reduced("portless_net", tmp_path)
     assert len(devices) == 2
     merged = next(device for device in devices if parameters(device).get("m") == "2")
+    private = next(node for node in merged[1:5] if node.startswith("N__"))
     gate = next(device for device in devices if device is not merged)[2]
     assert len(resistors) == 1
-    assert set(resistors[0][1:3]) == {merged[1], gate}
+    assert set(resistors[0][1:3]) == {private, gate}
     assert float(resistors[0][3]) == pytest.approx(1.5)

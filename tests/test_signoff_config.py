@@ -26,7 +26,7 @@ def test_every_drawn_cell_is_simulated_from_its_reduced_netlist():
     config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
     assert config["vars"]["reduced"] == "build/reduced/{cell}.spice"
     drawn = [cell for cell in config["cell"] if cell.get("layout")]
-    assert [cell["name"] for cell in drawn] == ["ldo_ea", "ldo_pass", "ldo_divider"]
+    assert [cell["name"] for cell in drawn] == ["ldo", "ldo_ea", "ldo_pass", "ldo_divider"]
     for cell in drawn:
         assert cell.get("extracted") == "$reduced", f"{cell['name']} is not simulated from its reduced netlist"
 
