@@ -114,7 +114,7 @@ resistors.
 
 Four ratios were compared on the routed block at ss_cold, each with the
 short comparison below (one dropout sweep and one stb run at 10 mA and
-10 mOhm), on the tree of commit BLOCKRULE. The ratio of 5 % keeps the
+10 mOhm), on the tree of commit 2c9b517. The ratio of 5 % keeps the
 figures well inside their bounds with 129 of the block's 503 devices. A
 ratio of 1 joins so much that both figures miss.
 
@@ -174,7 +174,7 @@ The reduced cells
 ~~~~~~~~~~~~~~~~~
 
 The table gives the counts that ``make reduced`` printed on the tree of
-commit BLOCKRULE.
+commit 2c9b517.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ without mismatch samples, outside ``make test``. Its figures at ss_cold are
 committed in ``tests/cases/extraction_comparison/ss_cold.toml``, written by
 ``nitsize compare --corner ss_cold --output
 tests/cases/extraction_comparison/ss_cold.toml`` on the tree of commit
-BLOCKRULE, and a unit test holds them to their bounds. Every one of the 30
+2c9b517, and a unit test holds them to their bounds. Every one of the 30
 figures lies within its bound.
 
 .. list-table::
@@ -322,7 +322,7 @@ The whole comparison of the routed block at ss_cold is committed in
 ``tests/cases/extraction_comparison/ss_cold_block.toml``, written by
 ``nitsize compare --block --corner ss_cold --output
 tests/cases/extraction_comparison/ss_cold_block.toml`` on the tree of commit
-BLOCKRULE, and a unit test holds it to the bounds. Every one of its 30
+2c9b517, and a unit test holds it to the bounds. Every one of its 30
 figures lies within its bound.
 
 .. list-table::
