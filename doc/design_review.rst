@@ -473,7 +473,9 @@ extraction and the routed block U2 and U3, and the sizing in rounds U1.
        them at the commit before (README). CI runs the last search once
        (``make sizing-check``) and one drawing and extraction (``make
        parasitics``), never the rounds, and the README gives the sizing's
-       budget line on two cores.
+       budget line on two cores. The clean-clone run of ``.ci/run`` on two
+       cores at commit b829bae, with the whole block signed off after
+       extraction, took 25 min 58 s (README).
    * - U5
      - With the drawn cell's wiring capacitance alone the model reads 32.5
        degrees at ff_cold and 100 uA against the extracted netlist's 35.0,

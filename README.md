@@ -246,10 +246,17 @@ on 8 cores and 32 min 26 s of CPU, timed by `/usr/bin/time`. Spread evenly
 over two cores, that CPU time comes to about 16 minutes, inside the budget
 of 60 minutes. The clean-clone run at commit e9efac4, with the reduced
 extraction and the short comparison, took 12 min 55 s on 8 cores and
-36 min 23 s of CPU (2,007 s user and 176 s system). The extracted block's
-rows are not judged in CI until ldo is drawn, so its benches are not in
-these figures. Since the whole block is drawn, signoff judges every row
-on the block's reduced netlist (`doc/layout.rst`, section The whole block).
+36 min 23 s of CPU (2,007 s user and 176 s system). ldo was not drawn yet,
+so that run judged the rows on the schematic.
+
+Since the whole block is drawn, signoff judges every row on the block's
+reduced netlist (`doc/layout.rst`, section The whole block). The
+clean-clone run of `.ci/run` at commit b829bae, pinned to two cores with
+`taskset -c 0,1` and an empty HOME, took 25 min 58 s of wall time and
+46 min 9 s of CPU (2,600 s user and 169 s system), timed by
+`/usr/bin/time`, inside the 60 minutes. In that run the spec check, every
+row after extraction at the five corners with its Monte Carlo, took 517 s,
+and the five faults, each copy building and reducing its own block, 234 s.
 
 `make test` runs the unit tests and the sizing rerun side by side, one
 thread each. In that run the rerun took 255 s of wall time and 253 s of CPU
