@@ -111,8 +111,7 @@ compare-short: all
 	$(NITSIZE) compare --short --block --corner tt --jobs 2
 
 # Sign off the whole block, then print the open items. The parasitic table
-# is built here and not in all, since a planted fault that changes the
-# schematic alone makes the extraction's match fail.
+# is built here for signoff's rebuilt check, and not in all.
 signoff: all parasitics
 	signoff run signoff/ldo.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -39,7 +39,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nitsize import config, runner
+from nitsize import config, parasitics, runner
 from nitsize import design as design_input
 from nitsize.config import ROOT, ConfigError
 from nitsize.design import DesignError
@@ -55,7 +55,7 @@ BLOCK = "ldo"
 
 # Kit devices that an extracted block holds flat; an instance of anything
 # else marks the schematic's hierarchy
-KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "cap_cmim")
+KIT_DEVICES = tuple(parasitics.TERMINALS)
 
 # Run folder below SIGNOFF_DIR, which the runner empties before each run
 RUN_FOLDER = "op"

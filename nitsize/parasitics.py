@@ -427,6 +427,26 @@ def sum_capacitors(extraction):
     return couplings, same_net, same_count
 
 
+# Gather the connected groups of a graph
+def connected_groups(starts, neighbours):
+    """Return the sorted groups of nodes that neighbours(node) links, one for each start not yet reached."""
+    seen, groups = set(), []
+    for start in starts:
+        if start in seen:
+            continue
+        group, waiting = [], [start]
+        seen.add(start)
+        while waiting:
+            node = waiting.pop()
+            group.append(node)
+            for other in neighbours(node):
+                if other not in seen:
+                    seen.add(other)
+                    waiting.append(other)
+        groups.append(sorted(group))
+    return groups
+
+
 # Reduce the floating nets in series
 def reduce_floating(couplings, floating):
     """Return the couplings between the cell's nets once the floating nets are removed.
@@ -444,20 +464,8 @@ def reduce_floating(couplings, floating):
             neighbours[second][first] = value
 
     # Gather each group of floating nets
-    seen = set()
-    for start in sorted(floating):
-        if start in seen:
-            continue
-        group, waiting = [], [start]
-        seen.add(start)
-        while waiting:
-            net = waiting.pop()
-            group.append(net)
-            for other in neighbours[net]:
-                if other in floating and other not in seen:
-                    seen.add(other)
-                    waiting.append(other)
-        group.sort()
+    groups = connected_groups(sorted(floating), lambda net: [other for other in neighbours[net] if other in floating])
+    for group in groups:
         outside = sorted({other for net in group for other in neighbours[net] if other not in floating})
         if not outside:
             continue

@@ -243,22 +243,9 @@ def collapse_chains(network):
 # Find each wire network's pieces
 def _components(network):
     """Return the node lists of the wire resistors' connected pieces."""
-    seen, pieces = set(), []
-    for start in sorted(network.links):
-        if start in seen or not network.links[start]:
-            continue
-        piece, todo = [], [start]
-        seen.add(start)
-        while todo:
-            node = todo.pop()
-            piece.append(node)
-            for index in network.links[node]:
-                other = network.other_end(index, node)
-                if other not in seen:
-                    seen.add(other)
-                    todo.append(other)
-        pieces.append(sorted(piece))
-    return pieces
+    starts = [node for node in sorted(network.links) if network.links[node]]
+    return parasitics.connected_groups(
+        starts, lambda node: [network.other_end(index, node) for index in network.links[node]])
 
 
 # Build a piece's conductance matrix

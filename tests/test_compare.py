@@ -106,20 +106,11 @@ def test_garbled_report_fails(tmp_path, text, message):
         compare.load_report(path)
 
 
-def test_committed_comparison_at_ss_cold_holds_its_bounds():
-    print(f"compare: judge {COMMITTED}")
-    rows = compare.load_report(COMMITTED)
-    assert {row.bench for row in rows} == set(compare.BENCHES)
-    missed = [f"{row.label}: {row.difference:.3g} {row.unit}" for row in rows if not row.met]
-    assert not missed, missed
-
-
-COMMITTED_BLOCK = Path(__file__).parent / "cases" / "extraction_comparison" / "ss_cold_block.toml"
-
-
-def test_committed_comparison_of_the_routed_block_holds_its_bounds():
-    print(f"compare: judge {COMMITTED_BLOCK}")
-    rows = compare.load_report(COMMITTED_BLOCK)
+@pytest.mark.parametrize("name", ["ss_cold.toml", "ss_cold_block.toml"])
+def test_committed_comparison_holds_its_bounds(name):
+    path = COMMITTED.parent / name
+    print(f"compare: judge {path}")
+    rows = compare.load_report(path)
     assert {row.bench for row in rows} == set(compare.BENCHES)
     missed = [f"{row.label}: {row.difference:.3g} {row.unit}" for row in rows if not row.met]
     assert not missed, missed
