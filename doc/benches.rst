@@ -30,9 +30,18 @@ here, never inside a block that is signed off.
    * - VREF
      - An ideal 1.2 V source
    * - IBIAS
-     - An ideal 200 nA source from VIN, so that its current counts in iq
+     - An ideal 200 nA source from VIN, so that its current counts in iq.
+       The block needs this current whenever VIN is present. Without it,
+       leakage at fast silicon when hot turns the pass device fully on and
+       VOUT rises to VIN. No bench runs the block with this current absent
+       or late.
    * - VSS
      - Ground
+
+Every bench starts with VIN already at its level, and none ramps it up
+from 0 V. After a fast supply ramp at light load, VOUT overshoots its
+window and returns only as the load and the divider discharge the output
+capacitor. A slow ramp avoids the overshoot.
 
 The benches
 -----------

@@ -38,7 +38,9 @@ OTA output EO returns to VIN through MZ and RZ.
      - The 1.2 V reference, an AC ground
    * - IBIAS
      - IBIAS
-     - The 200 nA bias pin, an ideal current into MBD's diode
+     - The 200 nA bias pin, an ideal current into MBD's diode. The block
+       needs it whenever VIN is present (``doc/benches.rst``, section What
+       the bench supplies)
    * - VSENSE
      - VSENSE
      - The divider's top, joined to VOUT outside the block
